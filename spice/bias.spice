@@ -71,13 +71,15 @@ Xgnf9 VGN pg_d VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58
 Xgnf10 VGN pg_d VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xgnf11 VGN pg_d VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xgndev VGN VGN gn_s VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ tap current device finger
-Xgnsw gn_s VDD VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ tap switch finger, held on
+Xgnsw gn_s VDD gn_g VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ branch switch finger, held on
+Xgngs gn_g VDD VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ group switch finger, held on
 Xgnoff VGN enb VSSTX VSSTX sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties 10 pF in about 20 ns
 
 * P TAP REPLICA
 * An NMOS follower from the replica drain to VGP holds that drain near mid-supply, where the tap drains sit. A
 * diode-connected replica would see 1.5 V more drain-source voltage than a tap and set the P steps low.
-Xgpsw gp_s VSS VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ tap switch finger, held on
+Xgpsw gp_s VSS gp_g VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ branch switch finger, held on
+Xgpgs gp_g VSS VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ group switch finger, held on
 Xgpdev gp_d VGP_SENSE gp_s VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ tap current device finger
 Xgpfol VDD gp_d VGP VSS sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ wide low-Vt follower puts the replica drain at 1.0 V
 Xgpfsw VGP BIAS_EN gp_f VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

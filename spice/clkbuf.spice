@@ -14,7 +14,7 @@ XA12 A1 G VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2.5 l=0.15 ad=0.72 as=0.72 pd=5.
 XA21 A2 A1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XA22 A2 A1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XA31 CKP A2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ drives one MCML input and the cross-coupled pair
-XA32 CKP A2 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 nf=2
+XA32 CKP A2 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * COMPLEMENT PATH, TWO SLOWER INVERSIONS
 XB11 B1 G VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78  $ weak first stage stands for the extra inversion

@@ -38,7 +38,8 @@ XCT32 VDDTX VSSTX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCT33 VDDTX VSSTX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCT34 VDDTX VSSTX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* VGN TO VSSTX AND VGP TO VDDTX, 10.8 PF EACH
+* VGN TO VSSTX, 10.8 PF, AND VGP TO VDDTX, 18 PF
+* The P current devices have 5/3 of the N gate area, so vgp gets 5/3 of the capacitance and both sides droop alike.
 XCN1 VGN VSSTX sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ static gates follow the tap rails
 XCN2 VGN VSSTX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCN3 VGN VSSTX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -51,6 +52,10 @@ XCP3 VDDTX VGP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCP4 VDDTX VGP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCP5 VDDTX VGP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCP6 VDDTX VGP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCP7 VDDTX VGP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCP8 VDDTX VGP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCP9 VDDTX VGP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCP10 VDDTX VGP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * DAMPING
 * The package resonance of the tap rails (1 nH against 61 pF, about 650 MHz) is damped by 29 pF in series
