@@ -130,6 +130,38 @@ def mirror_error_pct(positive, negative):
                for lobe_positive, lobe_negative in pairs)
 
 
+# CURRENT STEPS
+
+# Port current after each slot of a positive pulse, in 30ths of the widest step.
+STAIRCASE = (0, 8, 24, 30, 0, -30, -24, -8, 0)
+
+
+def step_times(time, values, start, stop):
+    """50% points of the eight steps of a positive staircase over [start, stop].
+
+    Levels above zero are scaled by the largest sample and levels below zero by the smallest, so the P and N
+    sides are each measured against their own peak.
+    """
+    times, samples = window(time, values, start, stop)
+    top, bottom = samples.max(), -samples.min()
+    if top <= 0 or bottom <= 0:
+        raise MeasureError(f"current in {start * 1e9:.4f} to {stop * 1e9:.4f} ns has no step of one sign")
+
+    instants = []
+    after = start
+    for before, level in zip(STAIRCASE[:-1], STAIRCASE[1:]):
+        middle = (before + level) / 2 / 30
+        threshold = middle * (top if middle > 0 else bottom)
+        found = crossings(times, samples, threshold, "rise" if level > before else "fall")
+        found = found[found > after]
+        if len(found) == 0:
+            raise MeasureError(f"step {len(instants) + 1} never crosses {threshold:.4g} after "
+                               f"{after * 1e9:.4f} ns")
+        after = float(found[0])
+        instants.append(after)
+    return np.array(instants)
+
+
 # SPECTRUM
 
 def cosine_window(times, start, stop, taper):

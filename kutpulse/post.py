@@ -21,8 +21,9 @@ MAX_IDLE_DEPARTURE = 0.030  # V
 # WINDOWS FROM A RISING EDGE
 PULSE_WINDOW = 5 * NS
 IDLE_SPAN = 5 * NS  # idle level is the mean over this span before the edge
-TAIL_END = 20 * NS
+IDLE_START = 20 * NS
 QUIET_WINDOWS = ((20 * NS, 24.5 * NS), (45 * NS, 49.5 * NS))
+STEP_WINDOW = 2 * NS
 
 # WAKE, SLEEP AND POWER
 IN_FLIGHT = 5 * NS  # a pulse in flight has ended this long after its edge
@@ -104,9 +105,9 @@ def measure_pulse(wave, edge, next_edge, commanded):
         shape=shape,
         vpp=measure.peak_to_peak(time, ant, edge, edge + PULSE_WINDOW),
         peak=measure.spectral_peak(time, ant - idle, start, stop, measure.TAPER * shape.spacing),
-        tail=measure.departure(time, ant, stop, edge + TAIL_END, idle),
+        tail=measure.departure(time, ant, stop, next_edge, idle),
         idle_current=idle_current,
-        idle_departure=measure.departure(time, ant, edge + TAIL_END, next_edge, idle),
+        idle_departure=measure.departure(time, ant, edge + IDLE_START, next_edge, idle),
     )
 
 
@@ -246,6 +247,31 @@ def standby_figures(wave, running, stopped, vdd):
     return figures
 
 
+# CURRENT STEPS
+
+def steps_figures(wave, vdd):
+    """Worst skew between the P and N current steps of a slot, from one pulse of each polarity."""
+    time, current = wave.time, wave["iout"]
+    rising = measure.crossings(time, wave["clk"], vdd / 2, "rise")
+    if len(rising) < 2:
+        raise MeasureError(f"{wave.path}: {len(rising)} rising CLK edges, needs two pulses")
+
+    staircases = {}
+    for edge in rising[-2:]:
+        idle = measure.mean_over(time, current, edge - IDLE_SPAN, edge)
+        stop = edge + STEP_WINDOW
+        sign = measure.lobes(time, current, edge, stop, idle).sign
+        if sign in staircases:
+            raise MeasureError(f"{wave.path}: both pulses start with the same sign")
+        staircases[sign] = measure.step_times(time, sign * (current - idle), edge, stop) - edge
+
+    skew = staircases[1] - staircases[-1]
+    for slot, value in enumerate(skew, start=1):
+        print(f"slot {slot}: positive {staircases[1][slot - 1] * 1e12:.2f} ps, "
+              f"negative {staircases[-1][slot - 1] * 1e12:.2f} ps", file=sys.stderr)
+    return [("step_skew_ps", float(np.max(np.abs(skew))) * 1e12)]
+
+
 # COMMAND LINE
 
 def positive_count(text):
@@ -272,6 +298,7 @@ def parse_arguments(argv):
     pulse = benches.add_parser("pulse")
     pulse.add_argument("--edges", type=positive_count, default=4)
     benches.add_parser("wake")
+    benches.add_parser("steps")
     power = benches.add_parser("power")
     power.add_argument("--cycles", type=positive_count, default=16)
     standby = benches.add_parser("standby")
@@ -287,6 +314,8 @@ def figures_for(arguments):
         return pulse_figures(wave, arguments.edges, vdd)
     if arguments.bench == "wake":
         return wake_figures(wave, vdd)
+    if arguments.bench == "steps":
+        return steps_figures(wave, vdd)
     if arguments.bench == "power":
         return power_figures(wave, arguments.cycles, vdd)
     return standby_figures(wave, arguments.running, arguments.stopped, vdd)

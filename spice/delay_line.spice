@@ -1,6 +1,5 @@
-* Nine MCML stages, eight slots and the release stage
 
-.subckt delay_line CKP CKN D1P D1N D2P D2N D3P D3N D4P D4N D5P D5N D6P D6N D7P D7N D8P D8N D9P D9N VBN VBP VDD VSS
+.subckt delay_line CKP CKN D1P D1N D2P D2N D3P D3N D4P D4N D5P D5N D6P D6N D7P D7N D8P D8N VBN VBP VDD VSS
 X1 CKP CKN D1P D1N VBN VBP VDD VSS mcml_stage
 X2 D1P D1N D2P D2N VBN VBP VDD VSS mcml_stage
 X3 D2P D2N D3P D3N VBN VBP VDD VSS mcml_stage
@@ -9,10 +8,9 @@ X5 D4P D4N D5P D5N VBN VBP VDD VSS mcml_stage
 X6 D5P D5N D6P D6N VBN VBP VDD VSS mcml_stage
 X7 D6P D6N D7P D7N VBN VBP VDD VSS mcml_stage
 X8 D7P D7N D8P D8N VBN VBP VDD VSS mcml_stage
-X9 D8P D8N D9P D9N VBN VBP VDD VSS mcml_stage
 
 * TERMINATION
-* The ninth stage sees the input pair of a stage with no tail, so that it has the load of the others.
-XT1 VDD D9P VDD VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT2 VDD D9N VDD VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The eighth stage sees the input pair of a stage with no tail, so that it has the load of the others.
+XT1 VDD D8P VDD VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT2 VDD D8N VDD VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends delay_line

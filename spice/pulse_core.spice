@@ -1,46 +1,59 @@
-* Delay line, tap drivers, tap array and decoupling: the drawn core
-
 .include mcml_stage.spice
 .include delay_line.spice
 .include converter.spice
 .include tap_driver.spice
-.include release.spice
+.include enable_latch.spice
 .include tap_array.spice
 .include decap.spice
 
 .subckt pulse_core CKP CKN TAP_EN POL_Q BIAS_EN VBN VBP VGN VGP OUT VDD VSS VDDTX VSSTX
 
-XLINE CKP CKN D1P D1N D2P D2N D3P D3N D4P D4N D5P D5N D6P D6N D7P D7N D8P D8N D9P D9N VBN VBP VDD VSS delay_line
+XLINE CKP CKN D1P D1N D2P D2N D3P D3N D4P D4N D5P D5N D6P D6N D7P D7N D8P D8N VBN VBP VDD VSS delay_line
 
 * ENABLES
-* Rising slots (1 to 3 and 6 to 8) fire their P branch for a positive pulse, the falling slots 4 and 5 their N branch.
-XE01 BIAS_ENB BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XE02 BIAS_ENB BIAS_EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XE03 POLB POL_Q VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XE04 POLB POL_Q VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XE05 POSB TAP_EN E1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ POSB low: positive pulse allowed
-XE06 E1 POL_Q VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XE07 POSB TAP_EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XE08 POSB POL_Q VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XE09 NEGB TAP_EN E2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ NEGB low: negative pulse allowed
-XE10 E2 POLB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XE11 NEGB TAP_EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XE12 NEGB POLB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XE13 POS POSB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XE14 POS POSB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=5.5 l=0.15 ad=1.59 as=1.59 pd=11.58 ps=11.58
-XE15 NEG NEGB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XE16 NEG NEGB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=5.5 l=0.15 ad=1.59 as=1.59 pd=11.58 ps=11.58
+XE1 BIAS_ENB BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XE2 BIAS_ENB BIAS_EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLATCH CKP FIRE8 TAP_EN POL_Q EP EPB EN ENB BIAS_EN VDD VSS enable_latch
 
-* DRIVERS
-XREL D9P D9N REL RELB TAP_EN VBN BIAS_EN BIAS_ENB VDD VSS release
-XDRV1 D1P D1N REL RELB NEG POSB GN1 GP1 VBN BIAS_EN BIAS_ENB VDD VSS VDDTX VSSTX tap_driver
-XDRV2 D2P D2N REL RELB NEG POSB GN2 GP2 VBN BIAS_EN BIAS_ENB VDD VSS VDDTX VSSTX tap_driver
-XDRV3 D3P D3N REL RELB NEG POSB GN3 GP3 VBN BIAS_EN BIAS_ENB VDD VSS VDDTX VSSTX tap_driver
-XDRV4 D4P D4N REL RELB POS NEGB GN4 GP4 VBN BIAS_EN BIAS_ENB VDD VSS VDDTX VSSTX tap_driver
-XDRV5 D5P D5N REL RELB POS NEGB GN5 GP5 VBN BIAS_EN BIAS_ENB VDD VSS VDDTX VSSTX tap_driver
-XDRV6 D6P D6N REL RELB NEG POSB GN6 GP6 VBN BIAS_EN BIAS_ENB VDD VSS VDDTX VSSTX tap_driver
-XDRV7 D7P D7N REL RELB NEG POSB GN7 GP7 VBN BIAS_EN BIAS_ENB VDD VSS VDDTX VSSTX tap_driver
-XDRV8 D8P D8N REL RELB NEG POSB GN8 GP8 VBN BIAS_EN BIAS_ENB VDD VSS VDDTX VSSTX tap_driver
+* SLOTS
+XC1 D1P D1N FIRE1 FIREB1 VBN BIAS_EN BIAS_ENB VDD VSS converter
+XR1 FIRE1 EN GN1 VDD VSS VDDTX VSSTX rise_n
+XF1 FIREB1 EPB GP1 VDD VSS VDDTX VSSTX fall_p
+XL1N VSS FIRE1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ load of the latch opener on FIRE8
+XL1P VDD FIRE1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC2 D2P D2N FIRE2 FIREB2 VBN BIAS_EN BIAS_ENB VDD VSS converter
+XR2 FIRE2 EN GN2 VDD VSS VDDTX VSSTX rise_n
+XF2 FIREB2 EPB GP2 VDD VSS VDDTX VSSTX fall_p
+XL2N VSS FIRE2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL2P VDD FIRE2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC3 D3P D3N FIRE3 FIREB3 VBN BIAS_EN BIAS_ENB VDD VSS converter
+XR3 FIRE3 EN GN3 VDD VSS VDDTX VSSTX rise_n
+XF3 FIREB3 EPB GP3 VDD VSS VDDTX VSSTX fall_p
+XL3N VSS FIRE3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL3P VDD FIRE3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC4 D4P D4N FIRE4 FIREB4 VBN BIAS_EN BIAS_ENB VDD VSS converter
+XR4 FIRE4 EP GP4 VDD VSS VDDTX VSSTX rise_p_slow
+XF4 FIREB4 ENB GN4 VDD VSS VDDTX VSSTX fall_n_slow
+XL4N VSS FIRE4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL4P VDD FIRE4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC5 D5P D5N FIRE5 FIREB5 VBN BIAS_EN BIAS_ENB VDD VSS converter
+XR5 FIRE5 EP GN5 VDD VSS VDDTX VSSTX rise_n
+XF5 FIREB5 ENB GP5 VDD VSS VDDTX VSSTX fall_p
+XL5N VSS FIRE5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL5P VDD FIRE5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC6 D6P D6N FIRE6 FIREB6 VBN BIAS_EN BIAS_ENB VDD VSS converter
+XR6 FIRE6 EN GP6 VDD VSS VDDTX VSSTX rise_p_slow
+XF6 FIREB6 EPB GN6 VDD VSS VDDTX VSSTX fall_n_slow
+XL6N VSS FIRE6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL6P VDD FIRE6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC7 D7P D7N FIRE7 FIREB7 VBN BIAS_EN BIAS_ENB VDD VSS converter
+XR7 FIRE7 EN GP7 VDD VSS VDDTX VSSTX rise_p_slow
+XF7 FIREB7 EPB GN7 VDD VSS VDDTX VSSTX fall_n_slow
+XL7N VSS FIRE7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL7P VDD FIRE7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC8 D8P D8N FIRE8 FIREB8 VBN BIAS_EN BIAS_ENB VDD VSS converter
+XR8 FIRE8 EN GP8 VDD VSS VDDTX VSSTX rise_p_slow
+XF8 FIREB8 EPB GN8 VDD VSS VDDTX VSSTX fall_n_slow
 
 XTAPS OUT GN1 GP1 GN2 GP2 GN3 GP3 GN4 GP4 GN5 GP5 GN6 GP6 GN7 GP7 GN8 GP8 VGN VGP VDDTX VSSTX tap_array
 XDEC VDDTX VSSTX VGN VGP decap
@@ -48,8 +61,6 @@ XDEC VDDTX VSSTX VGN VGP decap
 * ESTIMATED WIRING
 * Schematic only, from the planned floor plan; the extracted layout replaces them.
 CW_OUT OUT VSSTX 40f
-CW_REL REL VSS 20f
-CW_RELB RELB VSS 20f
 CW_D1P D1P VSS 3f
 CW_D1N D1N VSS 3f
 CW_D2P D2P VSS 3f
@@ -66,8 +77,6 @@ CW_D7P D7P VSS 3f
 CW_D7N D7N VSS 3f
 CW_D8P D8P VSS 3f
 CW_D8N D8N VSS 3f
-CW_D9P D9P VSS 3f
-CW_D9N D9N VSS 3f
 CW_GN1 GN1 VSSTX 10f
 CW_GP1 GP1 VSSTX 10f
 CW_GN2 GN2 VSSTX 10f

@@ -1,69 +1,60 @@
-* Slope-weighted taps. Each branch is a current device at OUT with a static gate, under or over its switch.
-* A finger carries 200 uA, so 30 fingers make the widest step of 6 mA. N fingers are 3 um and P fingers
-* 5 um, the width that still reaches 200 uA at ss, 1.62 V and -40 C with vgp above ground. Fingers 8, 16, 6, 30 give
-* steps of 0.267, 0.533, 0.2 and 1 against the target's 0.261, 0.539, 0.199 and 1. Every switch gate carries
-* dummy fingers up to 30, so all sixteen drivers see the same load and have the same delay.
+* Per side two groups of three weighted branches. A branch is a current device at OUT with its gate at vgn or vgp,
+* over or under its own branch switch, and the three branch switches of a group reach the tap rail through one
+* group switch. A finger carries 200 uA, so 8, 16 and 6 fingers give steps of 0.267, 0.533 and 0.2 of the 6 mA
+* peak against the target's 0.261, 0.539 and 0.199. N fingers are 3 um and P fingers 5 um, the width that still
+* reaches 200 uA at ss, 1.62 V, -40 C with two switches in series. Every switch gate carries dummy fingers up to
+* 30, so all sixteen drivers see the load of a group switch.
 
 .subckt tap_array OUT GN1 GP1 GN2 GP2 GN3 GP3 GN4 GP4 GN5 GP5 GN6 GP6 GN7 GP7 GN8 GP8 VGN VGP VDDTX VSSTX
 
-* SLOT 1, 8 FINGERS
-XCN1 OUT VGN XN1 VSSTX sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8  $ 200 uA a finger at vgn, saturated down to OUT = 0.5 V
-XSN1 XN1 GN1 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8  $ same fingers, so every branch stops alike on release
-XCP1 OUT VGP XP1 VDDTX sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8  $ 200 uA a finger at vgp
-XSP1 XP1 GP1 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8
-XDN1 VSSTX GN1 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=66 l=0.15 nf=22  $ dummy fingers, gate load only
-XDP1 VDDTX GP1 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=110 l=0.15 nf=22
+* N GROUP A
+XSN4 NGA GN4 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=30 ad=13.05 as=13.92 pd=98.7 ps=105.3  $ group switch, 200 uA a finger with every branch on
+XSN1 NB1 GN1 NGA VSSTX sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9  $ branch switch, the fingers of its current device
+XCN1 OUT VGN NB1 VSSTX sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9  $ saturated down to OUT = 0.5 V at vgn
+XSN2 NB2 GN2 NGA VSSTX sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
+XCN2 OUT VGN NB2 VSSTX sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
+XSN3 NB3 GN3 NGA VSSTX sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32
+XCN3 OUT VGN NB3 VSSTX sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32
 
-* SLOT 2, 16 FINGERS
-XCN2 OUT VGN XN2 VSSTX sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=16
-XSN2 XN2 GN2 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=16
-XCP2 OUT VGP XP2 VDDTX sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16
-XSP2 XP2 GP2 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16
-XDN2 VSSTX GN2 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=14
-XDP2 VDDTX GP2 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=70 l=0.15 nf=14
+* N GROUP B
+XSN5 NGB GN5 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=30 ad=13.05 as=13.92 pd=98.7 ps=105.3
+XSN6 NB6 GN6 NGB VSSTX sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32
+XCN6 OUT VGN NB6 VSSTX sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32
+XSN7 NB7 GN7 NGB VSSTX sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
+XCN7 OUT VGN NB7 VSSTX sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
+XSN8 NB8 GN8 NGB VSSTX sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+XCN8 OUT VGN NB8 VSSTX sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
 
-* SLOT 3, 6 FINGERS
-XCN3 OUT VGN XN3 VSSTX sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6
-XSN3 XN3 GN3 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6
-XCP3 OUT VGP XP3 VDDTX sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6
-XSP3 XP3 GP3 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6
-XDN3 VSSTX GN3 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=24
-XDP3 VDDTX GP3 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24
+* P GROUP A
+XSP4 PGA GP4 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3
+XSP1 PB1 GP1 PGA VDDTX sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XCP1 OUT VGP PB1 VDDTX sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XSP2 PB2 GP2 PGA VDDTX sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+XCP2 OUT VGP PB2 VDDTX sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+XSP3 PB3 GP3 PGA VDDTX sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XCP3 OUT VGP PB3 VDDTX sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 
-* SLOT 4, 30 FINGERS
-XCN4 OUT VGN XN4 VSSTX sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=30
-XSN4 XN4 GN4 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=30
-XCP4 OUT VGP XP4 VDDTX sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=30
-XSP4 XP4 GP4 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=30
+* P GROUP B
+XSP5 PGB GP5 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3
+XSP6 PB6 GP6 PGB VDDTX sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XCP6 OUT VGP PB6 VDDTX sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XSP7 PB7 GP7 PGB VDDTX sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+XCP7 OUT VGP PB7 VDDTX sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+XSP8 PB8 GP8 PGB VDDTX sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XCP8 OUT VGP PB8 VDDTX sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
-* SLOT 5, 30 FINGERS
-XCN5 OUT VGN XN5 VSSTX sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=30
-XSN5 XN5 GN5 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=30
-XCP5 OUT VGP XP5 VDDTX sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=30
-XSP5 XP5 GP5 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=30
-
-* SLOT 6, 6 FINGERS
-XCN6 OUT VGN XN6 VSSTX sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6
-XSN6 XN6 GN6 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6
-XCP6 OUT VGP XP6 VDDTX sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6
-XSP6 XP6 GP6 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6
-XDN6 VSSTX GN6 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=24
-XDP6 VDDTX GP6 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24
-
-* SLOT 7, 16 FINGERS
-XCN7 OUT VGN XN7 VSSTX sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=16
-XSN7 XN7 GN7 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=16
-XCP7 OUT VGP XP7 VDDTX sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16
-XSP7 XP7 GP7 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16
-XDN7 VSSTX GN7 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=14
-XDP7 VDDTX GP7 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=70 l=0.15 nf=14
-
-* SLOT 8, 8 FINGERS
-XCN8 OUT VGN XN8 VSSTX sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8
-XSN8 XN8 GN8 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8
-XCP8 OUT VGP XP8 VDDTX sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8
-XSP8 XP8 GP8 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8
-XDN8 VSSTX GN8 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=66 l=0.15 nf=22
-XDP8 VDDTX GP8 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=110 l=0.15 nf=22
+* GATE PADDING
+XDN1 VSSTX GN1 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=66 l=0.15 nf=22 ad=9.57 as=10.44 pd=72.38 ps=78.96
+XDN2 VSSTX GN2 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=14 ad=6.09 as=6.96 pd=46.06 ps=52.64
+XDN3 VSSTX GN3 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=24 ad=10.44 as=11.31 pd=78.96 ps=85.54
+XDN6 VSSTX GN6 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=24 ad=10.44 as=11.31 pd=78.96 ps=85.54
+XDN7 VSSTX GN7 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=14 ad=6.09 as=6.96 pd=46.06 ps=52.64
+XDN8 VSSTX GN8 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=66 l=0.15 nf=22 ad=9.57 as=10.44 pd=72.38 ps=78.96
+XDP1 VDDTX GP1 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=110 l=0.15 nf=22 ad=15.95 as=17.4 pd=116.4 ps=127
+XDP2 VDDTX GP2 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=70 l=0.15 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
+XDP3 VDDTX GP3 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
+XDP6 VDDTX GP6 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
+XDP7 VDDTX GP7 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=70 l=0.15 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
+XDP8 VDDTX GP8 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=110 l=0.15 nf=22 ad=15.95 as=17.4 pd=116.4 ps=127
 
 .ends tap_array

@@ -61,9 +61,10 @@ def write_record(path, time, columns):
         np.savetxt(handle, np.column_stack([time, *columns.values()]), fmt="%.7e")
 
 
-def pulse_record(folder, signs=(1, -1, -1, 1), commanded=None, scales=None, glitches=(),
+def pulse_record(folder, signs=(1, -1, -1, 1), commanded=None, scales=None, glitches=(), rearm=(),
                  leaks=(), falling=(), after_last=49.9 * NS):
-    # glitches are (pulse, height) 0.3 ns after the pulse centre, leaks (pulse, vector, amps, start, stop)
+    # glitches are (pulse, height) 0.3 ns after the pulse centre, rearm (pulse, height) 0.6 ns after the
+    # falling edge, leaks (pulse, vector, amps, start, stop)
     rises = [10 * NS + index * PERIOD for index in range(6)]
     launches = rises[2:]
     commanded = commanded or signs
@@ -93,6 +94,8 @@ def pulse_record(folder, signs=(1, -1, -1, 1), commanded=None, scales=None, glit
         signal += LOBE * monocycle(time - (launches[index] + HIGH + LATENCY))
     for index, height in glitches:
         signal += bump(time, centres[index] + 0.3 * NS, height)
+    for index, height in rearm:
+        signal += bump(time, launches[index] + HIGH + LATENCY, height)
     ripple = sum(bump(time, edge + 35 * NS, 0.004) for edge in launches)
 
     burst = sum(5e-3 * np.exp(-((time - centre) / (100 * PS)) ** 2) for centre in centres)
@@ -198,7 +201,6 @@ def expect_failure(result, message):
     assert re.search(message, result.err), result.err
 
 
-TAIL_RESIDUE = LOBE * 4 * np.exp(0.5 - 8) * 1e3  # mV, monocycle two tau from its centre
 
 
 # PULSE
@@ -209,7 +211,7 @@ def test_clean_pulse_train(tmp_path, run):
     assert result.code == 0, result.err
     assert result["vpp_mv"] == pytest.approx([500] * 4, rel=1e-3)
     assert result["peak_ghz"] == pytest.approx([1 / (np.pi * TAU) / 1e9] * 4, rel=0.01)
-    assert result["tail_mv"] == pytest.approx([TAIL_RESIDUE] * 4, abs=0.1)
+    assert result["tail_mv"] == pytest.approx([4.0] * 4, rel=2e-3)
     assert result["idle_current_ua"] == pytest.approx([1.0] * 4, rel=1e-3)
     assert result["idle_departure_mv"] == pytest.approx([4.0] * 4, rel=2e-3)
     assert result["lobe_error_pct"] == pytest.approx([0], abs=0.05)
@@ -218,11 +220,19 @@ def test_clean_pulse_train(tmp_path, run):
                                     "idle_departure_mv", "lobe_error_pct", "pulses_correct"]
 
 
-def test_release_glitch_sets_the_tail(tmp_path, run):
+def test_glitch_after_the_pulse_sets_the_tail(tmp_path, run):
     pulse_record(tmp_path, glitches=[(1, 0.040), (2, -0.025)])
     result = run("pulse")
-    assert result["tail_mv"] == pytest.approx([TAIL_RESIDUE, 40.0, 25.0, TAIL_RESIDUE], abs=0.1)
+    assert result["tail_mv"] == pytest.approx([4.0, 40.0, 25.0, 4.0], abs=0.1)
     assert result["pulses_correct"] == [4]
+
+
+def test_re_arm_glitch_sets_the_tail(tmp_path, run):
+    pulse_record(tmp_path, rearm=[(2, -0.035)])
+    result = run("pulse")
+    assert result["tail_mv"] == pytest.approx([4.0, 4.0, 35.0, 4.0], abs=0.1)
+    assert result["idle_departure_mv"] == pytest.approx([4.0, 4.0, 35.0, 4.0], abs=0.1)
+    assert result["pulses_correct"] == [3]
 
 
 @pytest.mark.parametrize("scales", [
