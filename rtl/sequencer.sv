@@ -14,6 +14,7 @@ module sequencer (
 
     logic [1:0] pd_chain;
     logic       pd_sync;
+    logic       bias_q;       // holds the bias from falling edge to falling edge
     logic       pd_held;      // PD seen through a latch open while CLK is low
     logic       clk_n;
     logic       fall_clk;     // gated falling-edge clock
@@ -22,11 +23,16 @@ module sequencer (
     logic [2:0] count;        // masked rising edges still to come
 
     // PD SYNCHRONISER
+    // Only the first stage is set by PD. The second stage raises bias_en on a rising edge and must never
+    // drop it between edges, so PD reaches it through the first stage at the next rising edge.
     always_ff @(posedge clk or posedge pd)
-        if (pd) pd_chain <= 2'b11;
-        else    pd_chain <= {pd_chain[0], 1'b0};
+        if (pd) pd_chain[0] <= 1'b1;
+        else    pd_chain[0] <= 1'b0;
 
-    assign pd_sync = pd_chain[1];
+    always_ff @(posedge clk)
+        pd_chain[1] <= pd_chain[0];
+
+    assign pd_sync = |pd_chain;
 
     // FALLING-EDGE CLOCK GATE
     // tap_q is only ever set while awake, so bias_en alone keeps the clock
@@ -54,6 +60,14 @@ module sequencer (
             count <= count - 3'd1;
         end
 
+    // BIAS HOLD
+    // The bias stays up for one more falling edge after tap_q clears, so the
+    // drivers latch their armed state before the line loses its bias. With no
+    // tap enabled it falls at the first falling edge after the second stage
+    // has seen PD.
+    always_ff @(posedge fall_clk)
+        bias_q <= ~pd_chain[1] | tap_q;
+
     // POLARITY REGISTER
     always_ff @(posedge fall_clk)
         pol_q <= pol & ~pd_sync;
@@ -68,6 +82,6 @@ module sequencer (
         if (!clk) pd_held = pd | pd_sync;
 
     assign tap_en  = tap_q & ~pd_held;
-    assign bias_en = ~pd_sync | awake;
+    assign bias_en = ~pd_chain[1] | bias_q;
 
 endmodule
