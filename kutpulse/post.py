@@ -25,6 +25,9 @@ TAIL_END = 20 * NS
 QUIET_WINDOWS = ((20 * NS, 24.5 * NS), (45 * NS, 49.5 * NS))
 
 # WAKE, SLEEP AND POWER
+# bias_en rises at the second rising edge after the PD release, so with MASK = 0 the third edge sends the
+# first pulse
+MASK0_FIRST_EDGE = 3
 IN_FLIGHT = 5 * NS  # a pulse in flight has ended this long after its edge
 SLEEP_SPAN = 200 * NS
 POWER_LEAD = 1 * NS
@@ -115,16 +118,10 @@ def commanded_sign(time, pol, falling, edge, vdd):
     return 1 if measure.value_at(time, pol, measure.last_before(falling, edge)) > vdd / 2 else -1
 
 
-def pulse_figures(wave, count, vdd):
+def pulse_set_figures(wave, launches, vdd):
     time, clk, pol = wave.time, wave["clk"], wave["pol"]
-    rising = measure.crossings(time, clk, vdd / 2, "rise")
     falling = measure.crossings(time, clk, vdd / 2, "fall")
-    if len(rising) < count:
-        raise MeasureError(f"{wave.path}: {len(rising)} rising CLK edges, {count} asked")
-    clock = measure.period(rising)
-    launches = rising[-count:]
-    if count > 1:
-        measure.check_regular(launches)
+    clock = measure.period(measure.crossings(time, clk, vdd / 2, "rise"))
     ends = list(launches[1:]) + [min(launches[-1] + clock, wave.end)]
 
     pulses = []
@@ -153,6 +150,37 @@ def pulse_figures(wave, count, vdd):
         ("lobe_error_pct", lobe_error),
         ("pulses_correct", sum(pulse.correct for pulse in pulses)),
     ]
+    return figures
+
+
+def pulse_figures(wave, count, vdd):
+    rising = measure.crossings(wave.time, wave["clk"], vdd / 2, "rise")
+    if len(rising) < count:
+        raise MeasureError(f"{wave.path}: {len(rising)} rising CLK edges, {count} asked")
+    launches = rising[-count:]
+    if count > 1:
+        measure.check_regular(launches)
+    return pulse_set_figures(wave, launches, vdd)
+
+
+def mask0_figures(wave, vdd):
+    time, ant = wave.time, wave["ant"]
+    rising = measure.crossings(time, wave["clk"], vdd / 2, "rise")
+    releases = measure.crossings(time, wave["pd"], vdd / 2, "fall")
+    if len(releases) != 1:
+        raise MeasureError(f"{wave.path}: {len(releases)} PD releases, needs exactly one")
+    release = releases[0]
+
+    after = rising[rising > release]
+    first = MASK0_FIRST_EDGE - 1
+    if len(after) < first + 2:
+        raise MeasureError(f"{wave.path}: {len(after)} rising CLK edges after the PD release at "
+                           f"{release / NS:.4f} ns, the first pair needs {first + 2}")
+    launches = after[first:first + 2]
+
+    idle = measure.mean_over(time, ant, release - IDLE_SPAN, release)
+    figures = pulse_set_figures(wave, launches, vdd)
+    figures.append(("wake_excursion_mv", measure.departure(time, ant, release, launches[0], idle) * 1e3))
     return figures
 
 
@@ -271,7 +299,9 @@ def parse_arguments(argv):
     benches = parser.add_subparsers(dest="bench", required=True)
     pulse = benches.add_parser("pulse")
     pulse.add_argument("--edges", type=positive_count, default=4)
+    benches.add_parser("mask0")
     benches.add_parser("wake")
+    benches.add_parser("sleep")
     power = benches.add_parser("power")
     power.add_argument("--cycles", type=positive_count, default=16)
     standby = benches.add_parser("standby")
@@ -285,7 +315,9 @@ def figures_for(arguments):
     vdd = supply_voltage(wave)
     if arguments.bench == "pulse":
         return pulse_figures(wave, arguments.edges, vdd)
-    if arguments.bench == "wake":
+    if arguments.bench == "mask0":
+        return mask0_figures(wave, vdd)
+    if arguments.bench in ("wake", "sleep"):
         return wake_figures(wave, vdd)
     if arguments.bench == "power":
         return power_figures(wave, arguments.cycles, vdd)

@@ -129,6 +129,48 @@ def wake_record(folder, late_pulse=False):
     })
 
 
+MASK0_RELEASE = 110.1 * NS
+MASK0_PAIR = (260 * NS, 310 * NS)  # third and fourth rising edges after the release
+
+
+def mask0_record(folder, signs=(1, -1), commanded=None, scales=None, extra=(), releases=(MASK0_RELEASE,),
+                 after_last=49.9 * NS):
+    # extra are (centre, height) bumps, or (centre, None) for a whole positive pulse at that instant
+    rises = [10 * NS + index * PERIOD for index in range(7)]
+    commanded = commanded or signs
+    scales = scales or [(1.0, 1.0)] * 2
+    stop = MASK0_PAIR[1] + after_last
+
+    pd_changes = [(instant, 0.0 if index % 2 == 0 else VDD) for index, instant in enumerate(releases)]
+    pol_changes = []
+    for edge, sign in zip(MASK0_PAIR, commanded):
+        level = VDD if sign > 0 else 0.0
+        pol_changes += [(edge - PERIOD + 5 * NS, level), (edge - PERIOD + 30 * NS, VDD - level)]
+    clock = clock_corners(rises)
+    pd = ramps(pd_changes, VDD)
+    pol = ramps(pol_changes, 0.0)
+
+    centres = [edge + LATENCY for edge in MASK0_PAIR]
+    details = centres + [at for at, _ in extra] + [edge + 35 * NS for edge in MASK0_PAIR]
+    time = time_grid(stop, 25 * PS, [clock[0], pd[0], pol[0]], details, seed=15)
+
+    signal = np.zeros_like(time)
+    for centre, sign, (first, second) in zip(centres, signs, scales):
+        signal += sign * LOBE * monocycle(time - centre, first, second)
+    for at, height in extra:
+        signal += LOBE * monocycle(time - at) if height is None else bump(time, at, height)
+    ripple = sum(bump(time, edge + 35 * NS, 0.004) for edge in MASK0_PAIR)
+
+    write_record(folder / "mask0.txt", time, {
+        "ant": IDLE + signal + ripple,
+        "clk": np.interp(time, *clock),
+        "pol": np.interp(time, *pol),
+        "pd": np.interp(time, *pd),
+        "itx": np.full_like(time, 1e-6),
+        "iout": 0.5e-6 + signal / 50,
+    })
+
+
 POWER_HEIGHTS = [(index % 3 + 1) * 1e-3 for index in range(20)]
 POWER_BURSTS = [(index % 5) * 2e-3 for index in range(20)]
 
@@ -322,10 +364,95 @@ def test_pulse_after_sleep_with_clock_low(tmp_path, run):
     assert result["sleep_excursion_mv"] == pytest.approx([5.0, 250.0], rel=2e-3)
 
 
+def test_sleep_bench_reads_its_own_record(tmp_path, run):
+    wake_record(tmp_path)
+    os.rename(tmp_path / "wake.txt", tmp_path / "sleep.txt")
+    result = run("sleep")
+    assert result["first_pulse_ns"] == pytest.approx([300.46, 300.46], abs=1e-3)
+    assert result["sleep_excursion_mv"] == pytest.approx([5.0, 6.0], rel=2e-3)
+    expect_failure(run("wake"), "cannot read")
+
+
 def test_wake_without_a_pd_release_fails(tmp_path, run):
     pulse_record(tmp_path)
     os.rename(tmp_path / "pulse.txt", tmp_path / "wake.txt")
     expect_failure(run("wake"), "no vector 'pd'")
+
+
+# WAKE AT MASK = 0
+
+def test_first_pair_at_mask0(tmp_path, run):
+    mask0_record(tmp_path)
+    result = run("mask0")
+    assert result.code == 0, result.err
+    assert list(result.figures) == ["vpp_mv", "peak_ghz", "tail_mv", "idle_current_ua", "idle_departure_mv",
+                                    "lobe_error_pct", "pulses_correct", "wake_excursion_mv"]
+    assert result["vpp_mv"] == pytest.approx([500, 500], rel=1e-3)
+    assert result["peak_ghz"] == pytest.approx([1 / (np.pi * TAU) / 1e9] * 2, rel=0.01)
+    assert result["tail_mv"] == pytest.approx([TAIL_RESIDUE] * 2, abs=0.1)
+    assert result["idle_current_ua"] == pytest.approx([1.0] * 2, rel=1e-3)
+    assert result["idle_departure_mv"] == pytest.approx([4.0] * 2, rel=2e-3)
+    assert result["lobe_error_pct"] == pytest.approx([0], abs=0.05)
+    assert result["pulses_correct"] == [2]
+    assert result["wake_excursion_mv"] == pytest.approx([0], abs=0.01)
+
+
+@pytest.mark.parametrize("scales, vpp, error", [
+    ([(1, 1), (0.9, 0.95)], [500, 462.5], 10.0),
+    ([(1, 1), (0.95, 0.9)], [500, 462.5], 10.0),
+    ([(0.8, 0.8), (1, 1)], [400, 500], 25.0),
+    ([(1, 1), (0.8, 0.8)], [500, 400], 20.0),
+])
+def test_unequal_pair_at_mask0(tmp_path, run, scales, vpp, error):
+    mask0_record(tmp_path, scales=scales)
+    result = run("mask0")
+    assert result["vpp_mv"] == pytest.approx(vpp, rel=2e-3)
+    assert result["lobe_error_pct"] == pytest.approx([error], abs=0.05)
+
+
+def test_pair_is_counted_from_the_release(tmp_path, run):
+    # a pulse on the edge that raises the bias, and a step on the port while the bias comes up
+    mask0_record(tmp_path, extra=[(210 * NS + LATENCY, None), (240 * NS, -0.009)])
+    result = run("mask0")
+    assert result["vpp_mv"] == pytest.approx([500, 500], rel=1e-3)
+    assert result["lobe_error_pct"] == pytest.approx([0], abs=0.05)
+    assert result["wake_excursion_mv"] == pytest.approx([250], rel=2e-3)
+
+    mask0_record(tmp_path, extra=[(240 * NS, -0.009)])
+    assert run("mask0")["wake_excursion_mv"] == pytest.approx([9.0], rel=2e-3)
+
+
+def test_pair_of_one_sign_at_mask0(tmp_path, run):
+    mask0_record(tmp_path, signs=(1, 1), commanded=(1, -1))
+    result = run("mask0")
+    assert result["lobe_error_pct"] == pytest.approx([200.0], abs=0.1)
+    assert result["pulses_correct"] == [1]
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"releases": (160.1 * NS,)}, "3 rising CLK edges after the PD release"),
+    ({"releases": (60.1 * NS, 100 * NS, 110.1 * NS)}, "2 PD releases"),
+    ({"after_last": 30 * NS}, "covers"),
+    ({"signs": (1, -1), "commanded": (1, 1)}, "both polarities"),
+])
+def test_bad_mask0_record_fails(tmp_path, run, options, message):
+    mask0_record(tmp_path, **options)
+    expect_failure(run("mask0"), message)
+
+
+def test_mask0_record_without_pd_fails(tmp_path, run):
+    mask0_record(tmp_path)
+    text = (tmp_path / "mask0.txt").read_text().replace(" pd ", " pdx ", 1)
+    (tmp_path / "mask0.txt").write_text(text)
+    expect_failure(run("mask0"), "no vector 'pd'")
+
+
+def test_garbled_mask0_record_fails(tmp_path, run):
+    mask0_record(tmp_path)
+    lines = (tmp_path / "mask0.txt").read_text().splitlines()
+    lines[300] = lines[300].replace("e", "x", 1)
+    (tmp_path / "mask0.txt").write_text("\n".join(lines) + "\n")
+    expect_failure(run("mask0"), ":301: .* is not a number")
 
 
 # SUPPLY
