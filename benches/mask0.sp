@@ -1,0 +1,38 @@
+kutpulse mask0 bench: wake with MASK = 0, then POL = 1 and 0 on the first two unmasked edges
+
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../spice/sequencer_cosim.spice
+.include ../spice/kutpulse.spice
+.include outside.spice
+
+* STIMULUS
+* Rising CLK edges at 10 ns + k 50 ns. PD falls 0.1 ns after the edge at 110 ns, bias_en rises at the edge at
+* 210 ns, and the edges at 260 and 310 ns send the first pair. POL moves 5 ns after the edge at 260 ns and is
+* sampled at the falling edge that follows.
+VCLK CLK_S 0 pulse(0 {vdd} 10n 100p 100p 24.9n 50n)
+VPD PD_S 0 pwl(0 {vdd} 110.1n {vdd} 110.2n 0)
+VPOL POL_S 0 pwl(0 {vdd} 265n {vdd} 265.1n 0)
+VMASK2 MASK2_S 0 0
+VMASK1 MASK1_S 0 0
+VMASK0 MASK0_S 0 0
+
+.options klu trtol=1
+.save v(ant) v(clk) v(pol) v(pd) v(vdd_s) i(vvdd) i(vvddtx) i(vout)
+.tran 1p 359.9n 0 10p
+
+.control
+run
+let ant = v(ant)
+let clk = v(clk)
+let pol = v(pol)
+let pd = v(pd)
+let vdd = v(vdd_s)
+let idd = -i(vvdd)
+let itx = -i(vvddtx)
+let iout = i(vout)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata mask0.txt ant clk pol pd vdd idd itx iout
+.endc
+.end
