@@ -68,14 +68,17 @@ Limits, errors and mode changes
      - bias_en taken from the asynchronous synchroniser chops the pulse in flight, and taken one flop later it
        delays the first pulse past 400 ns.
      - high
-     - bias_en rises at the second rising edge after PD falls and falls only with tap_en at a falling edge.
-     - wake bench (PD released 0.1 ns after an edge, raised 0.3 ns after one and 1 ns before one)
+     - bias_en rises at the second rising edge after PD falls. A falling-edge register holds it, so it falls
+       one period after the tap register clears and never between edges.
+     - wake bench (PD released 0.1 ns after an edge, raised 0.3 ns after one) and sleep bench (released the
+       same way, raised 1 ns before an edge)
    * - L2
      - vgn and vgp can neither settle from power-down in time nor hold through a pulse.
      - high
      - With static gates the 10 pF only absorbs coupled charge, and the 200 uA replicas slew it within the
        start-up budget.
-     - startup bench ``settle_ns``; wake bench ``first_pulse_error_pct``
+     - startup bench ``settle_ns``; wake and sleep benches ``first_pulse_error_pct`` (``wake_amplitude``
+       pending)
    * - L3
      - Clocked logic is missing from the power-down current, and d_cosim draws no current.
      - medium
@@ -93,7 +96,7 @@ Limits, errors and mode changes
      - low
      - MASK is registered after the synchronised PD falls. MASK 0 to 2 keeps the invariants but not the settled
        amplitude.
-     - pending (``mask0-mirror``, see S3)
+     - mask0 bench, own rows ``mask0_mirror`` (pending) and ``mask0_swing``, see S3
 
 Budgets
 -------
@@ -152,7 +155,7 @@ Second reading
      - high
      - A latch that is transparent while CLK is low passes PD to tap_en at once and holds while CLK is high, so
        a pulse in flight is never cut. ``sleep_excursion_mv`` starts at the PD rise when CLK is low.
-     - wake bench, PD raised 1 ns before a rising edge
+     - sleep bench, PD raised 1 ns before a rising edge (own row ``sleep_idle_clock_low``)
    * - S2
      - The release glitch exceeds 30 mV within the allowed driver skew, and no row limits it.
      - high
@@ -162,9 +165,9 @@ Second reading
    * - S3
      - With MASK below 3, vgn and vgp may not have settled, so a negative pulse does not mirror a positive one.
      - medium
-     - Not built yet. A start-up boost on vgp shortens the settling, but no MASK = 0 row compares both
-       polarities.
-     - pending (``mask0-mirror``)
+     - A start-up boost on vgp shortens its settling. The boost for every bias net is not built yet. The
+       mask0 bench compares the first positive and negative pulses at MASK = 0.
+     - mask0 bench, own rows ``mask0_mirror`` (pending) and ``mask0_swing``
    * - S4
      - The check for taps conducting between pulses reads only VDDTX current 5 ns after the edge, where the
        supply still rings, and misses N taps and the falling edge.

@@ -129,3 +129,40 @@ now held released through small devices while TAP_EN is low, and the first gate 
 the chain stands still. A masked edge now puts under 8 mV on the port (pulse_core alone), and the wake
 excursion was 13 to 16 mV at every corner. Before the first gate took TAP_EN, PD raised while CLK was low let the
 next edge run the chain into the half-forced REL and RELB, which put 50 mV on the port in the sleep window.
+
+bias_en between clock edges
+---------------------------
+
+bias_en was the OR of the inverted synchroniser output and the awake register. Because PD sets the synchroniser at
+once, PD raised again between the second rising edge of a wake and the next falling edge took bias_en down at
+once, between edges (15 of 500 fixed-seed random wakes in an Icarus run). In every sleep with a pulse in flight
+bias_en also fell at the same falling edge as tap_en, before the drivers had latched their armed state. Only the
+first synchroniser stage is now set by PD, the second stage raises bias_en at a rising edge, and a falling-edge
+register holds it. That register follows the tap register one falling edge later, so bias_en falls one period
+after the tap register clears and always at a falling edge. When PD rises while CLK is low, tap_en is cut at once
+and the register clears at the next falling edge, so bias_en falls 1.5 to 2 periods after tap_en. An Icarus run of
+directed wakes (MASK 0 to 7, both entries, PD raised again every 250 ps over eight periods of a wake) and 500
+fixed-seed random wakes then matched the expected time of every bias_en, tap_en and pulse event, and 300 short PD
+pulses while awake never moved bias_en up away from a rising edge or down away from a falling edge, and never cut
+tap_en while CLK was high.
+
+Wake amplitude with vgp slow to settle
+--------------------------------------
+
+The first unmasked pulse at MASK = 4 came out 19.6 % above the steady amplitude at tt (574 mV against 480 mV in
+both the wake and the sleep bench), and the pulses settle about 100 ns after the first one. A copy of the mask0
+deck run to 700 ns with the bias nets saved shows the cause. vgp slews down from VDD at about 3.2 mV/ns and
+reaches its final 0.23 V about 340 ns after bias_en, while vbn, vbp and vgn are within 2 % after 90 ns. vgp now
+carries 18 pF, while the bias block's start-up boost on vgp is sized for 10 pF. The boost and the P replica
+current have to be sized again for the larger capacitor. That change belongs to the bias block and is open
+(``wake_amplitude`` in ``signoff/pending``).
+
+First pair at MASK = 0
+----------------------
+
+With MASK = 0 the first pulse comes 50 ns after bias_en. In the mask0 bench at tt the first pulse, commanded
+positive, had a negative first lobe and a spectral peak at 1.08 GHz, and the lobe error of the pair was 318 %.
+Both pulses stayed above 150 mV (299 and 632 mV), but about 62 uA flowed from VDDTX between them. At the first
+unmasked edge vbp was 40 % and vgn 24 % below their final values, and vgp was at 1.14 V against its final 0.23 V.
+The start-up boost that brings every bias net within 2 % in 50 ns is not built yet, so ``mask0_mirror`` stays
+open.

@@ -32,7 +32,7 @@ current, so a negative pulse mirrors a positive one. A release stage turns every
 | release | spice/release.spice | converter of the ninth stage and the REL and RELB buffers, held still while TAP_EN is low |
 | tap_array | spice/tap_array.spice | eight N and P branches of 8, 16, 6, 30, 30, 6, 16 and 8 fingers, each a current device at OUT under or over its switch |
 | decap | spice/decap.spice | 61 pF on the tap rails with a damping branch of 29 pF and 4 ohm, and 10.8 pF from VGN and VGP to the tap rails |
-| sequencer | rtl/sequencer.sv | PD synchroniser, mask count, tap_en and pol_q on the falling edge, and the latch that stops a pulse after PD rises while CLK is low |
+| sequencer | rtl/sequencer.sv | PD synchroniser, mask count, tap_en and pol_q on the falling edge, bias_en up at a rising edge and down one period after the tap register clears, and the latch that stops a pulse after PD rises while CLK is low |
 
 Every PMOS of the logic that is off in power-down is high-Vt, because a standard-Vt PMOS leaks 0.22 uA/um at
 ff, 1.98 V, 125 C (one device in ngspice with the kit's models). `doc/failures.rst` records each design failure met so far, with its cause and fix, and
@@ -53,7 +53,7 @@ ff, 1.98 V, 125 C (one device in ngspice with the kit's models). `doc/failures.r
 
 ## Results
 
-Rows of `signoff/kutpulse.limits.toml` and the project's own row, from `signoff run signoff/kutpulse.toml`
+Rows of `signoff/kutpulse.limits.toml` and the project's own rows, from `signoff run signoff/kutpulse.toml`
 on the whole circuit with the sequencer in d_cosim, schematic netlists with estimated wire loads. Pending rows
 give their reason in `signoff/pending`.
 
@@ -68,9 +68,9 @@ give their reason in `signoff/pending`.
 | function_typical | 4 of 4 pulses at tt | 4 | | met on the schematic |
 | function | 4 of 4 pulses | 4 | 0 (ff_hot, fs_hot) | pending |
 | wake_time | at most 400 ns | 350.6 ns | 351.7 ns (ss_cold) | met on the schematic |
-| wake_amplitude | at most 10 % | 0.06 % | 0.31 % (fs_hot) | met on the schematic |
-| wake_idle | at most 30 mV | 22.7 mV | 22.8 mV (ff_hot) | met on the schematic |
-| sleep_idle | at most 30 mV | 22.2 mV | 41.6 mV (ss_cold) | pending |
+| wake_amplitude | at most 10 % | 19.6 % | 0.31 % (fs_hot) | pending |
+| wake_idle | at most 30 mV | 21.5 mV | 22.8 mV (ff_hot) | met on the schematic |
+| sleep_idle | at most 30 mV | 25.8 mV | 41.6 mV (ss_cold) | pending |
 | powerdown_current | at most 15 uA at ff_hot | | 9.8 uA (ff_hot) | met on the schematic, sequencer not in it |
 | average_power | at most 7 mW at tt | 5.80 mW | | met on the schematic |
 | loop_stability | at least 60 deg | | 70.5 deg worst of two loops (sf_hot) | met on the schematic |
@@ -79,9 +79,21 @@ give their reason in `signoff/pending`.
 | sequencer_bench, sequencer_reset | no failure, no unknown output | | | pending, bench not built |
 | sequencer_setup, sequencer_hold, sequencer_route | no negative slack, no violation | | | pending, flow not built |
 | release_tail (own row) | at most 30 mV | 49 to 59 mV | 131 mV (fs_hot) | pending |
+| mask0_mirror (own row) | at most 10 % | 318 % | | pending |
+| mask0_swing (own row) | at least 150 mV | 299 and 632 mV | | met at tt |
+| wake_time_second (own row) | at most 400 ns | 350.6 ns | | met at tt |
+| wake_amplitude_second (own row) | at most 10 % | 19.6 % | | pending |
+| wake_idle_second (own row) | at most 30 mV | 21.5 mV | | met at tt |
+| sleep_idle_clock_low (own row) | at most 30 mV | 4.6 mV | | met at tt |
 
 The whole run took 22 minutes on 8 cores, and its longest single simulation was the wake bench (about
-12 minutes at one corner). `doc/pulse.png` shows the pulse pair at tt and the spectrum of each pulse, from the
+12 minutes at one corner). That bench has since been split in two, so that the wake bench sleeps with a pulse in
+flight and the sleep bench with CLK low, and each took about 7 minutes at tt. The tt figures of the wake, sleep
+and mask0 rows come from `signoff sim signoff/kutpulse.toml BENCH --corner tt --samples 0` after that split and
+after the sequencer change that holds bias_en for one period after the taps. Their corner figures are from the
+whole run before it, and the new rows have none yet.
+
+`doc/pulse.png` shows the pulse pair at tt and the spectrum of each pulse, from the
 pulse bench (`make pulse`, schematic).
 
 ## Use
