@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was read against the requirements before any circuit was drawn, and a second reading added four
-cases (S1 to S4 below). Each finding is kept here with its severity, what was done about it and the bench or
+cases (S1 to S4 below). The first whole circuit was then read against its netlists and tt waveforms (C1 to C3),
+and the output stage that replaced its release cell got the same reading (O1 to O5). Each finding is kept here with its severity, what was done about it and the bench or
 run that covers it. Where the covering part is not built yet, the row in ``signoff/pending`` that carries it is
 named.
 
@@ -176,3 +177,82 @@ Second reading
        20 to 24.5 ns and 45 to 49.5 ns after its edge (across the falling edge), and the port within 30 mV
        of idle from the end of the tail window to the next edge.
      - pulse bench ``pulses_correct``, ``idle_current_ua``, ``idle_departure_mv``
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - Every fingered MOSFET (70 of them) had no junction areas, because the kit's wrappers default them to
+       zero whatever nf is. The tap drains are most of the port capacitance, so every output figure was
+       optimistic.
+     - high
+     - Every device carries ad, as, pd and ps from its finger count, 0.29 um diffusions with the inner ones
+       shared.
+     - unit test ``tests/test_netlists.py``, which reads every MOSFET in ``spice/``
+   * - C2
+     - The release cut 12 mA of P current against 12 mA of N current, so 1 ps of skew was about 30 mV on the
+       port and the tail could not be tuned into 30 mV over the corners.
+     - high
+     - The output stage returns to zero by itself (two groups a side, group switches as the taps of slots 4
+       and 5, re-arm at the falling edge). No release cell is left.
+     - pulse bench ``tail_mv``, own row ``release_tail``
+   * - C3
+     - The tail after the pulse (about +50, -50 and +60 mV) lay inside the measured window, which broadened the
+       second lobe of the negative pulse and left the positive spectrum only 11 dB down at DC.
+     - medium
+     - Removed with C2. The tail window now runs from the end of the pulse to the next edge, through the
+       re-arm.
+     - pulse bench ``tail_mv``, ``peak_ghz``; ``doc/pulse.png``
+
+Review of the output-stage amendment
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - O1
+     - A POL change at re-arm closes group A branches onto a group node still at the rail, about 34 to 51 mV.
+     - high
+     - The enables reach the drivers through a latch that is open only while CKP is low and slot 8 reads low,
+       and every driver gates FIRE with its enable, so an enable that changes while FIRE is low moves no
+       switch.
+     - pulse bench with POL 1, 0, 0, 1 (``tail_mv``, ``idle_departure_mv``) at every corner
+   * - O2
+     - Enables on the closing taps only let masked edges move switches, and forcing the armed state raced.
+     - high
+     - The latched enables act on every switch of a group, so a group that is not enabled holds its armed
+       state. bias_en falls one period after the tap register.
+     - wake bench (PD raised 0.3 ns after an edge) and sleep bench (PD raised 1 ns before one)
+   * - O3
+     - Matched gate edges do not give matched current steps, because a P switch conducts |Vtp| below the rail.
+     - high
+     - The P and N chains of a slot are sized apart, separately for branch and group switches. Both chains
+       start from the same converter output, so the P against N chain delay tracks over the corners.
+     - steps bench, own rows ``step_skew`` and ``step_skew_mismatch`` (pending); pulse bench
+       ``lobe_error_pct``
+   * - O4
+     - Equal decoupling on vgn and vgp lets the P steps droop more.
+     - medium
+     - vgp carries decoupling in proportion to its gate area, 8/3 of the 10.8 pF on vgn.
+     - pulse bench ``lobe_error_pct`` at every corner
+   * - O5
+     - At MASK = 0 the first pair cannot mirror, because the bias has not settled 50 ns after bias_en.
+     - medium
+     - A start-up boost in the bias cell brings vbn, vbp, vgn and vgp within 2 % in 50 ns.
+     - startup bench (own row ``bias_startup_fast``); mask0 bench (own rows ``mask0_mirror`` and
+       ``mask0_swing``)

@@ -166,3 +166,66 @@ Both pulses stayed above 150 mV (299 and 632 mV), but about 62 uA flowed from VD
 unmasked edge vbp was 40 % and vgn 24 % below their final values, and vgp was at 1.14 V against its final 0.23 V.
 The start-up boost that brings every bias net within 2 % in 50 ns is not built yet, so ``mask0_mirror`` stays
 open.
+
+Release that could not be tuned
+-------------------------------
+
+The release cell cut 12 mA of P current against 12 mA of N current after slot 8, and 1 ps of skew between the
+two cut-offs was about 30 mV on the port. sf and fs move the P and N release paths by many ps, so the tail stayed
+at 49 to 131 mV over the corners whatever the sizes. The output stage now returns to zero by itself. Each side
+has two groups of three branches, the group switches are the taps of slots 4 and 5, and no current is cut
+against another. The release cell and its ninth MCML stage are gone. The first whole pulse bench at tt on the
+new stage read a tail of 14 to 20 mV.
+
+Junction areas of fingered devices
+----------------------------------
+
+Every fingered MOSFET had ad = as = pd = ps = 0, because the kit's wrappers default them to zero whatever nf is,
+so the tap drains and the nodes between switch and current device were simulated without their junctions.
+Every device now carries its areas and perimeters from its finger count, with 0.29 um diffusions and the inner
+ones shared, and a unit test reads every netlist in ``spice/`` against that rule. The test found two more
+slips, the MCML loads and the replica load had pd = 7.98 um where 6.98 um is right.
+
+Trapezoidal ringing in the steps bench
+--------------------------------------
+
+The steps bench holds OUT at VDD/2 with a voltage source and reads its current. With the default trapezoidal
+integration that current rang at twice the time step (about 30 ps), as large as a tap step, and the 50 %
+points read were meaningless. The bench now uses Gear integration, which removes the ringing. The whole-circuit
+benches read the port voltage and keep the default.
+
+Complementary converter outputs skewed over the corners
+-------------------------------------------------------
+
+The first drivers took the rising chains from FIRE and the falling chains from FIREB. The converter makes FIRE
+through its N pair and FIREB through its PMOS mirror, and FIREB led FIRE by about 70 ps at tt. The difference
+between a P and an N chain of the same slot then moved from 26 to 110 ps over the corners (steps bench, hand
+runs). Both chains of a slot now start from FIRE with a NAND2. A rising chain has three inverters after it and
+a falling chain two, so the two differ by one stage only, and the P against N chain delay moved to 26 to 55 ps,
+about 20 % of the chain at every corner.
+
+Slot 8 loaded by the enable latch
+---------------------------------
+
+FIRE of slot 8 also opens the enable latch, and that gate input made slot 8 about 12 ps later than the other
+slots. The latch takes a minimum-size input, and every other slot's FIRE carries a dummy gate of the same size.
+
+P steps later than N steps
+--------------------------
+
+With matched gate edges a P current step came 20 to 30 ps after an N step at tt (steps bench, hand runs). vgn
+sits near 1.1 V and vgp near 0.6 V, so a branch node moves by 0.5 to 0.6 V between cut-off and conduction, and
+the P nodes carry more capacitance. A closing switch first pulls its branch node the wrong way through its gate
+overlap before the node settles. The P chains are therefore sized faster than the N chains of the same slot,
+separately for branch switches and group switches, since the group nodes are larger. The figures after sizing
+are in the results table, and ``step_skew`` stays open.
+
+P fingers out of headroom at 1.62 V
+-----------------------------------
+
+With a 5 um P current device under two 5 um switches, the P replica drove vgp to ground at ss, 1.62 V, -40 C
+(0.5 mV, startup bench) and still delivered less than 200 uA. One finger alone with its gate at ground and its
+drain at 1.06 V (OUT 0.25 V above mid-supply) carried 120 uA at ss_cold and 152 uA at sf_hot (hand runs of one
+finger). The P finger is now an 8 um current device under 9 um switches, which carries 216 uA at ss_cold with its
+gate at ground, and vgp settles at 0.10 V there (0.50 V at tt). The P gates and their drivers grew by 1.8 times,
+and the port capacitance with them.

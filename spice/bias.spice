@@ -78,16 +78,16 @@ Xgnoff VGN enb VSSTX VSSTX sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd
 * P TAP REPLICA
 * An NMOS follower from the replica drain to VGP holds that drain near mid-supply, where the tap drains sit. A
 * diode-connected replica would see 1.5 V more drain-source voltage than a tap and set the P steps low.
-Xgpsw gp_s VSS gp_g VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ branch switch finger, held on
-Xgpgs gp_g VSS VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ group switch finger, held on
-Xgpdev gp_d VGP_SENSE gp_s VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ tap current device finger
+Xgpsw gp_s VSS gp_g VDD sky130_fd_pr__pfet_01v8 W=9 L=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ branch switch finger, held on
+Xgpgs gp_g VSS VDD VDD sky130_fd_pr__pfet_01v8 W=9 L=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ group switch finger, held on
+Xgpdev gp_d VGP_SENSE gp_s VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tap current device finger
 Xgpfol VDD gp_d VGP VSS sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ wide low-Vt follower puts the replica drain at 1.0 V
 Xgpfsw VGP BIAS_EN gp_f VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xgpf1 gp_f IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ three reference units, 60 uA pull-down of the follower
 Xgpf2 gp_f IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xgpf3 gp_f IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xgpsw0 gp_d BIAS_EN gp_k VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 mV at 200 uA
-Xgpk1 gp_k IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ ten reference units, 200 uA
+Xgpk1 gp_k IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ nine reference units, 180 uA; ten left the P lobes of a pulse about 5 % above the N lobes at tt
 Xgpk2 gp_k IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xgpk3 gp_k IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xgpk4 gp_k IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -96,7 +96,6 @@ Xgpk6 gp_k IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.5
 Xgpk7 gp_k IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xgpk8 gp_k IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xgpk9 gp_k IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xgpk10 gp_k IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xgpoff VGP BIAS_EN VDDTX VDDTX sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fills 10 pF in about 30 ns
 
 * START-UP BOOST
@@ -114,8 +113,8 @@ Xbnn1 boost_b BIAS_EN boost_m VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=
 Xbnn2 boost_m dly_b VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xbip boost boost_b VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 Xbin boost boost_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdts det_s VSS VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ tap switch finger
-Xdtd det VGP det_s VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ tap device finger, same VGP as the replica
+Xdts det_s VSS VDD VDD sky130_fd_pr__pfet_01v8 W=9 L=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ tap switch finger
+Xdtd det VGP det_s VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tap device finger, same VGP as the replica
 Xdtw det boost det_k VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small drop at 160 uA
 Xdtk1 det_k VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight tail fingers, trips at 80% of 200 uA
 Xdtk2 det_k VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

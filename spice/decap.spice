@@ -39,7 +39,8 @@ XCT33 VDDTX VSSTX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCT34 VDDTX VSSTX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * VGN TO VSSTX, 10.8 PF, AND VGP TO VDDTX, 18 PF
-* The P current devices have 5/3 of the N gate area, so vgp gets 5/3 of the capacitance and both sides droop alike.
+* vgp carries more decoupling than vgn because the P current devices have more gate area. 18 pF is 5/3 of vgn, short
+* of the 8/3 of the gate areas, so that the start-up boost can still settle vgp within 50 ns.
 XCN1 VGN VSSTX sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ static gates follow the tap rails
 XCN2 VGN VSSTX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCN3 VGN VSSTX sky130_fd_pr__cap_mim_m3_1 w=30 l=30

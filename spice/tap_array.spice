@@ -1,9 +1,10 @@
 * Per side two groups of three weighted branches. A branch is a current device at OUT with its gate at vgn or vgp,
 * over or under its own branch switch, and the three branch switches of a group reach the tap rail through one
 * group switch. A finger carries 200 uA, so 8, 16 and 6 fingers give steps of 0.267, 0.533 and 0.2 of the 6 mA
-* peak against the target's 0.261, 0.539 and 0.199. N fingers are 3 um and P fingers 5 um, the width that still
-* reaches 200 uA at ss, 1.62 V, -40 C with two switches in series. Every switch gate carries dummy fingers up to
-* 30, so all sixteen drivers see the load of a group switch.
+* peak against the target's 0.261, 0.539 and 0.199. N fingers are 3 um. A P finger is an 8 um current device
+* under 9 um switches, the smallest that still carries 200 uA at ss, 1.62 V, -40 C through two switches with OUT
+* 0.25 V above mid-supply and vgp above ground. Every switch gate carries dummy fingers up to 30, so all sixteen
+* drivers see the load of a group switch.
 
 .subckt tap_array OUT GN1 GP1 GN2 GP2 GN3 GP3 GN4 GP4 GN5 GP5 GN6 GP6 GN7 GP7 GN8 GP8 VGN VGP VDDTX VSSTX
 
@@ -26,22 +27,22 @@ XSN8 NB8 GN8 NGB VSSTX sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 
 XCN8 OUT VGN NB8 VSSTX sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
 
 * P GROUP A
-XSP4 PGA GP4 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3
-XSP1 PB1 GP1 PGA VDDTX sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XCP1 OUT VGP PB1 VDDTX sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XSP2 PB2 GP2 PGA VDDTX sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-XCP2 OUT VGP PB2 VDDTX sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-XSP3 PB3 GP3 PGA VDDTX sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XCP3 OUT VGP PB3 VDDTX sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XSP4 PGA GP4 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=270 l=0.15 nf=30 ad=39.15 as=41.76 pd=278.7 ps=297.3
+XSP1 PB1 GP1 PGA VDDTX sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9
+XCP1 OUT VGP PB1 VDDTX sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+XSP2 PB2 GP2 PGA VDDTX sky130_fd_pr__pfet_01v8 w=144 l=0.15 nf=16 ad=20.88 as=23.49 pd=148.6 ps=167.2
+XCP2 OUT VGP PB2 VDDTX sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
+XSP3 PB3 GP3 PGA VDDTX sky130_fd_pr__pfet_01v8 w=54 l=0.15 nf=6 ad=7.83 as=10.44 pd=55.74 ps=74.32
+XCP3 OUT VGP PB3 VDDTX sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
 
 * P GROUP B
-XSP5 PGB GP5 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3
-XSP6 PB6 GP6 PGB VDDTX sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XCP6 OUT VGP PB6 VDDTX sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XSP7 PB7 GP7 PGB VDDTX sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-XCP7 OUT VGP PB7 VDDTX sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-XSP8 PB8 GP8 PGB VDDTX sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XCP8 OUT VGP PB8 VDDTX sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XSP5 PGB GP5 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=270 l=0.15 nf=30 ad=39.15 as=41.76 pd=278.7 ps=297.3
+XSP6 PB6 GP6 PGB VDDTX sky130_fd_pr__pfet_01v8 w=54 l=0.15 nf=6 ad=7.83 as=10.44 pd=55.74 ps=74.32
+XCP6 OUT VGP PB6 VDDTX sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+XSP7 PB7 GP7 PGB VDDTX sky130_fd_pr__pfet_01v8 w=144 l=0.15 nf=16 ad=20.88 as=23.49 pd=148.6 ps=167.2
+XCP7 OUT VGP PB7 VDDTX sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
+XSP8 PB8 GP8 PGB VDDTX sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9
+XCP8 OUT VGP PB8 VDDTX sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 
 * GATE PADDING
 XDN1 VSSTX GN1 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=66 l=0.15 nf=22 ad=9.57 as=10.44 pd=72.38 ps=78.96
@@ -50,11 +51,11 @@ XDN3 VSSTX GN3 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=24 ad=10.44 as
 XDN6 VSSTX GN6 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=24 ad=10.44 as=11.31 pd=78.96 ps=85.54
 XDN7 VSSTX GN7 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=14 ad=6.09 as=6.96 pd=46.06 ps=52.64
 XDN8 VSSTX GN8 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=66 l=0.15 nf=22 ad=9.57 as=10.44 pd=72.38 ps=78.96
-XDP1 VDDTX GP1 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=110 l=0.15 nf=22 ad=15.95 as=17.4 pd=116.4 ps=127
-XDP2 VDDTX GP2 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=70 l=0.15 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
-XDP3 VDDTX GP3 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
-XDP6 VDDTX GP6 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
-XDP7 VDDTX GP7 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=70 l=0.15 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
-XDP8 VDDTX GP8 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=110 l=0.15 nf=22 ad=15.95 as=17.4 pd=116.4 ps=127
+XDP1 VDDTX GP1 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=198 l=0.15 nf=22 ad=28.71 as=31.32 pd=204.4 ps=223
+XDP2 VDDTX GP2 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=126 l=0.15 nf=14 ad=18.27 as=20.88 pd=130.1 ps=148.6
+XDP3 VDDTX GP3 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=216 l=0.15 nf=24 ad=31.32 as=33.93 pd=223 ps=241.5
+XDP6 VDDTX GP6 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=216 l=0.15 nf=24 ad=31.32 as=33.93 pd=223 ps=241.5
+XDP7 VDDTX GP7 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=126 l=0.15 nf=14 ad=18.27 as=20.88 pd=130.1 ps=148.6
+XDP8 VDDTX GP8 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=198 l=0.15 nf=22 ad=28.71 as=31.32 pd=204.4 ps=223
 
 .ends tap_array
