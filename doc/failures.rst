@@ -129,3 +129,82 @@ now held released through small devices while TAP_EN is low, and the first gate 
 the chain stands still. A masked edge now puts under 8 mV on the port (pulse_core alone), and the wake
 excursion was 13 to 16 mV at every corner. Before the first gate took TAP_EN, PD raised while CLK was low let the
 next edge run the chain into the half-forced REL and RELB, which put 50 mV on the port in the sleep window.
+
+P tap replica out of headroom at 1.62 V
+---------------------------------------
+
+With the group switch in series, the P tap replica (two 5 um switches and a 5 um current device) no longer
+reaches 200 uA at ss, 1.62 V, -40 C with its gate at VSS. vgp settles at 0.5 mV, the replica sink leaves
+saturation and the replica carries 144 uA against 194 uA in the N replica, and the VGP loop has no gain
+(-89 dB), so the startup bench read 638 ns and the stability bench finds no crossover there. At sf_hot vgp
+settles at 38 mV with the replica at its limit (194 uA against 205 uA), where 2 % of vgp is 0.75 mV. With two
+10 um switches vgp still settles at 43 mV at ss_cold (operating point of the bias cell). This is not fixed in
+the bias cell, because the replica copies a tap branch: the P branches of the output stage need more headroom
+(wider current devices or switches), and the replica will follow them.
+
+Bias too slow for a first pulse at 50 ns
+----------------------------------------
+
+From power-down the bias settled in 140 to 638 ns over the corners (289 ns at tt). The 18 pF on vgp was pulled
+down by the 60 uA sink of the follower, vgn (11 pF) charged at 220 uA and ended with a time constant of about
+17 ns, and vbp slewed at the 20 uA of the OTA into 2 pF. Each net now has its own start-up boost, timed from
+bias_en and described in the bias cell.
+
+Boost currents mirrored from IBIAS
+----------------------------------
+
+The first boost took its extra sinks from IBIAS. When they switched off, their drains fell and pulled IBIAS
+down by 33 mV through their gate-drain capacitance, and IBIAS needed about 10 ns to recover, so every mirror
+dipped at the end of the window and vgp rose 88 % above its value. vgp moves about 10 mV for every mV on IBIAS,
+because the P replica is limited by its switches (0.26 mS a finger at tt) while the sink follows IBIAS. Every
+boost current now comes from the PMOS mirror or from VBN. The window timer, which first discharged its
+capacitor through an IBIAS unit and still moved vgp by 8 mV when the ramp reached VSS, now charges it from a
+PMOS unit.
+
+OTA tail boost without effect
+-----------------------------
+
+A five-times OTA tail did not speed vbp up (11 mV/ns), because the OTA pair has less than 0.2 V of drain-source
+headroom and went into triode. A separate pull-up ended by a comparator replaced it. That comparator first had
+the same problem with standard-Vt loads and flipped 150 mV late, and its output could not fall below about
+1.2 V, so it has low-Vt loads and a second stage.
+
+Overshoot when the VGP loop catches a fast fall
+-----------------------------------------------
+
+With a pull-down that the P replica loop was to take over, vgp fell 66 % below its value and, after the release,
+rose 98 % above it. The replica drain charges only from the small excess current of a switch-limited replica,
+so the follower woke up late and then drove hard. The pull-down is now ended by a copy of the replica loaded to
+96 % of its current, and latched off, and a diode copy of the follower holds the replica drain one Vgs above
+vgp while vgp falls, so the loop takes over within its linear range.
+
+False trip of the VGP detector
+------------------------------
+
+At ff_hot the detector tripped 5 ns after bias_en, before its load from VBN was up, and the pull-down stopped
+with vgp at 1.6 V. The detector is now armed once a VBN tail finger beats 0.9 of a PMOS mirror unit, the armed
+state is latched because VBN dips when its own boost ends, and before that only a weaker pull-down acts.
+
+Latch race at the end of the window
+-----------------------------------
+
+The pull-down latch was first reset from BOOSTB, so when the window closed it briefly enabled the pull-down
+again and vgp dropped by 16 mV. It is now reset in power-down only. The help latch of vbp is set only while the
+detector is armed, and a dip of VBN first let the help run on, 11 % past the final value of vbp, so the armed
+state is now latched.
+
+Crowbar and leakage of the boost
+--------------------------------
+
+After the window, 20 uA flowed from the reset pull-up of the arming node through its VBN finger (691 uA became
+711 uA at tt), so the finger now has a switch. In power-down, standard-Vt PMOS switches and gate outputs of the
+boost added 1.5 uA at ff_hot. They are high-Vt, like every PMOS of the macro that is off in power-down, and the
+bias cell now draws 0.14 uA in power-down at ff_hot (0.95 uA before the boost).
+
+Boosted vgn off its final value
+-------------------------------
+
+The master of the vgn boost sees its own gate voltage as drain-source voltage, while its outputs see VDD minus
+vgn, so the boosted vgn lies 3.4 % low at ss_cold and 2.4 % high at ff_hot. After the window vgn settles with
+the time constant of the replica diode, which takes vgn to 2 % at 56 ns at ss_cold. A PMOS in the drain path of
+the master narrowed the spread only from 5.8 to 3.8 points and was not kept. This is open.
