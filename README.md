@@ -4,21 +4,27 @@ kutpulse is an impulse-radio UWB transmitter hard macro in SKY130 for a wireless
 rising edge of its 20 MHz pulse clock it puts a BPSK Gaussian monocycle on a 50 ohm antenna port, centred near
 4 GHz, and it sleeps and wakes through its own sequencer without disturbing that port.
 
-The output stage is a slope-weighted tap array. Eight push-pull tap pairs fire in turn, one per slot of an
-eight-stage MCML delay line, so the port current is a staircase that follows the slope of the target
-monocycle. Each tap is a switched current source whose static gate comes from a replica of the bench bias
-current, so a negative pulse mirrors a positive one. A release stage turns every tap off after the last step.
+The output stage is a slope-weighted tap array. Eight slots of an eight-stage MCML delay line each switch
+one tap pair, so the port current is a staircase that follows the slope of the target monocycle. Each side (P
+and N) has two groups of three weighted branches. A branch is a current device at OUT, whose gate sits at vgn
+or vgp from a replica of the bench current, in series with its own branch switch. The three branch switches of
+a group reach the tap rail through one group switch, and the group switches are the taps of slots 4 and 5. A
+positive pulse closes the P branches of group A in slots 1 to 3, opens the P group switch A in slot 4, closes the
+N group switch B in slot 5 and opens the N branches of group B in slots 6 to 8. A negative pulse does the same
+with the sides swapped. The staircase therefore returns to zero by itself, no current is ever cut against
+another, and the falling CLK edge re-arms every switch while no branch conducts.
 
 ```
-            +---------+ CKP/CKN +---------------------------+ D1..D9 +--------------+ GN1..8 +-----------+
- CLK ------>| clkbuf  |-------->| delay_line (9 MCML)       |------->| tap_driver x8|------->| tap_array |--> OUT
-            +---------+         +---------------------------+        | release      | GP1..8 | 8 P/N     |
-                 ^ BIAS_EN          ^ VBN VBP                        +--------------+        +-----------+
- IBIAS --> +-------------------------+                                  ^ TAP_EN POL_Q          ^ VGN VGP
-           | bias (mirrors, replica  |----------------------------------|-----------------------+
-           | loop, tap replicas)     |                     +-----------------------------+
-           +-------------------------+                     | sequencer (SystemVerilog)   |<-- PD MASK[2:0] POL CLK
-                 ^ BIAS_EN ----------------------------------+-----------------------------+
+            +---------+ CKP/CKN +----------------------+ D1..D8 +----------------------+ GN1..8 +--------------+
+ CLK ------>| clkbuf  |-------->| delay_line (8 MCML)  |------->| converters x8        |------->| tap_array    |--> OUT
+            +---------+         +----------------------+        | driver chains x16    | GP1..8 | 2 groups a   |
+                 ^ BIAS_EN          ^ VBN VBP                   | enable_latch         |        | side, 8/16/6 |
+ IBIAS --> +-------------------------+                          +----------------------+        +--------------+
+           | bias (mirrors, replica  |                            ^ TAP_EN POL_Q                  ^ VGN VGP
+           | loop, tap replicas,     |----------------------------|-------------------------------+
+           | start-up boost)         |                  +-----------------------------+
+           +-------------------------+                  | sequencer (SystemVerilog)   |<-- PD MASK[2:0] POL CLK
+                 ^ BIAS_EN -------------------------------+-----------------------------+
 ```
 
 ## Blocks
@@ -26,17 +32,18 @@ current, so a negative pulse mirrors a positive one. A release stage turns every
 | block | file | what it does |
 |---|---|---|
 | clkbuf | spice/clkbuf.spice | CLK pin to the complementary pair that starts the delay line, held low while BIAS_EN is low |
-| bias | spice/bias.spice | IBIAS diode and mirrors, a replica half-stage and OTA that set the MCML swing to 0.4 V through VBP, and the N and P tap replicas that set VGN and VGP for 200 uA a tap finger |
-| delay_line | spice/delay_line.spice, spice/mcml_stage.spice | nine MCML buffers of 110 uA, 28 to 30 ps a stage at tt (schematic run of pulse_core with the bias cell) |
-| tap_driver | spice/tap_driver.spice, spice/converter.spice | per slot a converter with complementary CMOS outputs, the polarity enables and one chain to each switch gate; the release acts in the last gate |
-| release | spice/release.spice | converter of the ninth stage and the REL and RELB buffers, held still while TAP_EN is low |
-| tap_array | spice/tap_array.spice | eight N and P branches of 8, 16, 6, 30, 30, 6, 16 and 8 fingers, each a current device at OUT under or over its switch |
-| decap | spice/decap.spice | 61 pF on the tap rails with a damping branch of 29 pF and 4 ohm, and 10.8 pF from VGN and VGP to the tap rails |
+| bias | spice/bias.spice | IBIAS diode and mirrors, a replica half-stage and OTA that set the MCML swing through VBP, the N and P tap replicas (current device under two switches) that set VGN and VGP, and a start-up boost that settles every bias net within 50 ns of BIAS_EN |
+| delay_line | spice/delay_line.spice, spice/mcml_stage.spice | eight MCML buffers of 110 uA, the eighth loaded by a dummy stage input |
+| converter | spice/converter.spice | MCML to CMOS, one per slot; both driver chains of a slot start from its FIRE output |
+| tap_driver | spice/tap_driver.spice | eight chain variants. A chain whose gate rises (N closing, P opening) is a NAND2 and three inverters, a chain whose gate falls is a NAND2 and two inverters, and the last stage runs on the tap rails. Chains that open a switch re-arm it through a weak last device in a few ns |
+| enable_latch | spice/enable_latch.spice | latches TAP_EN and POL_Q into the P and N enables while CKP and slot 8 are both low, so an enable changes only when every group is armed |
+| tap_array | spice/tap_array.spice | per side group A (8, 16, 6 fingers) and group B (6, 16, 8 fingers), each under a 30-finger group switch. N fingers are 3 um; a P finger is an 8 um current device under 9 um switches. Every switch gate is padded to 30 fingers |
+| decap | spice/decap.spice | 61 pF on the tap rails with a damping branch of 29 pF and 4 ohm, 10.8 pF from VGN to VSSTX and 18 pF from VGP to VDDTX |
 | sequencer | rtl/sequencer.sv | PD synchroniser, mask count, tap_en and pol_q on the falling edge, bias_en up at a rising edge and down one period after the tap register clears, and the latch that stops a pulse after PD rises while CLK is low |
 
-Every PMOS of the logic that is off in power-down is high-Vt, because a standard-Vt PMOS leaks 0.22 uA/um at
-ff, 1.98 V, 125 C (one device in ngspice with the kit's models). `doc/failures.rst` records each design failure met so far, with its cause and fix, and
-`doc/design_review.rst` the review of the plan.
+Every PMOS of the logic that is off in power-down is high-Vt, because a standard-Vt PMOS leaks about 0.2 uA/um at
+ff, 1.98 V, 125 C (one device in ngspice with the kit's models). `doc/failures.rst` records each design failure
+met, with its cause and fix, and `doc/design_review.rst` the review of the plan and of its amendments.
 
 ## Pins
 
