@@ -89,7 +89,7 @@ Xbnoff VBN enb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.5
 * REPLICA HALF-STAGE
 Xrload rep VBP_SENSE VDD VDD sky130_fd_pr__pfet_01v8 W=3.2 L=0.15 ad=0.93 as=0.93 pd=6.98 ps=6.98 $ MCML load
 Xrpair rep VDD rtail VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ MCML pair, held on
-Xrt1 rtail VBN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ MCML tail
+Xrt1 rtail VBN VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ MCML tail
 
 * SWING REFERENCE
 * A tail finger current through 20 kohm sets the 0.40 V swing below VDD.

@@ -11,6 +11,6 @@ XMD1 OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XMD2 OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * TAIL
-XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 110 uA, sets the 29 ps slot into the next stage and a converter; one finger, since fingered L = 0.5 devices bin badly
+XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 130 uA, sets the slot into the next stage and a converter; one finger, since fingered L = 0.5 devices bin badly
 
 .ends mcml_stage
