@@ -1,0 +1,298 @@
+import sys
+
+import klayout.db as db
+
+# SIZES
+# Widths are per finger in um, as in the schematic (w / nf).
+MCML_LOAD = 3.2
+MCML_PAIR = 2.0
+MCML_TAIL = (5.0, 0.5)
+FOLLOWER_SUPPLY = 5.5
+FOLLOWER = 2.0
+CONVERTER_SINK = (2.0, 0.5)
+CONVERTER_PAIR = 2.0
+CONVERTER_MIRROR = 1.0
+IDLE = 0.42
+INVERTER_A = (0.8, 3.0)
+INVERTER_B = (0.5, 1.6)
+
+# LAYERS
+NWELL, DIFF, TAP, POLY, LICON, NPC = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (95, 20)
+NSDM, PSDM, LVTN, HVTP, POLYRES, SUBCUT = (93, 44), (94, 20), (125, 44), (78, 44), (66, 13), (81, 53)
+LI, MCON, MET1, VIA1, MET2, VIA2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44)
+MET3, VIA3, MET4, CAPM = (70, 20), (70, 44), (71, 20), (89, 44)
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+
+# RULES, NM
+SD = 500            # source or drain stripe between gates
+CUT = 170           # licon and mcon
+GATE_GAP = 200      # diffusion to gate bar
+BAR = 340
+HEAD = 650          # last stripe to gate contact
+DEVICE_GAP = 400    # gate contact to the next device
+TRACK = 300
+TRACK_PITCH = 600
+STRIPE = 290        # met1 over a source or drain
+STUB3 = 330         # met3 stub of a P terminal
+TAP_TOP = -410
+TAP_W = 290
+RAIL = (-800, -310)
+ROW_BOTTOM = -825
+
+layout = db.Layout()
+layout.dbu = 0.001
+
+
+def layer(spec):
+    return layout.layer(*spec)
+
+
+def box(cell, spec, x1, y1, x2, y2):
+    cell.shapes(layer(spec)).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def label(cell, spec, text, x, y):
+    cell.shapes(layer(LABEL[spec])).insert(db.Text(text, db.Trans(x, y)))
+
+
+def nm(um):
+    return int(round(um * 1000 / 5)) * 5
+
+
+def cuts(cell, spec, x, y1, y2, pitch, size=CUT):
+    """A column of square cuts centred on x, as many as fit between y1 and y2."""
+    count = max(1, (y2 - y1 - size) // pitch + 1)
+    start = (y1 + y2) // 2 - ((count - 1) * pitch) // 2 - size // 2
+    for index in range(count):
+        bottom = start + index * pitch
+        box(cell, spec, x - size // 2, bottom, x + size // 2, bottom + size)
+    return start, start + (count - 1) * pitch + size
+
+
+def via1(cell, x, y):
+    box(cell, VIA1, x - 75, y - 75, x + 75, y + 75)
+
+
+def via2(cell, x, y):
+    box(cell, VIA2, x - 100, y - 100, x + 100, y + 100)
+
+
+def via3(cell, x, y):
+    box(cell, VIA3, x - 100, y - 100, x + 100, y + 100)
+
+
+def up_to_met3(cell, x, y):
+    """met1 to met3 at one point, for a P terminal that leaves its row on met3."""
+    via1(cell, x, y)
+    box(cell, MET2, x - 140, y - 185, x + 140, y + 185)
+    via2(cell, x, y)
+    box(cell, MET3, x - STUB3 // 2, y - 165, x + STUB3 // 2, y + 165)
+
+
+# DEVICES
+class Device:
+    def __init__(self, name, kind, width, length=0.15, fingers=1, d="", g="", s="", flavour="", source_first=True):
+        self.name, self.kind, self.flavour = name, kind, flavour
+        self.w, self.l, self.nf = nm(width), nm(length), fingers
+        self.d, self.g, self.s = d, g, s
+        self.source_first = source_first
+
+    @property
+    def nets(self):
+        first, second = (self.s, self.d) if self.source_first else (self.d, self.s)
+        return [first if index % 2 == 0 else second for index in range(self.nf + 1)]
+
+    @property
+    def span(self):
+        return (self.nf + 1) * SD + self.nf * self.l - SD // 2 + HEAD + DEVICE_GAP
+
+
+class Tie:
+    """A rail brought into the channel where a device needs it."""
+
+    def __init__(self, net):
+        self.name, self.net, self.span = f"tie_{net}", net, 650
+
+
+def draw_device(cell, device, x0, rail, top, terminals):
+    """One device of a row whose channel lies above, with the diffusion from y = 0 to w."""
+    w, pitch = device.w, SD + device.l
+    right = x0 + (device.nf + 1) * SD + device.nf * device.l
+    box(cell, DIFF, x0, 0, right, w)
+    for index, net in enumerate(device.nets):
+        x = x0 + index * pitch + SD // 2
+        low, high = cuts(cell, LICON, x, 60, w - 60, 340)
+        box(cell, LI, x - 85, low - 80, x + 85, high + 80)
+        mlow, mhigh = cuts(cell, MCON, x, low, high, 360)
+        if net == rail:
+            box(cell, MET1, x - STRIPE // 2, RAIL[0], x + STRIPE // 2, mhigh + 60)
+        else:
+            box(cell, MET1, x - STRIPE // 2, mlow - 60, x + STRIPE // 2, top)
+            terminals.append((x, net))
+    bar = w + GATE_GAP
+    xg = right - SD // 2 + HEAD
+    for index in range(device.nf):
+        x = x0 + SD + index * pitch
+        box(cell, POLY, x, -130, x + device.l, bar + BAR)
+    box(cell, POLY, x0 + SD, bar, xg + 165, bar + BAR)
+    yc = bar + BAR // 2
+    box(cell, LICON, xg - 85, yc - 85, xg + 85, yc + 85)
+    box(cell, NPC, xg - 185, yc - 185, xg + 185, yc + 185)
+    box(cell, LI, xg - 85, yc - 170, xg + 85, yc + 170)
+    box(cell, MCON, xg - 85, yc - 85, xg + 85, yc + 85)
+    box(cell, MET1, xg - STRIPE // 2, yc - 145, xg + STRIPE // 2, top)
+    terminals.append((xg, device.g))
+    mark = {"lvt": LVTN, "hvt": HVTP}.get(device.flavour)
+    if mark:
+        box(cell, mark, x0 - 180, -180, right + 180, w + 180)
+    return right
+
+
+def row_width(parts):
+    return 400 + sum(part.span for part in parts)
+
+
+def row(name, kind, parts, rail, width):
+    """A cell of devices in one row, channel side up, rail and well tap below. Returns the cell, its terminals and top."""
+    cell = layout.create_cell(name)
+    top = max([part.w for part in parts if isinstance(part, Device)] + [0]) + GATE_GAP + BAR + 300
+    terminals, x, right = [], 400, 0
+    for part in parts:
+        if isinstance(part, Tie):
+            xc = x + 325
+            box(cell, MET1, xc - STRIPE // 2, RAIL[0], xc + STRIPE // 2, top)
+            terminals.append((xc, part.net))
+        else:
+            right = draw_device(cell, part, x, rail, top, terminals)
+        x += part.span
+    # tap and rail
+    box(cell, TAP, 200, TAP_TOP - TAP_W, width - 200, TAP_TOP)
+    box(cell, LI, 200, TAP_TOP - TAP_W + 60, width - 200, TAP_TOP - 60)
+    for xc in range(410, width - 405, 340):
+        box(cell, LICON, xc - 85, TAP_TOP - TAP_W // 2 - 85, xc + 85, TAP_TOP - TAP_W // 2 + 85)
+    for xc in range(400, width - 400, 360):
+        box(cell, MCON, xc - 85, TAP_TOP - TAP_W // 2 - 85, xc + 85, TAP_TOP - TAP_W // 2 + 85)
+    box(cell, MET1, 0, RAIL[0], width, RAIL[1])
+    tall = max([part.w for part in parts if isinstance(part, Device)] + [0])
+    if kind == "n":
+        box(cell, NSDM, 0, -125, width, tall + 125)
+        box(cell, PSDM, 0, ROW_BOTTOM, width, TAP_TOP + 125)
+    else:
+        box(cell, PSDM, 0, -125, width, tall + 125)
+        box(cell, NSDM, 0, ROW_BOTTOM, width, TAP_TOP + 125)
+        box(cell, NWELL, 0, ROW_BOTTOM - 100, width, tall + 300)
+    if kind == "p":
+        for xt, _ in terminals:
+            up_to_met3(cell, xt, top - 200)
+    return cell, terminals, top, width
+
+
+# STRIP CELLS
+class Strip:
+    """An N row under a channel of met2 tracks under a mirrored P row, one track a net.
+
+    N terminals reach their tracks on met1 and P terminals on met3, so the two never cross.
+    """
+
+    def __init__(self, name, n_parts, p_parts, tracks, rails=("VSS", "VDD"), ports=(), left=(), right=(), width=0):
+        self.cell = layout.create_cell(name)
+        self.width = max(row_width(n_parts), row_width(p_parts), width)
+        ncell, nterm, ntop, _ = row(f"{name}_n", "n", n_parts, rails[0], self.width)
+        pcell, pterm, ptop, _ = row(f"{name}_p", "p", p_parts, rails[1], self.width)
+        self.track_y = {net: ntop + 450 + index * TRACK_PITCH for index, net in enumerate(tracks)}
+        channel_top = ntop + 150 + len(tracks) * TRACK_PITCH + 150
+        self.cell.insert(db.CellInstArray(ncell.cell_index(), db.Trans(0, 0)))
+        self.cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans(db.Trans.M0, 0, channel_top + ptop)))
+        self.height_top = channel_top + ptop - ROW_BOTTOM
+        self.bottom = ROW_BOTTOM
+        spans = {net: [] for net in tracks}
+        for x, net in nterm:
+            y = self.track_y[net]
+            box(self.cell, MET1, x - STRIPE // 2, ntop - 10, x + STRIPE // 2, y + 160)
+            via1(self.cell, x, y)
+            spans[net].append(x)
+        for x, net in pterm:
+            y = self.track_y[net]
+            box(self.cell, MET3, x - STUB3 // 2, channel_top + 200, x + STUB3 // 2, y - 185)
+            via2(self.cell, x, y)
+            spans[net].append(x)
+        self.ends = {}
+        for net, xs in spans.items():
+            low = 0 if net in left else min(xs) - 250
+            high = self.width if net in right else max(xs) + 250
+            y = self.track_y[net]
+            box(self.cell, MET2, low, y - TRACK // 2, high, y + TRACK // 2)
+            self.ends[net] = (low, high)
+        for net in [net for net in ports if net in self.ends]:
+            low, high = self.ends[net]
+            label(self.cell, MET2, net, (low + high) // 2, self.track_y[net])
+        self.rail_y = {rails[0]: sum(RAIL) // 2, rails[1]: channel_top + ptop - sum(RAIL) // 2}
+        for net in ports:
+            if net in self.rail_y:
+                label(self.cell, MET1, net, self.width // 2, self.rail_y[net])
+
+
+# MCML STAGE
+def mcml_stage():
+    n_parts = [
+        Device("XMD1", "n", MCML_PAIR, d="OUTN", g="INP", s="TAIL"),
+        Device("XMD2", "n", MCML_PAIR, d="OUTP", g="INN", s="TAIL"),
+        Device("XMT", "n", MCML_TAIL[0], MCML_TAIL[1], d="TAIL", g="VBN", s="VSS"),
+    ]
+    p_parts = [
+        Device("XML1", "p", MCML_LOAD, d="OUTN", g="VBP", s="VDD"),
+        Device("XML2", "p", MCML_LOAD, d="OUTP", g="VBP", s="VDD"),
+    ]
+    tracks = ["INP", "INN", "TAIL", "OUTN", "OUTP", "VBN", "VBP"]
+    return Strip("mcml_stage", n_parts, p_parts, tracks, ports=["INP", "INN", "OUTP", "OUTN", "VBN", "VBP", "VDD", "VSS"],
+                 left=["INP", "INN", "VBN", "VBP"], right=["OUTP", "OUTN", "VBN", "VBP"])
+
+
+# CONVERTER
+def converter():
+    sink, tail = CONVERTER_SINK
+    n_parts = [
+        Device("XPS1", "n", IDLE, d="SP", g="BIAS_ENB", s="VSS"),
+        Device("XFS1", "n", sink, tail, d="SP", g="VBN", s="VSS"),
+        Device("XF1", "n", FOLLOWER, d="SP", g="INP", s="FD", flavour="lvt"),
+        Device("XF2", "n", FOLLOWER, d="SN", g="INN", s="FD", flavour="lvt"),
+        Device("XFS2", "n", sink, tail, d="SN", g="VBN", s="VSS"),
+        Device("XPS2", "n", IDLE, d="SN", g="BIAS_ENB", s="VSS"),
+        Device("XAT", "n", sink, tail, d="TA", g="VBN", s="VSS"),
+        Device("XA1", "n", CONVERTER_PAIR, d="MA", g="SN", s="TA", flavour="lvt"),
+        Device("XA2", "n", CONVERTER_PAIR, d="OA", g="SP", s="TA", flavour="lvt"),
+        Device("XIA1", "n", INVERTER_A[0], d="FIRE", g="OA", s="VSS"),
+        Device("XBT", "n", sink, tail, d="TB", g="VBN", s="VSS"),
+        Device("XB1", "n", CONVERTER_PAIR, d="MB", g="SP", s="TB", flavour="lvt"),
+        Device("XB2", "n", CONVERTER_PAIR, d="OB", g="SN", s="TB", flavour="lvt"),
+        Device("XPB", "n", IDLE, d="OB", g="BIAS_ENB", s="VSS"),
+        Device("XIB1", "n", INVERTER_B[0], d="FIREB", g="OB", s="VSS"),
+    ]
+    p_parts = [
+        Device("XFD", "p", FOLLOWER_SUPPLY, d="FD", g="BIAS_ENB", s="VDD", flavour="hvt"),
+        Device("XA3", "p", CONVERTER_MIRROR, d="MA", g="MA", s="VDD"),
+        Device("XA4", "p", CONVERTER_MIRROR, d="OA", g="MA", s="VDD"),
+        Device("XPA", "p", IDLE, d="OA", g="BIAS_EN", s="VDD"),
+        Device("XIA2", "p", INVERTER_A[1], d="FIRE", g="OA", s="VDD"),
+        Device("XB3", "p", CONVERTER_MIRROR, d="MB", g="MB", s="VDD"),
+        Device("XB4", "p", CONVERTER_MIRROR, d="OB", g="MB", s="VDD"),
+        Device("XIB2", "p", INVERTER_B[1], d="FIREB", g="OB", s="VDD"),
+    ]
+    tracks = ["INP", "INN", "FD", "SP", "SN", "TA", "TB", "MA", "MB", "OA", "OB", "FIRE", "FIREB", "VBN", "BIAS_EN", "BIAS_ENB"]
+    ports = ["INP", "INN", "FIRE", "FIREB", "VBN", "BIAS_EN", "BIAS_ENB", "VDD", "VSS"]
+    return Strip("converter", n_parts, p_parts, tracks, ports=ports, left=["INP", "INN", "VBN", "BIAS_EN", "BIAS_ENB"],
+                 right=["FIRE", "FIREB", "VBN", "BIAS_EN", "BIAS_ENB"])
+
+
+# TOP
+def main(path):
+    stage = mcml_stage()
+    slot = converter()
+    top = layout.create_cell("pulse_core")
+    top.insert(db.CellInstArray(stage.cell.cell_index(), db.Trans(0, 0)))
+    top.insert(db.CellInstArray(slot.cell.cell_index(), db.Trans(0, -30000)))
+    layout.write(path)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])
