@@ -284,6 +284,94 @@ def converter():
                  right=["FIRE", "FIREB", "VBN", "BIAS_EN", "BIAS_ENB"])
 
 
+# DECOUPLING
+# T: tap rails, D: damping, N: vgn, P: vgp, as top plate over bottom plate. Each net is one connected region.
+MIM_UNIT = 30.0
+MIM_PITCH = 32.0
+DECAP_MAP = [
+    "TTTTTTTTTTT",
+    "TTTTTTTTTTT",
+    "TTTTTTTTTTD",
+    "TDDDDDDDDDD",
+    "TDDDDDNNNNN",
+    "PPPPPPPPPPN",
+]
+DECAP_PLATES = {"T": ("VDDTX", "VSSTX"), "D": ("DAMP", "VSSTX"), "N": ("VGN", "VSSTX"), "P": ("VDDTX", "VGP")}
+DAMPING_RESISTOR = (12.0, 1.0)
+
+
+def poly_resistor(cell, x0, y0, width, length):
+    """Vertical res_generic_po, body from y0 to y0 + length; returns the met4 pads' boxes, top end first."""
+    w, l = nm(width), nm(length)
+    box(cell, POLY, x0, y0 - 700, x0 + w, y0 + l + 700)
+    box(cell, POLYRES, x0, y0, x0 + w, y0 + l)
+    pads = []
+    for yc in (y0 + l + 350, y0 - 350):
+        box(cell, NPC, x0 - 100, yc - 200, x0 + w + 100, yc + 200)
+        for xc in range(x0 + 250, x0 + w - 249, 340):
+            box(cell, LICON, xc - 85, yc - 85, xc + 85, yc + 85)
+        box(cell, LI, x0 + 80, yc - 85, x0 + w - 80, yc + 85)
+        for xc in range(x0 + 250, x0 + w - 249, 360):
+            box(cell, MCON, xc - 85, yc - 85, xc + 85, yc + 85)
+        box(cell, MET1, x0 + 50, yc - 150, x0 + w - 50, yc + 150)
+        for xc in range(x0 + 300, x0 + w - 299, 400):
+            via1(cell, xc, yc)
+            via2(cell, xc, yc)
+            via3(cell, xc, yc)
+        box(cell, MET2, x0 + 50, yc - 185, x0 + w - 50, yc + 185)
+        box(cell, MET3, x0 + 50, yc - 185, x0 + w - 50, yc + 185)
+        pads.append((x0, yc - 200, x0 + w, yc + 200))
+    return pads
+
+
+def decap():
+    cell = layout.create_cell("decap")
+    unit, pitch = nm(MIM_UNIT), nm(MIM_PITCH)
+    rows = len(DECAP_MAP)
+    place = {}
+    for r, line in enumerate(DECAP_MAP):
+        for c, kind in enumerate(line):
+            place[r, c] = (c * pitch, (rows - 1 - r) * pitch, kind)
+    for (r, c), (x, y, kind) in place.items():
+        box(cell, CAPM, x, y, x + unit, y + unit)
+        box(cell, MET3, x - 300, y - 300, x + unit + 300, y + unit + 300)
+        box(cell, MET4, x, y, x + unit, y + unit)
+        for xc in range(x + 750, x + unit - 500, 1500):
+            for yc in range(y + 750, y + unit - 500, 1500):
+                via3(cell, xc, yc)
+        for neighbour in ((r, c + 1), (r + 1, c)):
+            if neighbour not in place:
+                continue
+            x2, y2, other = place[neighbour]
+            gap = (x + unit, y, x2, y + unit) if neighbour[1] > c else (x, y2 + unit, x + unit, y)
+            if DECAP_PLATES[kind][0] == DECAP_PLATES[other][0]:
+                box(cell, MET4, *gap)
+            if DECAP_PLATES[kind][1] == DECAP_PLATES[other][1]:
+                box(cell, MET3, gap[0] - 300, gap[1] - 300, gap[2] + 300, gap[3] + 300)
+    # tap rail bus on the left
+    width, height = len(DECAP_MAP[0]) * pitch - (pitch - unit), rows * pitch - (pitch - unit)
+    box(cell, MET4, -4000, 0, -1000, height)
+    for (r, c), (x, y, kind) in place.items():
+        if c == 0 and DECAP_PLATES[kind][0] == "VDDTX":
+            box(cell, MET4, -1000, y, x, y + unit)
+    # damping resistor beside the last column, between a tap rail unit and a damping unit
+    rail_x, rail_y, _ = place[1, len(DECAP_MAP[0]) - 1]
+    damp_x, damp_y, _ = place[2, len(DECAP_MAP[0]) - 1]
+    resistor_x = width + 2000
+    top_pad, bottom_pad = poly_resistor(cell, resistor_x, rail_y - 1500, *DAMPING_RESISTOR)
+    box(cell, MET4, rail_x + unit, rail_y, top_pad[2], rail_y + 3000)
+    box(cell, MET4, top_pad[0], top_pad[1], top_pad[2], rail_y + 3000)
+    box(cell, MET4, damp_x + unit, damp_y + unit - 3000, bottom_pad[2], damp_y + unit)
+    box(cell, MET4, bottom_pad[0], damp_y + unit - 3000, bottom_pad[2], bottom_pad[3])
+    label(cell, MET4, "VDDTX", -2500, height // 2)
+    label(cell, MET3, "VSSTX", place[0, 0][0] + unit // 2, place[0, 0][1] - 200)
+    vgn_x, vgn_y, _ = place[rows - 1, len(DECAP_MAP[0]) - 1]
+    label(cell, MET4, "VGN", vgn_x + unit // 2, vgn_y + unit // 2)
+    vgp_x, vgp_y, _ = place[rows - 1, 0]
+    label(cell, MET3, "VGP", vgp_x + unit // 2, vgp_y - 200)
+    return cell
+
+
 # TOP
 def main(path):
     stage = mcml_stage()
@@ -291,6 +379,7 @@ def main(path):
     top = layout.create_cell("pulse_core")
     top.insert(db.CellInstArray(stage.cell.cell_index(), db.Trans(0, 0)))
     top.insert(db.CellInstArray(slot.cell.cell_index(), db.Trans(0, -30000)))
+    top.insert(db.CellInstArray(decap().cell_index(), db.Trans(0, -300000)))
     layout.write(path)
 
 
