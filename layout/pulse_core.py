@@ -15,6 +15,9 @@ CONVERTER_MIRROR = 1.0
 IDLE = 0.42
 INVERTER_A = (0.8, 3.0)
 INVERTER_B = (0.5, 1.6)
+TAP_FINGER = {"n": 3.0, "p": 5.0}
+TAP_BRANCHES = {"A": (8, 16, 6), "B": (6, 16, 8)}
+TAP_UNITS = 30
 
 # LAYERS
 NWELL, DIFF, TAP, POLY, LICON, NPC = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (95, 20)
@@ -148,70 +151,77 @@ def draw_device(cell, device, x0, rail, top, terminals):
     return right
 
 
-def row_width(parts):
-    return 400 + sum(part.span for part in parts)
+def row_width(parts, start=400):
+    return start + sum(part.span for part in parts)
 
 
-def row(name, kind, parts, rail, width):
-    """A cell of devices in one row, channel side up, rail and well tap below. Returns the cell, its terminals and top."""
+class Row:
+    def __init__(self, cell, terminals, top, rail=sum(RAIL) // 2):
+        self.cell, self.terminals, self.top, self.rail = cell, terminals, top, rail
+
+
+def well_and_tap(cell, kind, width, low, high, rail_base=0):
+    """Tap, rail and implants of a row whose devices lie between low and high, rail below rail_base."""
+    tap_top = rail_base + TAP_TOP
+    box(cell, TAP, 200, tap_top - TAP_W, width - 200, tap_top)
+    box(cell, LI, 200, tap_top - TAP_W + 60, width - 200, tap_top - 60)
+    yc = tap_top - TAP_W // 2
+    for xc in range(410, width - 405, 340):
+        box(cell, LICON, xc - 85, yc - 85, xc + 85, yc + 85)
+    for xc in range(410, width - 405, 360):
+        box(cell, MCON, xc - 85, yc - 85, xc + 85, yc + 85)
+    box(cell, MET1, 0, rail_base + RAIL[0], width, rail_base + RAIL[1])
+    device_implant, tap_implant = (NSDM, PSDM) if kind == "n" else (PSDM, NSDM)
+    box(cell, device_implant, 0, low - 125, width, high + 125)
+    box(cell, tap_implant, 0, rail_base + ROW_BOTTOM, width, tap_top + 125)
+    if kind == "p":
+        box(cell, NWELL, 0, rail_base + ROW_BOTTOM - 100, width, high + 300)
+
+
+def device_row(name, kind, parts, rail, width, raised=False, start=400, base=0):
+    """Devices in one row, channel side up, rail and well tap below. Raised rows bring every terminal up to met3."""
     cell = layout.create_cell(name)
-    top = max([part.w for part in parts if isinstance(part, Device)] + [0]) + GATE_GAP + BAR + 300
-    terminals, x, right = [], 400, 0
+    tall = max([part.w for part in parts if isinstance(part, Device)] + [0])
+    top = max(tall + GATE_GAP + BAR + 300, base)
+    terminals, x = [], start
     for part in parts:
         if isinstance(part, Tie):
             xc = x + 325
             box(cell, MET1, xc - STRIPE // 2, RAIL[0], xc + STRIPE // 2, top)
             terminals.append((xc, part.net))
         else:
-            right = draw_device(cell, part, x, rail, top, terminals)
+            draw_device(cell, part, x, rail, top, terminals)
         x += part.span
-    # tap and rail
-    box(cell, TAP, 200, TAP_TOP - TAP_W, width - 200, TAP_TOP)
-    box(cell, LI, 200, TAP_TOP - TAP_W + 60, width - 200, TAP_TOP - 60)
-    for xc in range(410, width - 405, 340):
-        box(cell, LICON, xc - 85, TAP_TOP - TAP_W // 2 - 85, xc + 85, TAP_TOP - TAP_W // 2 + 85)
-    for xc in range(400, width - 400, 360):
-        box(cell, MCON, xc - 85, TAP_TOP - TAP_W // 2 - 85, xc + 85, TAP_TOP - TAP_W // 2 + 85)
-    box(cell, MET1, 0, RAIL[0], width, RAIL[1])
-    tall = max([part.w for part in parts if isinstance(part, Device)] + [0])
-    if kind == "n":
-        box(cell, NSDM, 0, -125, width, tall + 125)
-        box(cell, PSDM, 0, ROW_BOTTOM, width, TAP_TOP + 125)
-    else:
-        box(cell, PSDM, 0, -125, width, tall + 125)
-        box(cell, NSDM, 0, ROW_BOTTOM, width, TAP_TOP + 125)
-        box(cell, NWELL, 0, ROW_BOTTOM - 100, width, tall + 300)
-    if kind == "p":
+    well_and_tap(cell, kind, width, 0, tall)
+    if raised:
         for xt, _ in terminals:
             up_to_met3(cell, xt, top - 200)
-    return cell, terminals, top, width
+    return Row(cell, terminals, top)
 
 
 # STRIP CELLS
 class Strip:
-    """An N row under a channel of met2 tracks under a mirrored P row, one track a net.
+    """A lower row under a channel of met2 tracks under a mirrored upper row, one track a net.
 
-    N terminals reach their tracks on met1 and P terminals on met3, so the two never cross.
+    Lower terminals reach their tracks on met1 and upper terminals on met3, so the two never cross.
     """
 
-    def __init__(self, name, n_parts, p_parts, tracks, rails=("VSS", "VDD"), ports=(), left=(), right=(), width=0):
-        self.cell = layout.create_cell(name)
-        self.width = max(row_width(n_parts), row_width(p_parts), width)
-        ncell, nterm, ntop, _ = row(f"{name}_n", "n", n_parts, rails[0], self.width)
-        pcell, pterm, ptop, _ = row(f"{name}_p", "p", p_parts, rails[1], self.width)
-        self.track_y = {net: ntop + 450 + index * TRACK_PITCH for index, net in enumerate(tracks)}
-        channel_top = ntop + 150 + len(tracks) * TRACK_PITCH + 150
-        self.cell.insert(db.CellInstArray(ncell.cell_index(), db.Trans(0, 0)))
-        self.cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans(db.Trans.M0, 0, channel_top + ptop)))
-        self.height_top = channel_top + ptop - ROW_BOTTOM
+    def __init__(self, name, lower, upper, tracks, width, ports=(), left=(), right=(), rails=("VSS", "VDD")):
+        self.cell, self.width = layout.create_cell(name), width
+        self.track_y = {net: lower.top + 450 + index * TRACK_PITCH for index, net in enumerate(tracks)}
+        channel_top = lower.top + 300 + len(tracks) * TRACK_PITCH
+        self.cell.insert(db.CellInstArray(lower.cell.cell_index(), db.Trans(0, 0)))
+        self.cell.insert(db.CellInstArray(upper.cell.cell_index(), db.Trans(db.Trans.M0, 0, channel_top + upper.top)))
+        self.top = channel_top + upper.top - ROW_BOTTOM
         self.bottom = ROW_BOTTOM
+        self.channel = (lower.top, channel_top)
         spans = {net: [] for net in tracks}
-        for x, net in nterm:
+        for x, net in lower.terminals:
             y = self.track_y[net]
-            box(self.cell, MET1, x - STRIPE // 2, ntop - 10, x + STRIPE // 2, y + 160)
+            box(self.cell, MET1, x - STRIPE // 2, lower.top - 10, x + STRIPE // 2, y + 160)
             via1(self.cell, x, y)
             spans[net].append(x)
-        for x, net in pterm:
+        for x, net in upper.terminals:
             y = self.track_y[net]
             box(self.cell, MET3, x - STUB3 // 2, channel_top + 200, x + STUB3 // 2, y - 185)
             via2(self.cell, x, y)
@@ -219,17 +229,26 @@ class Strip:
         self.ends = {}
         for net, xs in spans.items():
             low = 0 if net in left else min(xs) - 250
-            high = self.width if net in right else max(xs) + 250
+            high = width if net in right else max(xs) + 250
             y = self.track_y[net]
             box(self.cell, MET2, low, y - TRACK // 2, high, y + TRACK // 2)
             self.ends[net] = (low, high)
-        for net in [net for net in ports if net in self.ends]:
-            low, high = self.ends[net]
-            label(self.cell, MET2, net, (low + high) // 2, self.track_y[net])
-        self.rail_y = {rails[0]: sum(RAIL) // 2, rails[1]: channel_top + ptop - sum(RAIL) // 2}
+        self.rail_y = {rails[0]: lower.rail, rails[1]: channel_top + upper.top - upper.rail}
+        self.rails = (lower.rail, channel_top + upper.top - upper.rail)
         for net in ports:
-            if net in self.rail_y:
-                label(self.cell, MET1, net, self.width // 2, self.rail_y[net])
+            if net in self.ends:
+                low, high = self.ends[net]
+                label(self.cell, MET2, net, (low + high) // 2, self.track_y[net])
+            elif net in self.rail_y:
+                label(self.cell, MET1, net, width // 2, self.rail_y[net])
+
+
+def strip(name, n_parts, p_parts, tracks, rails=("VSS", "VDD"), width=0, margin=0, base=0, **options):
+    """A strip of N devices under P devices; margin leaves a lane free of devices at the right end."""
+    width = max(row_width(n_parts), row_width(p_parts), width - margin) + margin
+    lower = device_row(f"{name}_n", "n", n_parts, rails[0], width, base=base)
+    upper = device_row(f"{name}_p", "p", p_parts, rails[1], width, raised=True)
+    return Strip(name, lower, upper, tracks, width, rails=rails, **options)
 
 
 # MCML STAGE
@@ -244,7 +263,7 @@ def mcml_stage():
         Device("XML2", "p", MCML_LOAD, d="OUTP", g="VBP", s="VDD"),
     ]
     tracks = ["INP", "INN", "TAIL", "OUTN", "OUTP", "VBN", "VBP"]
-    return Strip("mcml_stage", n_parts, p_parts, tracks, ports=["INP", "INN", "OUTP", "OUTN", "VBN", "VBP", "VDD", "VSS"],
+    return strip("mcml_stage", n_parts, p_parts, tracks, ports=["INP", "INN", "OUTP", "OUTN", "VBN", "VBP", "VDD", "VSS"],
                  left=["INP", "INN", "VBN", "VBP"], right=["OUTP", "OUTN", "VBN", "VBP"])
 
 
@@ -280,8 +299,136 @@ def converter():
     ]
     tracks = ["INP", "INN", "FD", "SP", "SN", "TA", "TB", "MA", "MB", "OA", "OB", "FIRE", "FIREB", "VBN", "BIAS_EN", "BIAS_ENB"]
     ports = ["INP", "INN", "FIRE", "FIREB", "VBN", "BIAS_EN", "BIAS_ENB", "VDD", "VSS"]
-    return Strip("converter", n_parts, p_parts, tracks, ports=ports, left=["INP", "INN", "VBN", "BIAS_EN", "BIAS_ENB"],
+    return strip("converter", n_parts, p_parts, tracks, ports=ports, left=["INP", "INN", "VBN", "BIAS_EN", "BIAS_ENB"],
                  right=["FIRE", "FIREB", "VBN", "BIAS_EN", "BIAS_ENB"])
+
+
+# TAP ARRAY
+# Branch of each unit finger, mirrored about the middle of the group so that every branch has its centroid there.
+TAP_ORDER = {"A": "212321221232123", "B": "232123223212321"}
+BUS_PITCH = 600
+
+
+def centroid_order(half):
+    order = [int(branch) - 1 for branch in half]
+    return order[::-1] + order
+
+
+def tap_units(name, kind, branches, dummies, nets, width, start):
+    """Unit fingers of one group: group node, branch switch, branch node, current device, OUT, and back.
+
+    The branch switch gates leave the diffusion on the side away from the channel and reach their buses on li1, over
+    a row of dummy fingers that pad every switch gate to the load of a group switch.
+    """
+    cell = layout.create_cell(name)
+    w, l, pitch = nm(TAP_FINGER[kind]), 150, SD + 150
+    order = centroid_order(TAP_ORDER[branches])
+    sd_nets, gates = [nets["group"]], []
+    for index, branch in enumerate(order):
+        middle = nets["branch"][branch]
+        if index % 2 == 0:
+            sd_nets += [middle, nets["out"]]
+            gates += [("switch", branch), ("bias", None)]
+        else:
+            sd_nets += [middle, nets["group"]]
+            gates += [("bias", None), ("switch", branch)]
+    bar = w + 350
+    top = bar + BAR + 300
+    unit_buses = [-950 - BUS_PITCH * k for k in range(3)]
+    dummy_buses = [unit_buses[-1] - BUS_PITCH * (k + 1) for k in range(3)]
+    dummy_top = dummy_buses[-1] - 850
+    terminals = []
+    right = start + len(sd_nets) * SD + len(gates) * l
+    box(cell, DIFF, start, 0, right, w)
+    for index, net in enumerate(sd_nets):
+        x = start + index * pitch + SD // 2
+        low, high = cuts(cell, LICON, x, 60, w - 60, 340)
+        box(cell, LI, x - 85, low - 80, x + 85, high + 80)
+        mlow, _ = cuts(cell, MCON, x, low, high, 360)
+        box(cell, MET1, x - STRIPE // 2, mlow - 60, x + STRIPE // 2, top)
+        terminals.append((x, net))
+    for index, (role, branch) in enumerate(gates):
+        x = start + SD + index * pitch
+        if role == "bias":
+            box(cell, POLY, x, -130, x + l, bar + BAR)
+            continue
+        xc = x + l // 2
+        box(cell, POLY, x, -600, x + l, w + 130)
+        box(cell, POLY, xc - 165, -600, xc + 165, -270)
+        box(cell, LICON, xc - 85, -520, xc + 85, -350)
+        bus = unit_buses[branch]
+        box(cell, LI, xc - 85, bus - 120, xc + 85, -270)
+        box(cell, MCON, xc - 85, bus - 85, xc + 85, bus + 85)
+    box(cell, NPC, start + SD, -620, right - SD, -250)
+
+    # bias gates
+    xg = right - SD // 2 + HEAD
+    box(cell, POLY, start + SD, bar, xg + 165, bar + BAR)
+    yc = bar + BAR // 2
+    box(cell, LICON, xg - 85, yc - 85, xg + 85, yc + 85)
+    box(cell, NPC, xg - 185, yc - 185, xg + 185, yc + 185)
+    box(cell, LI, xg - 85, yc - 170, xg + 85, yc + 170)
+    box(cell, MCON, xg - 85, yc - 85, xg + 85, yc + 85)
+    box(cell, MET1, xg - STRIPE // 2, yc - 145, xg + STRIPE // 2, top)
+    terminals.append((xg, nets["bias"]))
+
+    # dummy fingers
+    dummy_right = start + (len(dummies) + 1) * SD + len(dummies) * l
+    box(cell, DIFF, start, dummy_top - w, dummy_right, dummy_top)
+    for index in range(len(dummies) + 1):
+        x = start + index * pitch + SD // 2
+        low, high = cuts(cell, LICON, x, dummy_top - w + 60, dummy_top - 60, 340)
+        box(cell, LI, x - 85, low - 80, x + 85, high + 80)
+        _, mhigh = cuts(cell, MCON, x, low, high, 360)
+        box(cell, MET1, x - STRIPE // 2, dummy_top - w + RAIL[0], x + STRIPE // 2, mhigh + 60)
+    for index, branch in enumerate(dummies):
+        x = start + SD + index * pitch
+        xc = x + l // 2
+        box(cell, POLY, x, dummy_top - w - 130, x + l, dummy_top + 600)
+        box(cell, POLY, xc - 165, dummy_top + 270, xc + 165, dummy_top + 600)
+        box(cell, LICON, xc - 85, dummy_top + 350, xc + 85, dummy_top + 520)
+        bus = dummy_buses[branch]
+        box(cell, LI, xc - 85, dummy_top + 270, xc + 85, bus + 120)
+        box(cell, MCON, xc - 85, bus - 85, xc + 85, bus + 85)
+    box(cell, NPC, start + SD, dummy_top + 250, dummy_right - SD, dummy_top + 620)
+
+    # switch gate buses, tied on met3 beyond the bias contact
+    for k in range(3):
+        x_tie = xg + 650 * (k + 1)
+        for bus in (unit_buses[k], dummy_buses[k]):
+            box(cell, MET1, start, bus - 150, x_tie + 200, bus + 150)
+            up_to_met3(cell, x_tie, bus)
+        box(cell, MET3, x_tie - STUB3 // 2, dummy_buses[k] - 165, x_tie + STUB3 // 2, top)
+        terminals.append((x_tie, nets["gates"][k]))
+
+    well_and_tap(cell, kind, width, dummy_top - w, w, rail_base=dummy_top - w)
+    for xt, _ in terminals[:-3]:
+        up_to_met3(cell, xt, top - 200)
+    return Row(cell, terminals, top, rail=dummy_top - w + sum(RAIL) // 2)
+
+
+def tap_group(kind, group, lane):
+    """One group of one side: group switch in the lower row, unit fingers above, channel between."""
+    slots = (1, 2, 3, 4) if group == "A" else (6, 7, 8, 5)
+    letter = kind.upper()
+    rail = "VSSTX" if kind == "n" else "VDDTX"
+    node = f"{letter}G{group}"
+    gates = [f"G{letter}{slot}" for slot in slots]
+    nets = {"out": "OUT", "group": node, "branch": [f"{letter}B{slot}" for slot in slots[:3]], "gates": gates[:3],
+            "bias": f"VG{letter}"}
+    counts = TAP_BRANCHES[group]
+    dummies = [k for k in range(3) for _ in range(TAP_UNITS - counts[k])]
+    dummies = dummies[: len(dummies) // 2][::-1] + dummies[len(dummies) // 2:]
+    start = 400 + lane
+    switch = Device(f"XS{letter}{slots[3]}", kind, TAP_FINGER[kind], fingers=TAP_UNITS, d=node, g=gates[3], s=rail)
+    width = start + (2 * TAP_UNITS + 1) * SD + 2 * TAP_UNITS * 150 + HEAD + 4 * 650 + 400
+    lower = device_row(f"tap_{kind}{group}_switch", kind, [switch], rail, width, start=start)
+    upper = tap_units(f"tap_{kind}{group}_units", kind, group, dummies, nets, width, start)
+    tracks = ["OUT"] + nets["branch"] + [node, nets["bias"]] + gates
+    group_strip = Strip(f"tap_{kind}{group}", lower, upper, tracks, width, rails=(rail, rail), right=["OUT"],
+                        left=["OUT", nets["bias"]] + gates, ports=["OUT", nets["bias"], rail] + gates)
+    box(group_strip.cell, MET1, 300, group_strip.rails[0], 800, group_strip.rails[1])
+    return group_strip
 
 
 # DECOUPLING
@@ -380,6 +527,7 @@ def main(path):
     top.insert(db.CellInstArray(stage.cell.cell_index(), db.Trans(0, 0)))
     top.insert(db.CellInstArray(slot.cell.cell_index(), db.Trans(0, -30000)))
     top.insert(db.CellInstArray(decap().cell_index(), db.Trans(0, -300000)))
+    top.insert(db.CellInstArray(tap_group("n", "A", 5000).cell.cell_index(), db.Trans(0, -60000)))
     layout.write(path)
 
 
