@@ -3,13 +3,14 @@ PYTHON := $(VENV)/bin/python
 STAMP := $(VENV)/installed
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN := build/signoff/kutpulse.sim.pulse/spec/pulse/tt
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
 # The sign-off tool runs the benches' post scripts with the python3 on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 include rtl/rtl.mk
 
-.PHONY: all pulse test unit signoff clean
+.PHONY: all layout layout-plot pulse test unit signoff clean
 
 all: rtl
 
@@ -18,16 +19,26 @@ $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
+layout: build/layout/pulse_core.gds
+
+build/layout/pulse_core.gds: layout/pulse_core.py
+	@mkdir -p $(@D)
+	$(KLAYOUT_PYTHON) layout/pulse_core.py $@
+
+layout-plot: layout/pulse_core.py
+	@mkdir -p build/layout
+	$(KLAYOUT_PYTHON) layout/pulse_core.py build/layout/pulse_core.gds doc/pulse_core.png
+
 # A missed row makes signoff sim exit non-zero, so the plot is drawn all the same; a run that left no record
 # fails in the plotting script.
-pulse: rtl $(STAMP)
+pulse: rtl layout $(STAMP)
 	-signoff sim signoff/kutpulse.toml pulse --corner tt --samples 0
 	$(PYTHON) -m kutpulse.plot $(RUN)/pulse.txt doc/pulse.png
 
 unit: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl $(STAMP)
+signoff: rtl layout $(STAMP)
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: unit signoff
