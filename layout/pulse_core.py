@@ -15,6 +15,29 @@ CONVERTER_MIRROR = 1.0
 IDLE = 0.42
 INVERTER_A = (0.8, 3.0)
 INVERTER_B = (0.5, 1.6)
+TERMINATION = 2.0
+ENABLE_INVERTER = (1.0, 2.0)
+
+# Driver chains: gate pair (N, P), then three inverters (N, P), the last on the tap rails.
+# Each entry is total width, fingers and flavour; "slow" entries are 1 um long.
+CHAINS = {
+    "rise_n": [(6, 1), (1, 1), (2.5, 1), (8, 1, "hvt"), (32, 8), (8, 1), (4, 1), (160, 32, "hvt")],
+    "fall_p": [(0.5, 1), (5, 1, "hvt"), (4, 1), (1.5, 1), (3, 1), (18, 4, "hvt"), (80, 20), (6, 1)],
+    "rise_p_slow": [(8, 1), (1, 1), (3, 1), (13, 1, "hvt"), (50, 12), (16, 1), (0.42, 1, "slow"), (270, 54, "hvt")],
+    "fall_n_slow": [(0.42, 1), (3, 1, "hvt"), (2.5, 1), (1, 1), (2, 1), (10, 2, "hvt"), (48, 12), (0.42, 1, "slow")],
+}
+FIRE_LOAD = 0.42  # on every slot but the eighth, as the latch opener loads FIRE8
+SLOTS = [  # rising chain, its enable and gate, falling chain, its enable and gate
+    ("rise_n", "EN", "GN1", "fall_p", "EPB", "GP1"),
+    ("rise_n", "EN", "GN2", "fall_p", "EPB", "GP2"),
+    ("rise_n", "EN", "GN3", "fall_p", "EPB", "GP3"),
+    ("rise_p_slow", "EP", "GP4", "fall_n_slow", "ENB", "GN4"),
+    ("rise_n", "EP", "GN5", "fall_p", "ENB", "GP5"),
+    ("rise_p_slow", "EN", "GP6", "fall_n_slow", "EPB", "GN6"),
+    ("rise_p_slow", "EN", "GP7", "fall_n_slow", "EPB", "GN7"),
+    ("rise_p_slow", "EN", "GP8", "fall_n_slow", "EPB", "GN8"),
+]
+
 TAP_FINGER = {"n": 3.0, "p": 5.0}
 TAP_BRANCHES = {"A": (8, 16, 6), "B": (6, 16, 8)}
 TAP_UNITS = 30
@@ -156,8 +179,8 @@ def row_width(parts, start=400):
 
 
 class Row:
-    def __init__(self, cell, terminals, top, rail=sum(RAIL) // 2):
-        self.cell, self.terminals, self.top, self.rail = cell, terminals, top, rail
+    def __init__(self, cell, terminals, top, rail=sum(RAIL) // 2, bottom=ROW_BOTTOM):
+        self.cell, self.terminals, self.top, self.rail, self.bottom = cell, terminals, top, rail, bottom
 
 
 def well_and_tap(cell, kind, width, low, high, rail_base=0):
@@ -183,6 +206,7 @@ def device_row(name, kind, parts, rail, width, raised=False, start=400, base=0):
     cell = layout.create_cell(name)
     tall = max([part.w for part in parts if isinstance(part, Device)] + [0])
     top = max(tall + GATE_GAP + BAR + 300, base)
+    assert not base or top == base, name
     terminals, x = [], start
     for part in parts:
         if isinstance(part, Tie):
@@ -207,12 +231,12 @@ class Strip:
     """
 
     def __init__(self, name, lower, upper, tracks, width, ports=(), left=(), right=(), rails=("VSS", "VDD")):
-        self.cell, self.width = layout.create_cell(name), width
+        self.cell, self.width, self.tracks = layout.create_cell(name), width, tracks
         self.track_y = {net: lower.top + 450 + index * TRACK_PITCH for index, net in enumerate(tracks)}
         channel_top = lower.top + 300 + len(tracks) * TRACK_PITCH
         self.cell.insert(db.CellInstArray(lower.cell.cell_index(), db.Trans(0, 0)))
         self.cell.insert(db.CellInstArray(upper.cell.cell_index(), db.Trans(db.Trans.M0, 0, channel_top + upper.top)))
-        self.top = channel_top + upper.top - ROW_BOTTOM
+        self.top = channel_top + upper.top - upper.bottom
         self.bottom = ROW_BOTTOM
         self.channel = (lower.top, channel_top)
         spans = {net: [] for net in tracks}
@@ -228,6 +252,9 @@ class Strip:
             spans[net].append(x)
         self.ends = {}
         for net, xs in spans.items():
+            if not xs and net not in left and net not in right:
+                continue
+            xs = xs or [0 if net in left else width]
             low = 0 if net in left else min(xs) - 250
             high = width if net in right else max(xs) + 250
             y = self.track_y[net]
@@ -243,16 +270,16 @@ class Strip:
                 label(self.cell, MET1, net, width // 2, self.rail_y[net])
 
 
-def strip(name, n_parts, p_parts, tracks, rails=("VSS", "VDD"), width=0, margin=0, base=0, **options):
+def strip(name, n_parts, p_parts, tracks, rails=("VSS", "VDD"), width=0, margin=0, bases=(0, 0), **options):
     """A strip of N devices under P devices; margin leaves a lane free of devices at the right end."""
     width = max(row_width(n_parts), row_width(p_parts), width - margin) + margin
-    lower = device_row(f"{name}_n", "n", n_parts, rails[0], width, base=base)
-    upper = device_row(f"{name}_p", "p", p_parts, rails[1], width, raised=True)
+    lower = device_row(f"{name}_n", "n", n_parts, rails[0], width, base=bases[0])
+    upper = device_row(f"{name}_p", "p", p_parts, rails[1], width, raised=True, base=bases[1])
     return Strip(name, lower, upper, tracks, width, rails=rails, **options)
 
 
 # MCML STAGE
-def mcml_stage():
+def mcml_stage(width=0):
     n_parts = [
         Device("XMD1", "n", MCML_PAIR, d="OUTN", g="INP", s="TAIL"),
         Device("XMD2", "n", MCML_PAIR, d="OUTP", g="INN", s="TAIL"),
@@ -262,13 +289,13 @@ def mcml_stage():
         Device("XML1", "p", MCML_LOAD, d="OUTN", g="VBP", s="VDD"),
         Device("XML2", "p", MCML_LOAD, d="OUTP", g="VBP", s="VDD"),
     ]
-    tracks = ["INP", "INN", "TAIL", "OUTN", "OUTP", "VBN", "VBP"]
+    tracks = ["INP", "INN", "TAIL", "OUTN", "OUTP", "VBN", "VBP", "VDD"]
     return strip("mcml_stage", n_parts, p_parts, tracks, ports=["INP", "INN", "OUTP", "OUTN", "VBN", "VBP", "VDD", "VSS"],
-                 left=["INP", "INN", "VBN", "VBP"], right=["OUTP", "OUTN", "VBN", "VBP"])
+                 left=["INP", "INN", "VBN", "VBP"], right=["VBN", "VBP"], width=width, margin=MARGIN, bases=BASES["mcml"])
 
 
 # CONVERTER
-def converter():
+def converter(width=0):
     sink, tail = CONVERTER_SINK
     n_parts = [
         Device("XPS1", "n", IDLE, d="SP", g="BIAS_ENB", s="VSS"),
@@ -299,8 +326,125 @@ def converter():
     ]
     tracks = ["INP", "INN", "FD", "SP", "SN", "TA", "TB", "MA", "MB", "OA", "OB", "FIRE", "FIREB", "VBN", "BIAS_EN", "BIAS_ENB"]
     ports = ["INP", "INN", "FIRE", "FIREB", "VBN", "BIAS_EN", "BIAS_ENB", "VDD", "VSS"]
-    return strip("converter", n_parts, p_parts, tracks, ports=ports, left=["INP", "INN", "VBN", "BIAS_EN", "BIAS_ENB"],
-                 right=["FIRE", "FIREB", "VBN", "BIAS_EN", "BIAS_ENB"])
+    return strip("converter", n_parts, p_parts, tracks, ports=ports, left=["VBN", "BIAS_EN", "BIAS_ENB"],
+                 right=["VBN", "BIAS_EN", "BIAS_ENB"], width=width, margin=MARGIN, bases=BASES["converter"])
+
+
+# DRIVER CHAINS
+LANE = 700
+MARGIN = 6400
+BASES = {"mcml": (6000, 4100), "converter": (2900, 6400), "chains": (9000, 17000), "last": (5000, 7000)}
+SHARED = ["CKP", "EN", "EP", "ENB", "EPB", "FIRE"]
+
+
+def sized(name, kind, entry, d, g, s):
+    width, fingers, *flavour = entry
+    flavour = flavour[0] if flavour else ""
+    length = 1.0 if flavour == "slow" else 0.15
+    return Device(name, kind, width / fingers, length, fingers, d=d, g=g, s=s, flavour="" if flavour == "slow" else flavour)
+
+
+def chain_parts(prefix, kind, fire, enable):
+    """Core-rail devices of one chain: the NAND2 of a rising chain or the NOR2 of a falling one, then two inverters."""
+    sizes = CHAINS[kind]
+    a1, m1, a2, a3 = (f"{prefix}{net}" for net in ("A1", "M1", "A2", "A3"))
+    if kind.startswith("rise"):
+        n = [sized(f"{prefix}G1", "n", sizes[0], a1, fire, m1), sized(f"{prefix}G2", "n", sizes[0], m1, enable, "VSS")]
+        p = [sized(f"{prefix}G3", "p", sizes[1], a1, fire, "VDD"), sized(f"{prefix}G4", "p", sizes[1], a1, enable, "VDD")]
+    else:
+        n = [sized(f"{prefix}G1", "n", sizes[0], a1, fire, "VSS"), sized(f"{prefix}G2", "n", sizes[0], a1, enable, "VSS")]
+        p = [sized(f"{prefix}G3", "p", sizes[1], a1, fire, m1), sized(f"{prefix}G4", "p", sizes[1], m1, enable, "VDD")]
+    n += [sized(f"{prefix}I21", "n", sizes[2], a2, a1, "VSS"), sized(f"{prefix}I31", "n", sizes[4], a3, a2, "VSS")]
+    p += [sized(f"{prefix}I22", "p", sizes[3], a2, a1, "VDD"), sized(f"{prefix}I32", "p", sizes[5], a3, a2, "VDD")]
+    return n, p, [a1, m1, a2, a3]
+
+
+def chain_devices(slot, last):
+    rise, rise_enable, rise_gate, fall, fall_enable, fall_gate = SLOTS[slot - 1]
+    rn, rp, rnets = chain_parts("R", rise, "FIRE", rise_enable)
+    fn, fp, fnets = chain_parts("F", fall, "FIREB", fall_enable)
+    if not last:
+        rn.append(Device("XLN", "n", FIRE_LOAD, d="VSS", g="FIRE", s="VSS"))
+        rp.append(Device("XLP", "p", FIRE_LOAD, d="VDD", g="FIRE", s="VDD"))
+    return rn + fn, rp + fp, SHARED + ["FIREB"] + rnets + fnets
+
+
+def last_devices(slot):
+    rise, _, rise_gate, fall, _, fall_gate = SLOTS[slot - 1]
+    n = [sized("RI41", "n", CHAINS[rise][6], rise_gate, "RA3", "VSSTX"),
+         sized("FI41", "n", CHAINS[fall][6], fall_gate, "FA3", "VSSTX")]
+    p = [sized("RI42", "p", CHAINS[rise][7], rise_gate, "RA3", "VDDTX"),
+         sized("FI42", "p", CHAINS[fall][7], fall_gate, "FA3", "VDDTX")]
+    return n, p, ["RA3", "FA3", rise_gate, fall_gate]
+
+
+def chains(slot, width, last):
+    n, p, tracks = chain_devices(slot, last)
+    through = ["CKP", "EN", "EP", "ENB", "EPB"] + (["FIRE"] if last else [])
+    return strip(f"chains{slot}", n, p, tracks, width=width, margin=MARGIN, bases=BASES["chains"],
+                 left=through, right=through)
+
+
+def last_stages(slot, width):
+    n, p, tracks = last_devices(slot)
+    return strip(f"last{slot}", n, p, tracks, rails=("VSSTX", "VDDTX"), width=width, margin=MARGIN,
+                 bases=BASES["last"])
+
+
+def column_width():
+    widths = [max(row_width(n), row_width(p)) for n, p, _ in
+              [chain_devices(slot, slot == 8) for slot in range(1, 9)] + [last_devices(slot) for slot in range(1, 9)]]
+    return max(widths) + MARGIN
+
+
+def enable_latch(width_min=0):
+    def n(name, width, d, g, s_net, flavour=""):
+        return Device(name, "n", width, d=d, g=g, s=s_net, flavour=flavour)
+
+    def p(name, width, d, g, s_net, flavour=""):
+        return Device(name, "p", width, d=d, g=g, s=s_net, flavour=flavour)
+
+    n_parts = [
+        n("XO1", 1, "OPENB", "CKP", "VSS"), n("XO2", 0.42, "OPENB", "FIRE", "VSS"), n("XO5", 1, "OPEN", "OPENB", "VSS"),
+        n("XR1", 1, "POLB", "POL_Q", "VSS"),
+        n("XPREQB1", 1, "PREQB", "TAP_EN", "PRM"), n("XPREQB2", 1, "PRM", "POL_Q", "VSS"),
+        n("XNREQB1", 1, "NREQB", "TAP_EN", "NRM"), n("XNREQB2", 1, "NRM", "POLB", "VSS"),
+        n("XPX1", 1, "PX", "PREQB", "PXN1"), n("XPX2", 1, "PXN1", "OPEN", "VSS"), n("XPX5", 1, "EPB", "PX", "VSS"),
+        n("XPX7", 0.42, "PX", "EPB", "PXN2"), n("XPX8", 0.42, "PXN2", "OPENB", "VSS"),
+        n("XNX1", 1, "NX", "NREQB", "NXN1"), n("XNX2", 1, "NXN1", "OPEN", "VSS"), n("XNX5", 1, "ENB", "NX", "VSS"),
+        n("XNX7", 0.42, "NX", "ENB", "NXN2"), n("XNX8", 0.42, "NXN2", "OPENB", "VSS"),
+        n("XEP1", 2, "EP", "EPB", "VSS"), n("XEN1", 2, "EN", "ENB", "VSS"),
+    ]
+    p_parts = [
+        p("XO3", 0.42, "OPENB", "CKP", "OM"), p("XO4", 0.42, "OM", "FIRE", "VDD"), p("XO6", 2, "OPEN", "OPENB", "VDD", "hvt"),
+        p("XR2", 2, "POLB", "POL_Q", "VDD"),
+        p("XPREQB3", 1, "PREQB", "TAP_EN", "VDD"), p("XPREQB4", 1, "PREQB", "POL_Q", "VDD"),
+        p("XNREQB3", 1, "NREQB", "TAP_EN", "VDD"), p("XNREQB4", 1, "NREQB", "POLB", "VDD"),
+        p("XPX3", 2, "PX", "PREQB", "PXP1"), p("XPX4", 2, "PXP1", "OPENB", "VDD"), p("XPX6", 2, "EPB", "PX", "VDD"),
+        p("XPX9", 0.42, "PX", "EPB", "PXP2", "hvt"), p("XPX10", 0.42, "PXP2", "OPEN", "VDD", "hvt"),
+        p("XNX3", 2, "NX", "NREQB", "NXP1"), p("XNX4", 2, "NXP1", "OPENB", "VDD"), p("XNX6", 2, "ENB", "NX", "VDD"),
+        p("XNX9", 0.42, "NX", "ENB", "NXP2", "hvt"), p("XNX10", 0.42, "NXP2", "OPEN", "VDD", "hvt"),
+        p("XEP2", 4, "EP", "EPB", "VDD", "hvt"), p("XEN2", 4, "EN", "ENB", "VDD", "hvt"),
+    ]
+    tracks = SHARED + ["OPENB", "OPEN", "OM", "POLB", "PREQB", "PRM", "NREQB", "NRM", "PX", "PXN1", "PXP1", "PXN2",
+                       "PXP2", "NX", "NXN1", "NXP1", "NXN2", "NXP2", "TAP_EN", "POL_Q"]
+    return strip("enable_latch", n_parts, p_parts, tracks, width=width_min, bases=BASES["chains"],
+                 left=["CKP", "EN", "EP", "ENB", "EPB", "FIRE"], right=["TAP_EN", "POL_Q"], ports=["TAP_EN", "POL_Q"])
+
+
+def termination():
+    n_parts = [Device("XT1", "n", TERMINATION, d="VDD", g="INP", s="VDD"),
+               Device("XT2", "n", TERMINATION, d="VDD", g="INN", s="VDD")]
+    tracks = ["INP", "INN", "TAIL", "OUTN", "OUTP", "VBN", "VBP", "VDD"]
+    return strip("termination", n_parts, [Tie("VDD")], tracks, bases=BASES["mcml"], left=["INP", "INN", "VBN", "VBP"],
+                 right=["VBN", "VBP"], ports=["VBN", "VBP"], width=6000)
+
+
+def bias_enable(tracks):
+    n_parts = [Device("XE1", "n", ENABLE_INVERTER[0], d="BIAS_ENB", g="BIAS_EN", s="VSS")]
+    p_parts = [Device("XE2", "p", ENABLE_INVERTER[1], d="BIAS_ENB", g="BIAS_EN", s="VDD")]
+    return strip("bias_enable", n_parts, p_parts, tracks, bases=BASES["converter"], left=["VBN", "BIAS_EN", "BIAS_ENB"],
+                 right=["VBN", "BIAS_EN"], ports=["BIAS_EN", "VBN"], width=6000)
 
 
 # TAP ARRAY
@@ -404,7 +548,7 @@ def tap_units(name, kind, branches, dummies, nets, width, start):
     well_and_tap(cell, kind, width, dummy_top - w, w, rail_base=dummy_top - w)
     for xt, _ in terminals[:-3]:
         up_to_met3(cell, xt, top - 200)
-    return Row(cell, terminals, top, rail=dummy_top - w + sum(RAIL) // 2)
+    return Row(cell, terminals, top, rail=dummy_top - w + sum(RAIL) // 2, bottom=dummy_top - w + ROW_BOTTOM)
 
 
 def tap_group(kind, group, lane):
@@ -422,7 +566,8 @@ def tap_group(kind, group, lane):
     start = 400 + lane
     switch = Device(f"XS{letter}{slots[3]}", kind, TAP_FINGER[kind], fingers=TAP_UNITS, d=node, g=gates[3], s=rail)
     width = start + (2 * TAP_UNITS + 1) * SD + 2 * TAP_UNITS * 150 + HEAD + 4 * 650 + 400
-    lower = device_row(f"tap_{kind}{group}_switch", kind, [switch], rail, width, start=start)
+    base = nm(max(TAP_FINGER.values())) + GATE_GAP + BAR + 300  # OUT on one level in every group
+    lower = device_row(f"tap_{kind}{group}_switch", kind, [switch], rail, width, start=start, base=base)
     upper = tap_units(f"tap_{kind}{group}_units", kind, group, dummies, nets, width, start)
     tracks = ["OUT"] + nets["branch"] + [node, nets["bias"]] + gates
     group_strip = Strip(f"tap_{kind}{group}", lower, upper, tracks, width, rails=(rail, rail), right=["OUT"],
@@ -516,20 +661,257 @@ def decap():
     label(cell, MET4, "VGN", vgn_x + unit // 2, vgn_y + unit // 2)
     vgp_x, vgp_y, _ = place[rows - 1, 0]
     label(cell, MET3, "VGP", vgp_x + unit // 2, vgp_y - 200)
-    return cell
+    return cell, (width, height)
 
 
 # TOP
-def main(path):
-    stage = mcml_stage()
-    slot = converter()
+GAP = 1500
+STRAPS = {"VDD": -2000, "VSS": -3500, "VDDTX": -5000, "VSSTX": -6500}
+STRAP_WIDTH = 1000
+GATE_PITCH = 800
+
+top = None
+
+
+class Placed:
+    def __init__(self, strip, x, y):
+        self.strip, self.x, self.y = strip, x, y
+        top.insert(db.CellInstArray(strip.cell.cell_index(), db.Trans(x, y)))
+
+    def track(self, net):
+        low, high = self.strip.ends[net]
+        return self.y + self.strip.track_y[net], self.x + low, self.x + high
+
+    def rail(self, net):
+        return self.y + self.strip.rail_y[net]
+
+    @property
+    def right(self):
+        return self.x + self.strip.width
+
+
+def reach(placed, net, x):
+    """Extend a track on met2 to x and drop a via2 there; returns the track's y."""
+    y, low, high = placed.track(net)
+    if x > high - 250:
+        box(top, MET2, high - 10, y - TRACK // 2, x + 250, y + TRACK // 2)
+    elif x < low + 250:
+        box(top, MET2, x - 250, y - TRACK // 2, low + 10, y + TRACK // 2)
+    via2(top, x, y)
+    return y
+
+
+def lane(x, points):
+    ys = [reach(placed, net, x) for placed, net in points]
+    box(top, MET3, x - STUB3 // 2, min(ys) - 185, x + STUB3 // 2, max(ys) + 185)
+
+
+def met3_to_met4(x, y):
+    box(top, MET3, x - 190, y - 190, x + 190, y + 190)
+    via3(top, x, y)
+    box(top, MET4, x - 165, y - 165, x + 165, y + 165)
+
+
+def rail_to_strap(net, y, x_from):
+    x = STRAPS[net]
+    box(top, MET1, x - 400, y - 245, x_from, y + 245)
+    for dx in (-200, 200):
+        via1(top, x + dx, y)
+        via2(top, x + dx, y)
+        via3(top, x + dx, y)
+    box(top, MET2, x - 400, y - 200, x + 400, y + 200)
+    box(top, MET3, x - 400, y - 200, x + 400, y + 200)
+
+
+def pin(layer_spec, net, x, y):
+    label(top, layer_spec, net, x, y)
+
+
+def main(path, plot=None):
+    global top
     top = layout.create_cell("pulse_core")
-    top.insert(db.CellInstArray(stage.cell.cell_index(), db.Trans(0, 0)))
-    top.insert(db.CellInstArray(slot.cell.cell_index(), db.Trans(0, -30000)))
-    top.insert(db.CellInstArray(decap().cell_index(), db.Trans(0, -300000)))
-    top.insert(db.CellInstArray(tap_group("n", "A", 5000).cell.cell_index(), db.Trans(0, -60000)))
+
+    # CELLS
+    column = column_width()
+    slot_converter = converter(column)
+    column = slot_converter.width
+    stage = mcml_stage(column)
+    chain_strips = [chains(slot, column, slot == 8) for slot in range(1, 9)]
+    last_strips = [last_stages(slot, column) for slot in range(1, 9)]
+    assert all(one.width == column for one in [stage] + chain_strips + last_strips)
+    latch, end_stage, enable = enable_latch(), termination(), bias_enable(slot_converter.tracks)
+
+    # ROWS
+    y_last = 0
+    y_chains = y_last + last_strips[0].top + GAP - ROW_BOTTOM
+    y_converter = y_chains + max(latch.top, chain_strips[0].top) + GAP - ROW_BOTTOM
+    y_mcml = y_converter + slot_converter.top + GAP - ROW_BOTTOM
+    stages = [Placed(stage, k * column, y_mcml) for k in range(8)]
+    converters = [Placed(slot_converter, k * column, y_converter) for k in range(8)]
+    chain_rows = [Placed(chain_strips[k], k * column, y_chains) for k in range(8)]
+    lasts = [Placed(last_strips[k], k * column, y_last) for k in range(8)]
+    right = 8 * column
+    end = Placed(end_stage, right, y_mcml)
+    enabled = Placed(enable, right, y_converter)
+    latched = Placed(latch, right, y_chains)
+
+    # SLOT LANES
+    for k in range(8):
+        x_b = (k + 1) * column
+        following = stages[k + 1] if k < 7 else end
+        lane(x_b - 600, [(stages[k], "OUTP"), (following, "INP"), (converters[k], "INP")])
+        lane(x_b - 1300, [(stages[k], "OUTN"), (following, "INN"), (converters[k], "INN")])
+        lane(x_b - 2000, [(converters[k], "FIRE"), (chain_rows[k], "FIRE")])
+        lane(x_b - 2700, [(converters[k], "FIREB"), (chain_rows[k], "FIREB")])
+        lane(x_b - 3400, [(chain_rows[k], "RA3"), (lasts[k], "RA3")])
+        lane(x_b - 4100, [(chain_rows[k], "FA3"), (lasts[k], "FA3")])
+    lane(-600, [(stages[0], "INP"), (chain_rows[0], "CKP")])
+    lane(right + 5400, [(end, "VBN"), (enabled, "VBN")])
+
+    # CORE RAILS
+    box(top, MET1, right - 400, chain_rows[7].rail("VDD") - 245, right, latched.rail("VDD") + 245)
+    for placed in (stages[0], converters[0], chain_rows[0]):
+        rail_to_strap("VDD", placed.rail("VDD"), 0)
+        rail_to_strap("VSS", placed.rail("VSS"), 0)
+    rail_to_strap("VDDTX", lasts[0].rail("VDDTX"), 0)
+    rail_to_strap("VSSTX", lasts[0].rail("VSSTX"), 0)
+
+    # PORTS
+    y, low, _ = stages[0].track("INP")
+    pin(MET2, "CKP", low + 300, y)
+    y, low, _ = stages[0].track("INN")
+    pin(MET2, "CKN", low + 300, y)
+    for placed, net in ((end, "VBN"), (end, "VBP"), (enabled, "BIAS_EN"), (latched, "TAP_EN"), (latched, "POL_Q")):
+        y, _, high = placed.track(net)
+        pin(MET2, net, high - 300, y)
+
+    # TAP ARRAY
+    groups = [tap_group(kind, group, 5000) for kind in "np" for group in "AB"]
+    tap_top = y_last + ROW_BOTTOM - 16 * GATE_PITCH - 3000
+    height = max(one.top for one in groups)
+    y_tap = tap_top - height
+    taps, x = [], 0
+    for one in groups:
+        taps.append(Placed(one, x, y_tap))
+        x += one.width + 2500
+    for left_tap, right_tap in zip(taps, taps[1:]):
+        y, _, high = left_tap.track("OUT")
+        box(top, MET2, high - 10, y - TRACK // 2, right_tap.x + 10, y + TRACK // 2)
+    for pair in ((taps[0], taps[1]), (taps[2], taps[3])):
+        for index in range(2):
+            y = pair[0].y + pair[0].strip.rails[index]
+            box(top, MET1, pair[0].right - 10, y - 245, pair[1].x + 10, y + 245)
+    for index in range(2):
+        rail_to_strap("VSSTX", taps[0].y + taps[0].strip.rails[index], 0)
+    y, low, _ = taps[0].track("OUT")
+    pin(MET2, "OUT", low + 300, y)
+
+    # GATE ROUTES
+    landing = {}
+    for placed in taps:
+        gates = [net for net in placed.strip.tracks if net[:2] in ("GN", "GP")]
+        for index, net in enumerate(gates):
+            landing[net] = (placed, placed.x + 1200 + 700 * index)
+    sources = {}
+    for k, placed in enumerate(lasts):
+        x_b = (k + 1) * column
+        _, _, rise_gate, _, _, fall_gate = SLOTS[k]
+        sources[rise_gate] = (placed, x_b - 4800)
+        sources[fall_gate] = (placed, x_b - 5500)
+    for x_s, _ in sources.values():
+        pass
+    for index, net in enumerate(sorted(sources)):
+        y_h = y_last + ROW_BOTTOM - 1500 - index * GATE_PITCH
+        placed, x_s = sources[net]
+        y_s = reach(placed, net, x_s)
+        met3_to_met4(x_s, y_s)
+        box(top, MET4, x_s - 165, y_h - 165, x_s + 165, y_s + 165)
+        target, x_l = landing[net]
+        y_t = reach(target, net, x_l)
+        met3_to_met4(x_l, y_t)
+        box(top, MET4, x_l - 165, y_t - 165, x_l + 165, y_h + 165)
+        via3(top, x_s, y_h)
+        via3(top, x_l, y_h)
+        box(top, MET3, min(x_s, x_l) - 190, y_h - 190, max(x_s, x_l) + 190, y_h + 190)
+    for net, (placed, x_s) in sources.items():
+        for other, (target, x_l) in landing.items():
+            assert other == net or abs(x_s - x_l) > 700, (net, other)
+
+    # DECOUPLING
+    decap_cell, decap_size = decap()
+    x_d = -1500
+    y_d = y_tap + ROW_BOTTOM - 8000 - decap_size[1]
+    top.insert(db.CellInstArray(decap_cell.cell_index(), db.Trans(x_d, y_d)))
+    decap_right = x_d + decap_size[0]
+    decap_top = y_d + decap_size[1]
+    # tap rails
+    strap = STRAPS["VDDTX"]
+    box(top, MET4, strap - STRAP_WIDTH // 2, decap_top - 1000, strap + STRAP_WIDTH // 2, lasts[0].rail("VDDTX") + 200)
+    strap = STRAPS["VSSTX"]
+    box(top, MET4, strap - STRAP_WIDTH // 2, decap_top - 30000, strap + STRAP_WIDTH // 2, lasts[0].rail("VSSTX") + 200)
+    box(top, MET3, strap - 400, decap_top - 20000, x_d, decap_top - 10000)
+    for yc in range(decap_top - 19000, decap_top - 10999, 1000):
+        via3(top, strap, yc)
+    for strap_net in ("VDD", "VSS"):
+        strap = STRAPS[strap_net]
+        box(top, MET4, strap - STRAP_WIDTH // 2, chain_rows[0].rail(strap_net) - 200, strap + STRAP_WIDTH // 2,
+            stages[0].rail(strap_net) + 200)
+        pin(MET4, strap_net, strap, stages[0].rail(strap_net))
+    pin(MET4, "VDDTX", STRAPS["VDDTX"], lasts[0].rail("VDDTX"))
+    pin(MET4, "VSSTX", STRAPS["VSSTX"], lasts[0].rail("VSSTX"))
+    for placed in taps[2:]:
+        x = placed.x + 550
+        for index in range(2):
+            y = placed.y + placed.strip.rails[index]
+            via1(top, x, y)
+            via2(top, x, y)
+            box(top, MET2, x - 200, y - 200, x + 200, y + 200)
+            met3_to_met4(x, y)
+        box(top, MET4, x - 300, decap_top - 5000, x + 300, placed.y + placed.strip.rails[1] + 165)
+
+    # static gates
+    bias_y = {"VGN": y_tap + ROW_BOTTOM - 3000, "VGP": y_tap + ROW_BOTTOM - 5000}
+    for placed in taps:
+        net = "VGN" if placed.strip.tracks[5] == "VGN" else "VGP"
+        x = placed.x + 1200 + 700 * 4
+        y = reach(placed, net, x)
+        met3_to_met4(x, y)
+        box(top, MET4, x - 165, bias_y[net] - 165, x + 165, y + 165)
+        via3(top, x, bias_y[net])
+        box(top, MET3, x - 190, bias_y[net] - 190, decap_right + 20000, bias_y[net] + 190)
+    vgn_x, vgp_x = decap_right + 16000, decap_right + 19500
+    rows = len(DECAP_MAP)
+    pitch, unit = nm(MIM_PITCH), nm(MIM_UNIT)
+    row4 = y_d + (rows - 1 - 4) * pitch
+    via3(top, vgn_x, bias_y["VGN"])
+    box(top, MET4, vgn_x - 500, row4, vgn_x + 500, bias_y["VGN"] + 300)
+    box(top, MET4, decap_right - 10, row4, vgn_x, row4 + unit)
+    via3(top, vgp_x, bias_y["VGP"])
+    below = y_d - 3000
+    box(top, MET4, vgp_x - 500, below - 300, vgp_x + 500, bias_y["VGP"] + 300)
+    for yc in (below,):
+        via3(top, vgp_x, yc)
+    box(top, MET3, x_d + 5 * pitch, below - 300, vgp_x + 300, below + 300)
+    box(top, MET3, x_d + 5 * pitch, below - 300, x_d + 5 * pitch + 2000, y_d)
+    pin(MET4, "VGN", vgn_x, row4 + unit // 2)
+    pin(MET4, "VGP", vgp_x, below + 3000)
+
+    # SUBSTRATE OF THE TAP RAILS
+    box(top, SUBCUT, -8000, y_d - 6000, max(right, decap_right) + 30000, y_last + last_strips[0].channel[0])
+
     layout.write(path)
+    if plot:
+        draw(path, plot)
+
+
+def draw(path, plot):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(path, True)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image_with_options(plot, 900, 900, 0, 0, 0, db.DBox(), False)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1])
+    main(*sys.argv[1:])
