@@ -1,3 +1,4 @@
+import math
 import sys
 
 import klayout.db as db
@@ -26,6 +27,7 @@ CHAINS = {
     "rise_p_slow": [(8, 1), (1, 1), (3, 1), (13, 1, "hvt"), (50, 12), (16, 1), (0.42, 1, "slow"), (270, 54, "hvt")],
     "fall_n_slow": [(0.42, 1), (3, 1, "hvt"), (2.5, 1), (1, 1), (2, 1), (10, 2, "hvt"), (48, 12), (0.42, 1, "slow")],
 }
+MAX_FINGER = 6.0
 FIRE_LOAD = 0.42  # on every slot but the eighth, as the latch opener loads FIRE8
 SLOTS = [  # rising chain, its enable and gate, falling chain, its enable and gate
     ("rise_n", "EN", "GN1", "fall_p", "EPB", "GP1"),
@@ -119,7 +121,7 @@ def up_to_met3(cell, x, y):
 class Device:
     def __init__(self, name, kind, width, length=0.15, fingers=1, d="", g="", s="", flavour="", source_first=True):
         self.name, self.kind, self.flavour = name, kind, flavour
-        self.w, self.l, self.nf = nm(width), nm(length), fingers
+        self.w, self.l, self.nf = int(round(width * 100)) * 10, nm(length), fingers
         self.d, self.g, self.s = d, g, s
         self.source_first = source_first
 
@@ -195,7 +197,8 @@ def well_and_tap(cell, kind, width, low, high, rail_base=0):
         box(cell, MCON, xc - 85, yc - 85, xc + 85, yc + 85)
     box(cell, MET1, 0, rail_base + RAIL[0], width, rail_base + RAIL[1])
     device_implant, tap_implant = (NSDM, PSDM) if kind == "n" else (PSDM, NSDM)
-    box(cell, device_implant, 0, low - 125, width, high + 125)
+    if high > low:
+        box(cell, device_implant, 0, low - 125, width, high + 125)
     box(cell, tap_implant, 0, rail_base + ROW_BOTTOM, width, tap_top + 125)
     if kind == "p":
         box(cell, NWELL, 0, rail_base + ROW_BOTTOM - 100, width, high + 300)
@@ -338,7 +341,9 @@ SHARED = ["CKP", "EN", "EP", "ENB", "EPB", "FIRE"]
 
 
 def sized(name, kind, entry, d, g, s):
+    """A device from its schematic size; a wide single finger is split so that no diffusion lies far from a tap."""
     width, fingers, *flavour = entry
+    fingers = max(fingers, math.ceil(width / MAX_FINGER - 1e-9))
     flavour = flavour[0] if flavour else ""
     length = 1.0 if flavour == "slow" else 0.15
     return Device(name, kind, width / fingers, length, fingers, d=d, g=g, s=s, flavour="" if flavour == "slow" else flavour)
@@ -707,7 +712,7 @@ def lane(x, points):
 
 
 def met3_to_met4(x, y):
-    box(top, MET3, x - 190, y - 190, x + 190, y + 190)
+    box(top, MET3, x - 200, y - 350, x + 200, y + 350)
     via3(top, x, y)
     box(top, MET4, x - 165, y - 165, x + 165, y + 165)
 
@@ -867,7 +872,7 @@ def main(path, plot=None):
             via2(top, x, y)
             box(top, MET2, x - 200, y - 200, x + 200, y + 200)
             met3_to_met4(x, y)
-        box(top, MET4, x - 300, decap_top - 5000, x + 300, placed.y + placed.strip.rails[1] + 165)
+        box(top, MET4, x - 165, decap_top - 5000, x + 165, placed.y + placed.strip.rails[1] + 165)
 
     # static gates
     bias_y = {"VGN": y_tap + ROW_BOTTOM - 3000, "VGP": y_tap + ROW_BOTTOM - 5000}
