@@ -185,7 +185,7 @@ class Row:
         self.cell, self.terminals, self.top, self.rail, self.bottom = cell, terminals, top, rail, bottom
 
 
-def well_and_tap(cell, kind, width, low, high, rail_base=0):
+def well_and_tap(cell, kind, width, low, high, rail_base=0, implant=True):
     """Tap, rail and implants of a row whose devices lie between low and high, rail below rail_base."""
     tap_top = rail_base + TAP_TOP
     box(cell, TAP, 200, tap_top - TAP_W, width - 200, tap_top)
@@ -197,7 +197,7 @@ def well_and_tap(cell, kind, width, low, high, rail_base=0):
         box(cell, MCON, xc - 85, yc - 85, xc + 85, yc + 85)
     box(cell, MET1, 0, rail_base + RAIL[0], width, rail_base + RAIL[1])
     device_implant, tap_implant = (NSDM, PSDM) if kind == "n" else (PSDM, NSDM)
-    if high > low:
+    if implant and high > low:
         box(cell, device_implant, 0, low - 125, width, high + 125)
     box(cell, tap_implant, 0, rail_base + ROW_BOTTOM, width, tap_top + 125)
     if kind == "p":
@@ -483,7 +483,7 @@ def tap_units(name, kind, branches, dummies, nets, width, start):
             gates += [("bias", None), ("switch", branch)]
     bar = w + 350
     top = bar + BAR + 300
-    unit_buses = [-950 - BUS_PITCH * k for k in range(3)]
+    unit_buses = [-2350 - BUS_PITCH * k for k in range(3)]
     dummy_buses = [unit_buses[-1] - BUS_PITCH * (k + 1) for k in range(3)]
     dummy_top = dummy_buses[-1] - 850
     terminals = []
@@ -509,6 +509,22 @@ def tap_units(name, kind, branches, dummies, nets, width, start):
         box(cell, LI, xc - 85, bus - 120, xc + 85, -270)
         box(cell, MCON, xc - 85, bus - 85, xc + 85, bus + 85)
     box(cell, NPC, start + SD, -620, right - SD, -250)
+
+    # well tap islands between the switch gate stubs, so that no unit lies far from a tap
+    device_implant, tap_implant = (NSDM, PSDM) if kind == "n" else (PSDM, NSDM)
+    stubs = [start + SD + index * pitch + l // 2 for index, (role, _) in enumerate(gates) if role == "switch"]
+    for a, b in zip(stubs, stubs[1:]):
+        if b - a < 1500:
+            continue
+        xc = (a + b) // 20 * 10
+        box(cell, TAP, xc - 400, -1565, xc + 400, -1275)
+        box(cell, tap_implant, xc - 525, -1690, xc + 525, -1150)
+        box(cell, LI, xc - 340, -1505, xc + 340, -1335)
+        for dx in (-170, 170):
+            box(cell, LICON, xc + dx - 85, -1505, xc + dx + 85, -1335)
+        box(cell, MCON, xc - 85, -1505, xc + 85, -1335)
+    box(cell, MET1, 300, -1665, right, -1175)
+    box(cell, device_implant, 0, -125, width, w + 125)
 
     # bias gates
     xg = right - SD // 2 + HEAD
@@ -550,7 +566,8 @@ def tap_units(name, kind, branches, dummies, nets, width, start):
         box(cell, MET3, x_tie - STUB3 // 2, dummy_buses[k] - 165, x_tie + STUB3 // 2, top)
         terminals.append((x_tie, nets["gates"][k]))
 
-    well_and_tap(cell, kind, width, dummy_top - w, w, rail_base=dummy_top - w)
+    box(cell, device_implant, 0, dummy_top - w - 125, width, dummy_top + 125)
+    well_and_tap(cell, kind, width, dummy_top - w, w, rail_base=dummy_top - w, implant=False)
     for xt, _ in terminals[:-3]:
         up_to_met3(cell, xt, top - 200)
     return Row(cell, terminals, top, rail=dummy_top - w + sum(RAIL) // 2, bottom=dummy_top - w + ROW_BOTTOM)
