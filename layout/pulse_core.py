@@ -365,7 +365,7 @@ def chain_parts(prefix, kind, fire, enable):
 
 
 def chain_devices(slot, last):
-    rise, rise_enable, rise_gate, fall, fall_enable, fall_gate = SLOTS[slot - 1]
+    rise, rise_enable, _, fall, fall_enable, _ = SLOTS[slot - 1]
     rn, rp, rnets = chain_parts("R", rise, "FIRE", rise_enable)
     fn, fp, fnets = chain_parts("F", fall, "FIREB", fall_enable)
     if not last:
@@ -508,7 +508,7 @@ def tap_units(name, kind, branches, dummies, nets, width, start):
         bus = unit_buses[branch]
         box(cell, LI, xc - 85, bus - 120, xc + 85, -270)
         box(cell, MCON, xc - 85, bus - 85, xc + 85, bus + 85)
-    box(cell, NPC, start + SD, -620, right - SD, -250)
+    box(cell, NPC, start + SD - 300, -620, right - SD + 300, -250)
 
     # well tap islands between the switch gate stubs, so that no unit lies far from a tap
     device_implant, tap_implant = (NSDM, PSDM) if kind == "n" else (PSDM, NSDM)
@@ -555,7 +555,7 @@ def tap_units(name, kind, branches, dummies, nets, width, start):
         bus = dummy_buses[branch]
         box(cell, LI, xc - 85, dummy_top + 270, xc + 85, bus + 120)
         box(cell, MCON, xc - 85, bus - 85, xc + 85, bus + 85)
-    box(cell, NPC, start + SD, dummy_top + 250, dummy_right - SD, dummy_top + 620)
+    box(cell, NPC, start + SD - 300, dummy_top + 250, dummy_right - SD + 300, dummy_top + 620)
 
     # switch gate buses, tied on met3 beyond the bias contact
     for k in range(3):
@@ -840,8 +840,6 @@ def main(path, plot=None):
         _, _, rise_gate, _, _, fall_gate = SLOTS[k]
         sources[rise_gate] = (placed, x_b - 4800)
         sources[fall_gate] = (placed, x_b - 5500)
-    for x_s, _ in sources.values():
-        pass
     for index, net in enumerate(sorted(sources)):
         y_h = y_last + ROW_BOTTOM - 1500 - index * GATE_PITCH
         placed, x_s = sources[net]
