@@ -1,4 +1,5 @@
 import math
+import pathlib
 import sys
 
 import klayout.db as db
@@ -19,26 +20,41 @@ INVERTER_B = (0.5, 1.6)
 TERMINATION = 2.0
 ENABLE_INVERTER = (1.0, 2.0)
 
-# Driver chains: gate pair (N, P), then three inverters (N, P), the last on the tap rails.
-# Each entry is total width, fingers and flavour; "slow" entries are 1 um long.
-CHAINS = {
-    "rise_n": [(6, 1), (1, 1), (2.5, 1), (8, 1, "hvt"), (32, 8), (8, 1), (4, 1), (160, 32, "hvt")],
-    "fall_p": [(0.5, 1), (5, 1, "hvt"), (4, 1), (1.5, 1), (3, 1), (18, 4, "hvt"), (80, 20), (6, 1)],
-    "rise_p_slow": [(8, 1), (1, 1), (3, 1), (13, 1, "hvt"), (50, 12), (16, 1), (0.42, 1, "slow"), (270, 54, "hvt")],
-    "fall_n_slow": [(0.42, 1), (3, 1, "hvt"), (2.5, 1), (1, 1), (2, 1), (10, 2, "hvt"), (48, 12), (0.42, 1, "slow")],
-}
+# Driver chains are read from the schematic. A chain device wider than MAX_FINGER a finger is split further so
+# that no diffusion lies far from a tap.
 MAX_FINGER = 6.0
 FIRE_LOAD = 0.42  # on every slot but the eighth, as the latch opener loads FIRE8
 SLOTS = [  # rising chain, its enable and gate, falling chain, its enable and gate
-    ("rise_n", "EN", "GN1", "fall_p", "EPB", "GP1"),
-    ("rise_n", "EN", "GN2", "fall_p", "EPB", "GP2"),
-    ("rise_n", "EN", "GN3", "fall_p", "EPB", "GP3"),
-    ("rise_p_slow", "EP", "GP4", "fall_n_slow", "ENB", "GN4"),
-    ("rise_n", "EP", "GN5", "fall_p", "ENB", "GP5"),
-    ("rise_p_slow", "EN", "GP6", "fall_n_slow", "EPB", "GN6"),
-    ("rise_p_slow", "EN", "GP7", "fall_n_slow", "EPB", "GN7"),
-    ("rise_p_slow", "EN", "GP8", "fall_n_slow", "EPB", "GN8"),
+    ("n_close_branch", "EN", "GN1", "p_close_branch", "EP", "GP1"),
+    ("n_close_branch", "EN", "GN2", "p_close_branch", "EP", "GP2"),
+    ("n_close_branch", "EN", "GN3", "p_close_branch", "EP", "GP3"),
+    ("p_open_group", "EP", "GP4", "n_open_group", "EN", "GN4"),
+    ("n_close_group", "EP", "GN5", "p_close_group", "EN", "GP5"),
+    ("p_open_branch", "EN", "GP6", "n_open_branch", "EP", "GN6"),
+    ("p_open_branch", "EN", "GP7", "n_open_branch", "EP", "GN7"),
+    ("p_open_branch", "EN", "GP8", "n_open_branch", "EP", "GN8"),
 ]
+
+
+def read_chains(path):
+    """Devices of every driver chain in the schematic, by subcircuit: name, drain, gate, source, model, w, l, nf."""
+    chains, current = {}, None
+    for line in open(path):
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            current = chains.setdefault(words[1], [])
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None and words[0][0].upper() == "X":
+            values = dict(word.split("=") for word in words[6:] if "=" in word)
+            current.append({"name": words[0], "d": words[1], "g": words[2], "s": words[3], "model": words[5],
+                            "w": float(values["w"]), "l": float(values["l"]), "nf": int(values.get("nf", 1))})
+    return chains
+
+
+CHAINS = read_chains(pathlib.Path(__file__).resolve().parent.parent / "spice" / "tap_driver.spice")
 
 TAP_FINGER = {"n": 3.0, "p": 5.0}
 TAP_BRANCHES = {"A": (8, 16, 6), "B": (6, 16, 8)}
@@ -209,7 +225,10 @@ def device_row(name, kind, parts, rail, width, raised=False, start=400, base=0):
     cell = layout.create_cell(name)
     tall = max([part.w for part in parts if isinstance(part, Device)] + [0])
     top = max(tall + GATE_GAP + BAR + 300, base)
-    assert not base or top == base, name
+    room = base - GATE_GAP - BAR - 300
+    for part in parts:
+        assert not base or not isinstance(part, Device) or part.w <= room, \
+            f"{part.name} no longer fits row {name}: {part.w / 1000} um a finger against {room / 1000} um"
     terminals, x = [], start
     for part in parts:
         if isinstance(part, Tie):
@@ -337,55 +356,74 @@ def converter(width=0):
 LANE = 700
 MARGIN = 6400
 BASES = {"mcml": (6000, 4100), "converter": (2900, 6400), "chains": (9000, 17000), "last": (5000, 7000)}
-SHARED = ["CKP", "EN", "EP", "ENB", "EPB", "FIRE"]
+SHARED = ["CKP", "EN", "EP", "FIRE"]
 
 
-def sized(name, kind, entry, d, g, s):
-    """A device from its schematic size; a wide single finger is split so that no diffusion lies far from a tap."""
-    width, fingers, *flavour = entry
-    fingers = max(fingers, math.ceil(width / MAX_FINGER - 1e-9))
-    flavour = flavour[0] if flavour else ""
-    length = 1.0 if flavour == "slow" else 0.15
-    return Device(name, kind, width / fingers, length, fingers, d=d, g=g, s=s, flavour="" if flavour == "slow" else flavour)
+FLAVOURS = {"sky130_fd_pr__nfet_01v8": ("n", ""), "sky130_fd_pr__pfet_01v8": ("p", ""),
+            "sky130_fd_pr__pfet_01v8_hvt": ("p", "hvt"), "sky130_fd_pr__nfet_01v8_lvt": ("n", "lvt")}
+CHAIN_PORTS = {"FIRE", "EN", "GATE", "VDD", "VSS", "VDDTX", "VSSTX"}
 
 
-def chain_parts(prefix, kind, fire, enable):
-    """Core-rail devices of one chain: the NAND2 of a rising chain or the NOR2 of a falling one, then two inverters."""
-    sizes = CHAINS[kind]
-    a1, m1, a2, a3 = (f"{prefix}{net}" for net in ("A1", "M1", "A2", "A3"))
-    if kind.startswith("rise"):
-        n = [sized(f"{prefix}G1", "n", sizes[0], a1, fire, m1), sized(f"{prefix}G2", "n", sizes[0], m1, enable, "VSS")]
-        p = [sized(f"{prefix}G3", "p", sizes[1], a1, fire, "VDD"), sized(f"{prefix}G4", "p", sizes[1], a1, enable, "VDD")]
-    else:
-        n = [sized(f"{prefix}G1", "n", sizes[0], a1, fire, "VSS"), sized(f"{prefix}G2", "n", sizes[0], a1, enable, "VSS")]
-        p = [sized(f"{prefix}G3", "p", sizes[1], a1, fire, m1), sized(f"{prefix}G4", "p", sizes[1], m1, enable, "VDD")]
-    n += [sized(f"{prefix}I21", "n", sizes[2], a2, a1, "VSS"), sized(f"{prefix}I31", "n", sizes[4], a3, a2, "VSS")]
-    p += [sized(f"{prefix}I22", "p", sizes[3], a2, a1, "VDD"), sized(f"{prefix}I32", "p", sizes[5], a3, a2, "VDD")]
-    return n, p, [a1, m1, a2, a3]
+def chain_part(prefix, entry, nets):
+    """A chain device at its schematic size, on slot nets; internal nets take the chain's prefix."""
+    assert entry["model"] in FLAVOURS, f"{prefix}{entry['name']}: no row for model {entry['model']}"
+    kind, flavour = FLAVOURS[entry["model"]]
+    fingers = max(entry["nf"], math.ceil(entry["w"] / MAX_FINGER - 1e-9))
+    d, g, s = (nets.get(entry[t], entry[t] if entry[t] in CHAIN_PORTS else prefix + entry[t]) for t in "dgs")
+    return Device(f"{prefix}{entry['name']}", kind, entry["w"] / fingers, entry["l"], fingers, d=d, g=g, s=s,
+                  flavour=flavour)
+
+
+def chain_parts(prefix, variant, enable, gate):
+    """Devices of one chain on the core rails and of its last stage on the tap rails, and their internal nets."""
+    assert variant in CHAINS, f"no subcircuit {variant} in the driver schematic"
+    nets = {"EN": enable, "GATE": gate}
+    core, last = [], []
+    for entry in CHAINS[variant]:
+        part = chain_part(prefix, entry, nets)
+        (last if part.s in ("VDDTX", "VSSTX") else core).append(part)
+    internal = []
+    for entry in CHAINS[variant]:
+        for terminal in "dgs":
+            net = prefix + entry[terminal]
+            if entry[terminal] not in CHAIN_PORTS and net not in internal:
+                internal.append(net)
+    link = sorted({part.g for part in last})
+    assert len(link) == 1 and link[0] in internal, f"{variant}: the last stage must have one input from the chain"
+    return core, last, internal, link[0]
 
 
 def chain_devices(slot, last):
-    rise, rise_enable, _, fall, fall_enable, _ = SLOTS[slot - 1]
-    rn, rp, rnets = chain_parts("R", rise, "FIRE", rise_enable)
-    fn, fp, fnets = chain_parts("F", fall, "FIREB", fall_enable)
+    rise, rise_enable, rise_gate, fall, fall_enable, fall_gate = SLOTS[slot - 1]
+    rise_core, _, rise_nets, _ = chain_parts("R", rise, rise_enable, rise_gate)
+    fall_core, _, fall_nets, _ = chain_parts("F", fall, fall_enable, fall_gate)
+    parts = rise_core + fall_core
+    n = [part for part in parts if part.kind == "n"]
+    p = [part for part in parts if part.kind == "p"]
     if not last:
-        rn.append(Device("XLN", "n", FIRE_LOAD, d="VSS", g="FIRE", s="VSS"))
-        rp.append(Device("XLP", "p", FIRE_LOAD, d="VDD", g="FIRE", s="VDD"))
-    return rn + fn, rp + fp, SHARED + ["FIREB"] + rnets + fnets
+        n.append(Device("XLN", "n", FIRE_LOAD, d="VSS", g="FIRE", s="VSS"))
+        p.append(Device("XLP", "p", FIRE_LOAD, d="VDD", g="FIRE", s="VDD"))
+    return n, p, SHARED + rise_nets + fall_nets
 
 
 def last_devices(slot):
-    rise, _, rise_gate, fall, _, fall_gate = SLOTS[slot - 1]
-    n = [sized("RI41", "n", CHAINS[rise][6], rise_gate, "RA3", "VSSTX"),
-         sized("FI41", "n", CHAINS[fall][6], fall_gate, "FA3", "VSSTX")]
-    p = [sized("RI42", "p", CHAINS[rise][7], rise_gate, "RA3", "VDDTX"),
-         sized("FI42", "p", CHAINS[fall][7], fall_gate, "FA3", "VDDTX")]
-    return n, p, ["RA3", "FA3", rise_gate, fall_gate]
+    rise, rise_enable, rise_gate, fall, fall_enable, fall_gate = SLOTS[slot - 1]
+    _, rise_last, _, rise_link = chain_parts("R", rise, rise_enable, rise_gate)
+    _, fall_last, _, fall_link = chain_parts("F", fall, fall_enable, fall_gate)
+    parts = rise_last + fall_last
+    n = [part for part in parts if part.kind == "n"]
+    p = [part for part in parts if part.kind == "p"]
+    return n, p, [rise_link, fall_link, rise_gate, fall_gate]
+
+
+def links(slot):
+    """The nets from each chain to its last stage."""
+    return last_devices(slot)[2][:2]
 
 
 def chains(slot, width, last):
     n, p, tracks = chain_devices(slot, last)
-    through = ["CKP", "EN", "EP", "ENB", "EPB"] + (["FIRE"] if last else [])
+    through = ["CKP", "EN", "EP"] + (["FIRE"] if last else [])
     return strip(f"chains{slot}", n, p, tracks, width=width, margin=MARGIN, bases=BASES["chains"],
                  left=through, right=through)
 
@@ -431,10 +469,10 @@ def enable_latch(width_min=0):
         p("XNX9", 0.42, "NX", "ENB", "NXP2", "hvt"), p("XNX10", 0.42, "NXP2", "OPEN", "VDD", "hvt"),
         p("XEP2", 4, "EP", "EPB", "VDD", "hvt"), p("XEN2", 4, "EN", "ENB", "VDD", "hvt"),
     ]
-    tracks = SHARED + ["OPENB", "OPEN", "OM", "POLB", "PREQB", "PRM", "NREQB", "NRM", "PX", "PXN1", "PXP1", "PXN2",
-                       "PXP2", "NX", "NXN1", "NXP1", "NXN2", "NXP2", "TAP_EN", "POL_Q"]
+    tracks = SHARED + ["ENB", "EPB", "OPENB", "OPEN", "OM", "POLB", "PREQB", "PRM", "NREQB", "NRM", "PX", "PXN1", "PXP1",
+                       "PXN2", "PXP2", "NX", "NXN1", "NXP1", "NXN2", "NXP2", "TAP_EN", "POL_Q"]
     return strip("enable_latch", n_parts, p_parts, tracks, width=width_min, bases=BASES["chains"],
-                 left=["CKP", "EN", "EP", "ENB", "EPB", "FIRE"], right=["TAP_EN", "POL_Q"], ports=["TAP_EN", "POL_Q"])
+                 left=SHARED, right=["TAP_EN", "POL_Q"], ports=["TAP_EN", "POL_Q"])
 
 
 def termination():
@@ -784,9 +822,8 @@ def main(path, plot=None):
         lane(x_b - 600, [(stages[k], "OUTP"), (following, "INP"), (converters[k], "INP")])
         lane(x_b - 1300, [(stages[k], "OUTN"), (following, "INN"), (converters[k], "INN")])
         lane(x_b - 2000, [(converters[k], "FIRE"), (chain_rows[k], "FIRE")])
-        lane(x_b - 2700, [(converters[k], "FIREB"), (chain_rows[k], "FIREB")])
-        lane(x_b - 3400, [(chain_rows[k], "RA3"), (lasts[k], "RA3")])
-        lane(x_b - 4100, [(chain_rows[k], "FA3"), (lasts[k], "FA3")])
+        for x, net in zip((x_b - 3400, x_b - 4100), links(k + 1)):
+            lane(x, [(chain_rows[k], net), (lasts[k], net)])
     lane(-600, [(stages[0], "INP"), (chain_rows[0], "CKP")])
     lane(right + 5400, [(end, "VBN"), (enabled, "VBN")])
 
