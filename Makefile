@@ -21,11 +21,11 @@ $(STAMP): requirements.txt
 
 layout: build/layout/pulse_core.gds
 
-build/layout/pulse_core.gds: layout/pulse_core.py
+build/layout/pulse_core.gds: layout/pulse_core.py spice/tap_driver.spice
 	@mkdir -p $(@D)
 	$(KLAYOUT_PYTHON) layout/pulse_core.py $@
 
-layout-plot: layout/pulse_core.py
+layout-plot: layout/pulse_core.py spice/tap_driver.spice
 	@mkdir -p build/layout
 	$(KLAYOUT_PYTHON) layout/pulse_core.py build/layout/pulse_core.gds doc/pulse_core.png
 
