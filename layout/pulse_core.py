@@ -428,8 +428,10 @@ def chains(slot, width, last):
                  left=through, right=through)
 
 
-def last_stages(slot, width):
+def last_stages(slot, width, swap=False):
     n, p, tracks = last_devices(slot)
+    if swap:
+        tracks = tracks[:2] + tracks[2:][::-1]
     return strip(f"last{slot}", n, p, tracks, rails=("VSSTX", "VDDTX"), width=width, margin=MARGIN,
                  bases=BASES["last"])
 
@@ -612,7 +614,11 @@ def tap_units(name, kind, branches, dummies, nets, width, start):
 
 
 def tap_group(kind, group, lane):
-    """One group of one side: group switch in the lower row, unit fingers above, channel between."""
+    """One group of one side: group switch in the lower row, unit fingers above, channel between.
+
+    The gates are reached from above at the end beyond the bias contact: the branch gates on their met3 ties, the
+    group switch gate on its track, in the free place past the last tie.
+    """
     slots = (1, 2, 3, 4) if group == "A" else (6, 7, 8, 5)
     letter = kind.upper()
     rail = "VSSTX" if kind == "n" else "VDDTX"
@@ -625,29 +631,34 @@ def tap_group(kind, group, lane):
     dummies = dummies[: len(dummies) // 2][::-1] + dummies[len(dummies) // 2:]
     start = 400 + lane
     switch = Device(f"XS{letter}{slots[3]}", kind, TAP_FINGER[kind], fingers=TAP_UNITS, d=node, g=gates[3], s=rail)
-    width = start + (2 * TAP_UNITS + 1) * SD + 2 * TAP_UNITS * 150 + HEAD + 4 * 650 + 400
+    width = start + (2 * TAP_UNITS + 1) * SD + 2 * TAP_UNITS * 150 + HEAD + 4 * 650 + 800
     base = nm(max(TAP_FINGER.values())) + GATE_GAP + BAR + 300  # OUT on one level in every group
     lower = device_row(f"tap_{kind}{group}_switch", kind, [switch], rail, width, start=start, base=base)
     upper = tap_units(f"tap_{kind}{group}_units", kind, group, dummies, nets, width, start)
     tracks = ["OUT"] + nets["branch"] + [node, nets["bias"]] + gates
     group_strip = Strip(f"tap_{kind}{group}", lower, upper, tracks, width, rails=(rail, rail), right=["OUT"],
-                        left=["OUT", nets["bias"]] + gates, ports=["OUT", nets["bias"], rail] + gates)
+                        left=["OUT", nets["bias"]], ports=["OUT", nets["bias"], rail] + gates)
     box(group_strip.cell, MET1, 300, group_strip.rails[0], 800, group_strip.rails[1])
+    ties = {net: x for x, net in upper.terminals[-3:]}
+    above = group_strip.channel[1] + 600
+    group_strip.landings = {net: (ties[net], above) for net in gates[:3]}
+    group_strip.landings[gates[3]] = (width - 650, group_strip.track_y[gates[3]])
     return group_strip
 
 
 # DECOUPLING
 # T: tap rails, D: damping, N: vgn, P: vgp, as top plate over bottom plate. Each net is one connected region.
 MIM_UNIT = 30.0
-MIM_PITCH = 32.0
+MIM_PITCH = 31.6
+PLATE = 150  # bottom plate beyond the top plate, kept small as capm.11 spaces it from other bottom plates
 DECAP_MAP = [
-    "TTTTTTTTTTT",
-    "TTTTTTTTTTT",
-    "TTTTTTTTTTD",
-    "TDDDDDDDDDD",
-    "TDDDDDNNNNN",
-    "PPPPPPPPPPN",
+    "TTTTTTTTTTTT",
+    "TTTTTTTTTTTD",
+    "TTTTTDDDDDDD",
+    "DDDDDDDDNNNN",
+    "PPPPPPPPPPNN",
 ]
+TAP_ROW_UNITS = (2, 4)  # more tap rail units in the tap row, between the pairs and right of the last one
 DECAP_PLATES = {"T": ("VDDTX", "VSSTX"), "D": ("DAMP", "VSSTX"), "N": ("VGN", "VSSTX"), "P": ("VDDTX", "VGP")}
 DAMPING_RESISTOR = (12.0, 1.0)
 
@@ -676,6 +687,22 @@ def poly_resistor(cell, x0, y0, width, length):
     return pads
 
 
+def mim_unit(cell, x, y):
+    unit = nm(MIM_UNIT)
+    box(cell, CAPM, x, y, x + unit, y + unit)
+    box(cell, MET3, x - PLATE, y - PLATE, x + unit + PLATE, y + unit + PLATE)
+    box(cell, MET4, x, y, x + unit, y + unit)
+    for xc in range(x + 750, x + unit - 500, 1500):
+        for yc in range(y + 750, y + unit - 500, 1500):
+            via3(cell, xc, yc)
+
+
+def via2_array(cell, x1, y1, x2, y2):
+    for xc in range(x1 + 300, x2 - 299, 400):
+        for yc in range(y1 + 300, y2 - 299, 400):
+            via2(cell, xc, yc)
+
+
 def decap():
     cell = layout.create_cell("decap")
     unit, pitch = nm(MIM_UNIT), nm(MIM_PITCH)
@@ -685,12 +712,7 @@ def decap():
         for c, kind in enumerate(line):
             place[r, c] = (c * pitch, (rows - 1 - r) * pitch, kind)
     for (r, c), (x, y, kind) in place.items():
-        box(cell, CAPM, x, y, x + unit, y + unit)
-        box(cell, MET3, x - 300, y - 300, x + unit + 300, y + unit + 300)
-        box(cell, MET4, x, y, x + unit, y + unit)
-        for xc in range(x + 750, x + unit - 500, 1500):
-            for yc in range(y + 750, y + unit - 500, 1500):
-                via3(cell, xc, yc)
+        mim_unit(cell, x, y)
         for neighbour in ((r, c + 1), (r + 1, c)):
             if neighbour not in place:
                 continue
@@ -699,7 +721,7 @@ def decap():
             if DECAP_PLATES[kind][0] == DECAP_PLATES[other][0]:
                 box(cell, MET4, *gap)
             if DECAP_PLATES[kind][1] == DECAP_PLATES[other][1]:
-                box(cell, MET3, gap[0] - 300, gap[1] - 300, gap[2] + 300, gap[3] + 300)
+                box(cell, MET3, gap[0] - PLATE, gap[1] - PLATE, gap[2] + PLATE, gap[3] + PLATE)
     # tap rail bus on the left
     width, height = len(DECAP_MAP[0]) * pitch - (pitch - unit), rows * pitch - (pitch - unit)
     box(cell, MET4, -4000, 0, -1000, height)
@@ -707,8 +729,8 @@ def decap():
         if c == 0 and DECAP_PLATES[kind][0] == "VDDTX":
             box(cell, MET4, -1000, y, x, y + unit)
     # damping resistor beside the last column, between a tap rail unit and a damping unit
-    rail_x, rail_y, _ = place[1, len(DECAP_MAP[0]) - 1]
-    damp_x, damp_y, _ = place[2, len(DECAP_MAP[0]) - 1]
+    rail_x, rail_y, _ = place[0, len(DECAP_MAP[0]) - 1]
+    damp_x, damp_y, _ = place[1, len(DECAP_MAP[0]) - 1]
     resistor_x = width + 2000
     top_pad, bottom_pad = poly_resistor(cell, resistor_x, rail_y - 1500, *DAMPING_RESISTOR)
     box(cell, MET4, rail_x + unit, rail_y, top_pad[2], rail_y + 3000)
@@ -716,11 +738,11 @@ def decap():
     box(cell, MET4, damp_x + unit, damp_y + unit - 3000, bottom_pad[2], damp_y + unit)
     box(cell, MET4, bottom_pad[0], damp_y + unit - 3000, bottom_pad[2], bottom_pad[3])
     label(cell, MET4, "VDDTX", -2500, height // 2)
-    label(cell, MET3, "VSSTX", place[0, 0][0] + unit // 2, place[0, 0][1] - 200)
+    label(cell, MET3, "VSSTX", place[0, 0][0] + unit // 2, place[0, 0][1] - PLATE // 2)
     vgn_x, vgn_y, _ = place[rows - 1, len(DECAP_MAP[0]) - 1]
     label(cell, MET4, "VGN", vgn_x + unit // 2, vgn_y + unit // 2)
     vgp_x, vgp_y, _ = place[rows - 1, 0]
-    label(cell, MET3, "VGP", vgp_x + unit // 2, vgp_y - 200)
+    label(cell, MET3, "VGP", vgp_x + unit // 2, vgp_y - PLATE // 2)
     return cell, (width, height)
 
 
@@ -729,18 +751,25 @@ GAP = 1500
 STRAPS = {"VDD": -2000, "VSS": -3500, "VDDTX": -5000, "VSSTX": -6500}
 STRAP_WIDTH = 1000
 GATE_PITCH = 800
+PAIR_GAP = 1000
+SOURCES = [(-6100, -4800), (-2700, -600)]  # free of the lanes in a slot column, from its right edge
 
 top = None
 
 
 class Placed:
-    def __init__(self, strip, x, y):
-        self.strip, self.x, self.y = strip, x, y
-        top.insert(db.CellInstArray(strip.cell.cell_index(), db.Trans(x, y)))
+    def __init__(self, strip, x, y, mirror=False):
+        self.strip, self.x, self.y, self.mirror = strip, x, y, mirror
+        trans = db.Trans(db.Trans.M90, x + strip.width, y) if mirror else db.Trans(x, y)
+        top.insert(db.CellInstArray(strip.cell.cell_index(), trans))
+
+    def at(self, x):
+        """The top-level x of a point at x in the cell."""
+        return self.x + (self.strip.width - x if self.mirror else x)
 
     def track(self, net):
-        low, high = self.strip.ends[net]
-        return self.y + self.strip.track_y[net], self.x + low, self.x + high
+        low, high = sorted((self.at(end) for end in self.strip.ends[net]))
+        return self.y + self.strip.track_y[net], low, high
 
     def rail(self, net):
         return self.y + self.strip.rail_y[net]
@@ -787,6 +816,45 @@ def pin(layer_spec, net, x, y):
     label(top, layer_spec, net, x, y)
 
 
+def gate_sources(x_b, tracks, landing):
+    """Where the two gates of a slot leave their last stage, so that both reach their landings in one length.
+
+    tracks holds the y and the last terminal of each gate's track; None if no two places do it.
+    """
+    def length(net, x):
+        y, end = tracks[net]
+        x_l, y_l = landing[net]
+        return abs(x - end) + y - y_l + abs(x - x_l)
+
+    def free(x):
+        return any(x_b + low <= x <= x_b + high for low, high in SOURCES)
+
+    first, second = tracks
+    for x_first in range(x_b + SOURCES[-1][1], x_b + SOURCES[0][0] - 1, -50):
+        if not free(x_first):
+            continue
+        # beyond its landing and its track, the second gate grows by twice what it moves
+        x_second = x_first + (length(first, x_first) - length(second, x_first)) // 10 * 5
+        if free(x_second) and abs(x_second - x_first) >= 700 and x_second > landing[second][0]:
+            assert abs(length(first, x_first) - length(second, x_second)) <= 10, (first, second)
+            return {first: x_first, second: x_second}
+    return None
+
+
+def routed_last_stages(slot, column, landing):
+    """The last stages of a slot, with its gate tracks swapped where that lets both gates have one length."""
+    for swap in (False, True):
+        last = last_stages(slot, column, swap)
+        x0 = (slot - 1) * column
+        tracks = {net: (last.track_y[net], x0 + last.ends[net][1] - 250) for net in last.tracks[2:]}
+        places = gate_sources(slot * column, tracks, landing)
+        if places:
+            last.sources = places
+            return last
+        layout.delete_cell_rec(last.cell.cell_index())
+    raise AssertionError(f"no places in slot {slot} give its P and N gate one length")
+
+
 def main(path, plot=None):
     global top
     top = layout.create_cell("pulse_core")
@@ -797,12 +865,27 @@ def main(path, plot=None):
     column = slot_converter.width
     stage = mcml_stage(column)
     chain_strips = [chains(slot, column, slot == 8) for slot in range(1, 9)]
-    last_strips = [last_stages(slot, column) for slot in range(1, 9)]
+
+    # Each pair is an N group and a mirrored P group whose gate ends face each other, left of the slots it serves.
+    groups = {(kind, group): tap_group(kind, group, 5000) for group in "AB" for kind in "np"}
+    y_tap = ROW_BOTTOM - 8 * GATE_PITCH - 3000 - max(one.top for one in groups.values())
+    group_width = groups["n", "A"].width
+    reach_out = PAIR_GAP // 2 + max(group_width - x for x, _ in groups["n", "A"].landings.values())
+    pairs = []
+    for group, first in (("A", 0), ("B", 4)):
+        centre = (first + 1) * column + SOURCES[0][0] - 700 - reach_out
+        pairs.append((groups["n", group], centre - PAIR_GAP // 2 - group_width, False))
+        pairs.append((groups["p", group], centre + PAIR_GAP // 2, True))
+    landing = {}
+    for one, x, mirror in pairs:
+        for net, (x_l, y_l) in one.landings.items():
+            landing[net] = (x + (one.width - x_l if mirror else x_l), y_tap + y_l)
+    last_strips = [routed_last_stages(slot, column, landing) for slot in range(1, 9)]
     assert all(one.width == column for one in [stage] + chain_strips + last_strips)
     latch, end_stage, enable = enable_latch(), termination(), bias_enable(slot_converter.tracks)
 
     # ROWS
-    y_last = 0
+    y_last = 0  # the landings above assume it
     y_chains = y_last + last_strips[0].top + GAP - ROW_BOTTOM
     y_converter = y_chains + max(latch.top, chain_strips[0].top) + GAP - ROW_BOTTOM
     y_mcml = y_converter + slot_converter.top + GAP - ROW_BOTTOM
@@ -845,53 +928,44 @@ def main(path, plot=None):
         pin(MET2, net, high - 300, y)
 
     # TAP ARRAY
-    groups = [tap_group(kind, group, 5000) for kind in "np" for group in "AB"]
-    tap_top = y_last + ROW_BOTTOM - 16 * GATE_PITCH - 3000
-    height = max(one.top for one in groups)
-    y_tap = tap_top - height
-    taps, x = [], 0
-    for one in groups:
-        taps.append(Placed(one, x, y_tap))
-        x += one.width + 2500
+    taps = [Placed(one, x, y_tap, mirror) for one, x, mirror in pairs]
     for left_tap, right_tap in zip(taps, taps[1:]):
         y, _, high = left_tap.track("OUT")
         box(top, MET2, high - 10, y - TRACK // 2, right_tap.x + 10, y + TRACK // 2)
-    for pair in ((taps[0], taps[1]), (taps[2], taps[3])):
-        for index in range(2):
-            y = pair[0].y + pair[0].strip.rails[index]
-            box(top, MET1, pair[0].right - 10, y - 245, pair[1].x + 10, y + 245)
     for index in range(2):
-        rail_to_strap("VSSTX", taps[0].y + taps[0].strip.rails[index], 0)
+        rail_to_strap("VSSTX", taps[0].y + taps[0].strip.rails[index], STRAPS["VSSTX"] + 400)
+    bus = y_tap + ROW_BOTTOM - 1500
+    rail_to_strap("VSSTX", bus, taps[2].x + 800)
+    box(top, MET1, taps[2].x + 300, bus, taps[2].x + 800, taps[2].y + taps[2].strip.rails[0])
     y, low, _ = taps[0].track("OUT")
     pin(MET2, "OUT", low + 300, y)
 
     # GATE ROUTES
-    landing = {}
-    for placed in taps:
-        gates = [net for net in placed.strip.tracks if net[:2] in ("GN", "GP")]
-        for index, net in enumerate(gates):
-            landing[net] = (placed, placed.x + 1200 + 700 * index)
-    sources = {}
-    for k, placed in enumerate(lasts):
-        x_b = (k + 1) * column
-        _, _, rise_gate, _, _, fall_gate = SLOTS[k]
-        sources[rise_gate] = (placed, x_b - 4800)
-        sources[fall_gate] = (placed, x_b - 5500)
-    for index, net in enumerate(sorted(sources)):
-        y_h = y_last + ROW_BOTTOM - 1500 - index * GATE_PITCH
-        placed, x_s = sources[net]
+    # The P and N gate of a slot have the same length from the last terminal of the driver's track to the landing
+    # on the group; the landings of a pair are symmetric about its middle.
+    order = {}
+    for one, _, _ in pairs:
+        for index, net in enumerate(sorted(one.landings)):
+            order[net] = 2 * index + (net[1] == "P")
+    sources = {net: (placed, x) for placed in lasts for net, x in placed.strip.sources.items()}
+    owner = {net: placed for placed in taps for net in placed.strip.landings}
+    for net, (placed, x_s) in sources.items():
+        y_h = y_last + ROW_BOTTOM - 1500 - order[net] * GATE_PITCH
         y_s = reach(placed, net, x_s)
         met3_to_met4(x_s, y_s)
         box(top, MET4, x_s - 165, y_h - 165, x_s + 165, y_s + 165)
-        target, x_l = landing[net]
-        y_t = reach(target, net, x_l)
-        met3_to_met4(x_l, y_t)
-        box(top, MET4, x_l - 165, y_t - 165, x_l + 165, y_h + 165)
+        target, (x_l, y_l) = owner[net], landing[net]
+        if y_l == target.track(net)[0]:
+            reach(target, net, x_l)
+            met3_to_met4(x_l, y_l)
+        else:
+            via3(top, x_l, y_l)
+        box(top, MET4, x_l - 165, y_l - 165, x_l + 165, y_h + 165)
         via3(top, x_s, y_h)
         via3(top, x_l, y_h)
         box(top, MET3, min(x_s, x_l) - 190, y_h - 190, max(x_s, x_l) + 190, y_h + 190)
     for net, (placed, x_s) in sources.items():
-        for other, (target, x_l) in landing.items():
+        for other, (x_l, _) in landing.items():
             assert other == net or abs(x_s - x_l) > 700, (net, other)
 
     # DECOUPLING
@@ -916,8 +990,8 @@ def main(path, plot=None):
         pin(MET4, strap_net, strap, stages[0].rail(strap_net))
     pin(MET4, "VDDTX", STRAPS["VDDTX"], lasts[0].rail("VDDTX"))
     pin(MET4, "VSSTX", STRAPS["VSSTX"], lasts[0].rail("VSSTX"))
-    for placed in taps[2:]:
-        x = placed.x + 550
+    for placed in taps[1::2]:
+        x = placed.at(550)
         for index in range(2):
             y = placed.y + placed.strip.rails[index]
             via1(top, x, y)
@@ -926,11 +1000,31 @@ def main(path, plot=None):
             met3_to_met4(x, y)
         box(top, MET4, x - 165, decap_top - 5000, x + 165, placed.y + placed.strip.rails[1] + 165)
 
+    # tap rail units in the tap row, each on met4 and met2 to the top row of the array below
+    unit, pitch = nm(MIM_UNIT), nm(MIM_PITCH)
+    y_u = y_tap + ROW_BOTTOM + 300
+    spaces = [(taps[1].right + 1300, taps[2].x - 1000), (taps[3].right + 1300, latched.right - 300)]
+    for (low, high), count in zip(spaces, TAP_ROW_UNITS):
+        assert low + count * pitch - (pitch - unit) <= high, f"{count} tap row units no longer fit from {low} to {high}"
+        for index in range(count):
+            x = low + index * pitch
+            mim_unit(top, x, y_u)
+            if index:
+                box(top, MET4, x - pitch + unit, y_u, x, y_u + unit)
+                box(top, MET3, x - pitch + unit, y_u - PLATE, x, y_u + unit + PLATE)
+            x_c = x + unit // 2
+            box(top, MET4, x_c - 2500, decap_top - 1000, x_c + 2500, y_u + 100)
+            box(top, MET3, x_c - 2500, y_u - 1500, x_c + 2500, y_u)
+            box(top, MET3, x_c - 2500, decap_top, x_c + 2500, decap_top + 1500)
+            box(top, MET2, x_c - 2500, decap_top, x_c + 2500, y_u)
+            via2_array(top, x_c - 2500, y_u - 1500, x_c + 2500, y_u)
+            via2_array(top, x_c - 2500, decap_top, x_c + 2500, decap_top + 1500)
+
     # static gates
     bias_y = {"VGN": y_tap + ROW_BOTTOM - 3000, "VGP": y_tap + ROW_BOTTOM - 5000}
     for placed in taps:
         net = "VGN" if placed.strip.tracks[5] == "VGN" else "VGP"
-        x = placed.x + 1200 + 700 * 4
+        x = placed.at(1200 + 700 * 4)
         y = reach(placed, net, x)
         met3_to_met4(x, y)
         box(top, MET4, x - 165, bias_y[net] - 165, x + 165, y + 165)
@@ -954,7 +1048,8 @@ def main(path, plot=None):
     pin(MET4, "VGP", vgp_x, below + 3000)
 
     # SUBSTRATE OF THE TAP RAILS
-    box(top, SUBCUT, -8000, y_d - 6000, max(right, decap_right) + 30000, y_last + last_strips[0].channel[0])
+    box(top, SUBCUT, min(-8000, taps[0].x - 1500), y_d - 4000, max(right, decap_right) + 21000,
+        y_last + last_strips[0].channel[0])
 
     layout.write(path)
     if plot:
