@@ -166,3 +166,145 @@ Both pulses stayed above 150 mV (299 and 632 mV), but about 62 uA flowed from VD
 unmasked edge vbp was 40 % and vgn 24 % below their final values, and vgp was at 1.14 V against its final 0.23 V.
 The start-up boost that brings every bias net within 2 % in 50 ns is not built yet, so ``mask0_mirror`` stays
 open.
+
+Release that could not be tuned
+-------------------------------
+
+The release cell cut 12 mA of P current against 12 mA of N current after slot 8, and 1 ps of skew between the
+two cut-offs was about 30 mV on the port. sf and fs move the P and N release paths by many ps, so the tail stayed
+at 49 to 131 mV over the corners whatever the sizes. The output stage now returns to zero by itself. Each side
+has two groups of three branches, the group switches are the taps of slots 4 and 5, and no current is cut
+against another. The release cell and its ninth MCML stage are gone. The first whole pulse bench at tt on the
+new stage read a tail of 14 to 20 mV.
+
+Junction areas of fingered devices
+----------------------------------
+
+Every fingered MOSFET had ad = as = pd = ps = 0, because the kit's wrappers default them to zero whatever nf is,
+so the tap drains and the nodes between switch and current device were simulated without their junctions.
+Every device now carries its areas and perimeters from its finger count, with 0.29 um diffusions and the inner
+ones shared, and a unit test reads every netlist in ``spice/`` against that rule. The test found two more
+slips, the MCML loads and the replica load had pd = 7.98 um where 6.98 um is right.
+
+Trapezoidal ringing in the steps bench
+--------------------------------------
+
+The steps bench holds OUT at VDD/2 with a voltage source and reads its current. With the default trapezoidal
+integration that current rang at twice the time step (about 30 ps), as large as a tap step, and the 50 %
+points read were meaningless. The bench now uses Gear integration, which removes the ringing. The whole-circuit
+benches read the port voltage and keep the default.
+
+Complementary converter outputs skewed over the corners
+-------------------------------------------------------
+
+The first drivers took the rising chains from FIRE and the falling chains from FIREB. The converter makes FIRE
+through its N pair and FIREB through its PMOS mirror, and FIREB led FIRE by about 70 ps at tt. The difference
+between a P and an N chain of the same slot then moved from 26 to 110 ps over the corners (steps bench, hand
+runs). Both chains of a slot now start from FIRE with a NAND2. A rising chain has three inverters after it and
+a falling chain two, so the two differ by one stage only, and the P against N chain delay moved to 26 to 55 ps,
+about 20 % of the chain at every corner.
+
+Slot 8 loaded by the enable latch
+---------------------------------
+
+FIRE of slot 8 also opens the enable latch, and that gate input made slot 8 about 12 ps later than the other
+slots. The latch takes a minimum-size input, and every other slot's FIRE carries a dummy gate of the same size.
+
+P steps later than N steps
+--------------------------
+
+With matched gate edges a P current step came 20 to 30 ps after an N step at tt (steps bench, hand runs). vgn
+sits near 1.1 V and vgp near 0.6 V, so a branch node moves by 0.5 to 0.6 V between cut-off and conduction, and
+the P nodes carry more capacitance. A closing switch first pulls its branch node the wrong way through its gate
+overlap before the node settles. The P chains are therefore sized faster than the N chains of the same slot,
+separately for branch switches and group switches, since the group nodes are larger. The figures after sizing
+are in the results table, and ``step_skew`` stays open.
+
+P fingers out of headroom at 1.62 V
+-----------------------------------
+
+With a 5 um P current device under two 5 um switches, the P replica drove vgp to ground at ss, 1.62 V, -40 C
+(0.5 mV, startup bench) and still delivered less than 200 uA. One finger alone with its gate at ground and its
+drain at 1.06 V (OUT 0.25 V above mid-supply) carried 120 uA at ss_cold and 152 uA at sf_hot (hand runs of one
+finger). The P finger is now an 8 um current device under 9 um switches, which carries 216 uA at ss_cold with its
+gate at ground, and vgp settles at 0.10 V there (0.50 V at tt). The P gates and their drivers grew by 1.8 times,
+and the port capacitance with them.
+
+P tap replica out of headroom at 1.62 V
+---------------------------------------
+
+With the group switch in series, the P tap replica (two 5 um switches and a 5 um current device) no longer
+reaches 200 uA at ss, 1.62 V, -40 C with its gate at VSS. vgp settles at 0.5 mV, the replica sink leaves
+saturation and the replica carries 144 uA against 194 uA in the N replica, and the VGP loop has no gain
+(-89 dB), so the startup bench read 638 ns and the stability bench finds no crossover there. At sf_hot vgp
+settles at 38 mV with the replica at its limit (194 uA against 205 uA), where 2 % of vgp is 0.75 mV. With two
+10 um switches vgp still settles at 43 mV at ss_cold (operating point of the bias cell). This is not fixed in
+the bias cell, because the replica copies a tap branch: the P branches of the output stage need more headroom
+(wider current devices or switches), and the replica will follow them.
+
+Bias too slow for a first pulse at 50 ns
+----------------------------------------
+
+From power-down the bias settled in 140 to 638 ns over the corners (289 ns at tt). The 18 pF on vgp was pulled
+down by the 60 uA sink of the follower, vgn (11 pF) charged at 220 uA and ended with a time constant of about
+17 ns, and vbp slewed at the 20 uA of the OTA into 2 pF. Each net now has its own start-up boost, timed from
+bias_en and described in the bias cell.
+
+Boost currents mirrored from IBIAS
+----------------------------------
+
+The first boost took its extra sinks from IBIAS. When they switched off, their drains fell and pulled IBIAS
+down by 33 mV through their gate-drain capacitance, and IBIAS needed about 10 ns to recover, so every mirror
+dipped at the end of the window and vgp rose 88 % above its value. vgp moves about 10 mV for every mV on IBIAS,
+because the P replica is limited by its switches (0.26 mS a finger at tt) while the sink follows IBIAS. Every
+boost current now comes from the PMOS mirror or from VBN. The window timer, which first discharged its
+capacitor through an IBIAS unit and still moved vgp by 8 mV when the ramp reached VSS, now charges it from a
+PMOS unit.
+
+OTA tail boost without effect
+-----------------------------
+
+A five-times OTA tail did not speed vbp up (11 mV/ns), because the OTA pair has less than 0.2 V of drain-source
+headroom and went into triode. A separate pull-up ended by a comparator replaced it. That comparator first had
+the same problem with standard-Vt loads and flipped 150 mV late, and its output could not fall below about
+1.2 V, so it has low-Vt loads and a second stage.
+
+Overshoot when the VGP loop catches a fast fall
+-----------------------------------------------
+
+With a pull-down that the P replica loop was to take over, vgp fell 66 % below its value and, after the release,
+rose 98 % above it. The replica drain charges only from the small excess current of a switch-limited replica,
+so the follower woke up late and then drove hard. The pull-down is now ended by a copy of the replica loaded to
+96 % of its current, and latched off, and a diode copy of the follower holds the replica drain one Vgs above
+vgp while vgp falls, so the loop takes over within its linear range.
+
+False trip of the VGP detector
+------------------------------
+
+At ff_hot the detector tripped 5 ns after bias_en, before its load from VBN was up, and the pull-down stopped
+with vgp at 1.6 V. The detector is now armed once a VBN tail finger beats 0.9 of a PMOS mirror unit, the armed
+state is latched because VBN dips when its own boost ends, and before that only a weaker pull-down acts.
+
+Latch race at the end of the window
+-----------------------------------
+
+The pull-down latch was first reset from BOOSTB, so when the window closed it briefly enabled the pull-down
+again and vgp dropped by 16 mV. It is now reset in power-down only. The help latch of vbp is set only while the
+detector is armed, and a dip of VBN first let the help run on, 11 % past the final value of vbp, so the armed
+state is now latched.
+
+Crowbar and leakage of the boost
+--------------------------------
+
+After the window, 20 uA flowed from the reset pull-up of the arming node through its VBN finger (691 uA became
+711 uA at tt), so the finger now has a switch. In power-down, standard-Vt PMOS switches and gate outputs of the
+boost added 1.5 uA at ff_hot. They are high-Vt, like every PMOS of the macro that is off in power-down, and the
+bias cell now draws 0.14 uA in power-down at ff_hot (0.95 uA before the boost).
+
+Boosted vgn off its final value
+-------------------------------
+
+The master of the vgn boost sees its own gate voltage as drain-source voltage, while its outputs see VDD minus
+vgn, so the boosted vgn lies 3.4 % low at ss_cold and 2.4 % high at ff_hot. After the window vgn settles with
+the time constant of the replica diode, which takes vgn to 2 % at 56 ns at ss_cold. A PMOS in the drain path of
+the master narrowed the spread only from 5.8 to 3.8 points and was not kept. This is open.
