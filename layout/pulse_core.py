@@ -652,13 +652,12 @@ MIM_UNIT = 30.0
 MIM_PITCH = 31.6
 PLATE = 150  # bottom plate beyond the top plate, kept small as capm.11 spaces it from other bottom plates
 DECAP_MAP = [
-    "TTTTTTTTTTTT",
-    "TTTTTTTTTTTD",
-    "TTTTTDDDDDDD",
-    "DDDDDDDDNNNN",
-    "PPPPPPPPPPNN",
+    "TTTTTTTTTTTTTTT",
+    "TTTTTTTTTTTTTDD",
+    "DDDDDDDDDDDDDDN",
+    "PPPPPPPPPPNNNNN",
 ]
-TAP_ROW_UNITS = (2, 4)  # more tap rail units in the tap row, between the pairs and right of the last one
+TAP_ROW_UNITS = 6  # more tap rail units in the tap row, between the pairs and then right of the last one
 DECAP_PLATES = {"T": ("VDDTX", "VSSTX"), "D": ("DAMP", "VSSTX"), "N": ("VGN", "VSSTX"), "P": ("VDDTX", "VGP")}
 DAMPING_RESISTOR = (12.0, 1.0)
 
@@ -966,7 +965,7 @@ def main(path, plot=None):
         box(top, MET3, min(x_s, x_l) - 190, y_h - 190, max(x_s, x_l) + 190, y_h + 190)
     for net, (placed, x_s) in sources.items():
         for other, (x_l, _) in landing.items():
-            assert other == net or abs(x_s - x_l) > 700, (net, other)
+            assert other == net or abs(x_s - x_l) >= 700, (net, other)
 
     # DECOUPLING
     decap_cell, decap_size = decap()
@@ -1003,22 +1002,25 @@ def main(path, plot=None):
     # tap rail units in the tap row, each on met4 and met2 to the top row of the array below
     unit, pitch = nm(MIM_UNIT), nm(MIM_PITCH)
     y_u = y_tap + ROW_BOTTOM + 300
-    spaces = [(taps[1].right + 1300, taps[2].x - 1000), (taps[3].right + 1300, latched.right - 300)]
-    for (low, high), count in zip(spaces, TAP_ROW_UNITS):
-        assert low + count * pitch - (pitch - unit) <= high, f"{count} tap row units no longer fit from {low} to {high}"
-        for index in range(count):
-            x = low + index * pitch
-            mim_unit(top, x, y_u)
-            if index:
-                box(top, MET4, x - pitch + unit, y_u, x, y_u + unit)
-                box(top, MET3, x - pitch + unit, y_u - PLATE, x, y_u + unit + PLATE)
-            x_c = x + unit // 2
-            box(top, MET4, x_c - 2500, decap_top - 1000, x_c + 2500, y_u + 100)
-            box(top, MET3, x_c - 2500, y_u - 1500, x_c + 2500, y_u)
-            box(top, MET3, x_c - 2500, decap_top, x_c + 2500, decap_top + 1500)
-            box(top, MET2, x_c - 2500, decap_top, x_c + 2500, y_u)
-            via2_array(top, x_c - 2500, y_u - 1500, x_c + 2500, y_u)
-            via2_array(top, x_c - 2500, decap_top, x_c + 2500, decap_top + 1500)
+    spaces = [(taps[1].right + 1300, taps[2].x - 1000),
+              (taps[3].right + 1300, min(latched.right, decap_right) - 300)]
+    places = []
+    for low, high in spaces:
+        count = min(TAP_ROW_UNITS - len(places), (high - low + pitch - unit) // pitch)
+        places += [(low + index * pitch, index > 0) for index in range(count)]
+    assert len(places) == TAP_ROW_UNITS, f"only {len(places)} tap row units fit"
+    for x, joined in places:
+        mim_unit(top, x, y_u)
+        if joined:
+            box(top, MET4, x - pitch + unit, y_u, x, y_u + unit)
+            box(top, MET3, x - pitch + unit, y_u - PLATE, x, y_u + unit + PLATE)
+        x_c = x + unit // 2
+        box(top, MET4, x_c - 2500, decap_top - 1000, x_c + 2500, y_u + 100)
+        box(top, MET3, x_c - 2500, y_u - 1500, x_c + 2500, y_u)
+        box(top, MET3, x_c - 2500, decap_top, x_c + 2500, decap_top + 1500)
+        box(top, MET2, x_c - 2500, decap_top, x_c + 2500, y_u)
+        via2_array(top, x_c - 2500, y_u - 1500, x_c + 2500, y_u)
+        via2_array(top, x_c - 2500, decap_top, x_c + 2500, decap_top + 1500)
 
     # static gates
     bias_y = {"VGN": y_tap + ROW_BOTTOM - 3000, "VGP": y_tap + ROW_BOTTOM - 5000}
@@ -1033,10 +1035,10 @@ def main(path, plot=None):
     vgn_x, vgp_x = decap_right + 16000, decap_right + 19500
     rows = len(DECAP_MAP)
     pitch, unit = nm(MIM_PITCH), nm(MIM_UNIT)
-    row4 = y_d + (rows - 1 - 4) * pitch
+    bottom = y_d  # its row ends in vgn units
     via3(top, vgn_x, bias_y["VGN"])
-    box(top, MET4, vgn_x - 500, row4, vgn_x + 500, bias_y["VGN"] + 300)
-    box(top, MET4, decap_right - 10, row4, vgn_x, row4 + unit)
+    box(top, MET4, vgn_x - 500, bottom, vgn_x + 500, bias_y["VGN"] + 300)
+    box(top, MET4, decap_right - 10, bottom, vgn_x, bottom + unit)
     via3(top, vgp_x, bias_y["VGP"])
     below = y_d - 3000
     box(top, MET4, vgp_x - 500, below - 300, vgp_x + 500, bias_y["VGP"] + 300)
@@ -1044,7 +1046,7 @@ def main(path, plot=None):
         via3(top, vgp_x, yc)
     box(top, MET3, x_d + 5 * pitch, below - 300, vgp_x + 300, below + 300)
     box(top, MET3, x_d + 5 * pitch, below - 300, x_d + 5 * pitch + 2000, y_d)
-    pin(MET4, "VGN", vgn_x, row4 + unit // 2)
+    pin(MET4, "VGN", vgn_x, bottom + unit // 2)
     pin(MET4, "VGP", vgp_x, below + 3000)
 
     # SUBSTRATE OF THE TAP RAILS
