@@ -56,7 +56,7 @@ def read_chains(path):
 
 CHAINS = read_chains(pathlib.Path(__file__).resolve().parent.parent / "spice" / "tap_driver.spice")
 
-TAP_FINGER = {"n": 3.0, "p": 5.0}
+TAP_FINGER = {"n": (3.0, 3.0), "p": (9.0, 8.0)}  # switch and current device
 TAP_BRANCHES = {"A": (8, 16, 6), "B": (6, 16, 8)}
 TAP_UNITS = 30
 
@@ -510,7 +510,7 @@ def tap_units(name, kind, branches, dummies, nets, width, start):
     a row of dummy fingers that pad every switch gate to the load of a group switch.
     """
     cell = layout.create_cell(name)
-    w, l, pitch = nm(TAP_FINGER[kind]), 150, SD + 150
+    (w, w_current), l, pitch = (nm(width_um) for width_um in TAP_FINGER[kind]), 150, SD + 150
     order = centroid_order(TAP_ORDER[branches])
     sd_nets, gates = [nets["group"]], []
     for index, branch in enumerate(order):
@@ -528,10 +528,16 @@ def tap_units(name, kind, branches, dummies, nets, width, start):
     dummy_top = dummy_buses[-1] - 850
     terminals = []
     right = start + len(sd_nets) * SD + len(gates) * l
-    box(cell, DIFF, start, 0, right, w)
+    # A narrower current device steps its diffusion down halfway across the branch node, clear of its gate.
+    box(cell, DIFF, start, 0, right, w_current)
+    for index, (role, _) in enumerate(gates):
+        x = start + SD + index * pitch
+        if role == "switch":
+            group_left = sd_nets[index] == nets["group"]
+            box(cell, DIFF, x - SD if group_left else x - SD // 2, 0, x + l + (SD // 2 if group_left else SD), w)
     for index, net in enumerate(sd_nets):
         x = start + index * pitch + SD // 2
-        low, high = cuts(cell, LICON, x, 60, w - 60, 340)
+        low, high = cuts(cell, LICON, x, 60, (w if net == nets["group"] else w_current) - 60, 340)
         box(cell, LI, x - 85, low - 80, x + 85, high + 80)
         mlow, _ = cuts(cell, MCON, x, low, high, 360)
         box(cell, MET1, x - STRIPE // 2, mlow - 60, x + STRIPE // 2, top)
@@ -630,9 +636,10 @@ def tap_group(kind, group, lane):
     dummies = [k for k in range(3) for _ in range(TAP_UNITS - counts[k])]
     dummies = dummies[: len(dummies) // 2][::-1] + dummies[len(dummies) // 2:]
     start = 400 + lane
-    switch = Device(f"XS{letter}{slots[3]}", kind, TAP_FINGER[kind], fingers=TAP_UNITS, d=node, g=gates[3], s=rail)
+    switch = Device(f"XS{letter}{slots[3]}", kind, TAP_FINGER[kind][0], fingers=TAP_UNITS, d=node, g=gates[3], s=rail)
     width = start + (2 * TAP_UNITS + 1) * SD + 2 * TAP_UNITS * 150 + HEAD + 4 * 650 + 800
-    base = nm(max(TAP_FINGER.values())) + GATE_GAP + BAR + 300  # OUT on one level in every group
+    widest = max(max(widths) for widths in TAP_FINGER.values())
+    base = nm(widest) + GATE_GAP + BAR + 300  # OUT on one level in every group
     lower = device_row(f"tap_{kind}{group}_switch", kind, [switch], rail, width, start=start, base=base)
     upper = tap_units(f"tap_{kind}{group}_units", kind, group, dummies, nets, width, start)
     tracks = ["OUT"] + nets["branch"] + [node, nets["bias"]] + gates
