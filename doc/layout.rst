@@ -11,10 +11,12 @@ Floor plan
   and, at the bottom, the last stages of both chains on the tap rails.
 - The enable latch, the line termination and the bias enable sit right of the eighth column.
 - Below the last stages the tap groups form two pairs. Each pair is an N group and a mirrored P group whose gate
-  ends face each other, left of the slots that it serves. Pair A lies under slots 1 and 2, pair B under slots 4
-  to 6.
-- The decoupling is 60 MIM units in five rows under the tap row and six tap rail units in the tap row itself, two
-  between the pairs and four right of pair B.
+  ends face each other, left of the slots that it serves. Pair A lies under slots 1 and 2, pair B under
+  slots 5 and 6.
+- In each group the group switch row lies between the unit fingers and the rail that it switches. A P unit finger
+  steps its diffusion from the 9 um switch down to the 8 um current device halfway across the branch node.
+- The decoupling is 60 MIM units in four rows under the tap row and six tap rail units in the tap row itself,
+  placed between the pairs and then right of pair B as far as they fit.
 
 Driver chains
 -------------
@@ -22,9 +24,9 @@ Driver chains
 We read the chain devices (w, l, nf and model) from the tap driver netlist each time the layout is built, so a
 change of size there needs no change of the script. A device that no longer fits its row stops the build with
 its name and the room left. Chain devices wider than 6 um a finger are drawn in more fingers than the netlist
-gives, so that no diffusion lies far from a tap. Seven devices are affected, the widest being XI22 of the open
-chains (14 um in three fingers). Their extracted fingers take the model bin of the finger width, not of the
-total.
+gives, so that no diffusion lies far from a tap. Their extracted fingers take the model bin of the finger width,
+not of the total. The slot columns are as wide as the widest row of chain devices needs, 69.4 um with the sizes
+of main at 265e1b1.
 
 Gate routes
 -----------
@@ -42,46 +44,46 @@ last tie. Lengths are equal within 10 nm.
      - extracted wiring of N gate, fF
      - extracted wiring of P gate, fF
    * - 1
-     - 61.8
-     - 64.4
-     - 55.6
+     - 93.8
+     - 69.8
+     - 73.8
    * - 2
-     - 105.1
-     - 76.0
-     - 69.0
+     - 163.8
+     - 85.7
+     - 93.0
    * - 3
-     - 147.9
-     - 78.0
-     - 71.0
+     - 233.9
+     - 92.7
+     - 99.7
    * - 4
-     - 183.2
-     - 58.2
-     - 82.7
+     - 269.2
+     - 77.7
+     - 131.2
    * - 5
-     - 61.1
-     - 49.8
-     - 40.6
+     - 95.1
+     - 55.7
+     - 58.2
    * - 6
-     - 94.2
-     - 55.1
-     - 90.8
+     - 128.2
+     - 64.6
+     - 137.3
    * - 7
-     - 138.2
-     - 69.2
-     - 104.8
+     - 198.2
+     - 84.1
+     - 157.0
    * - 8
-     - 182.3
-     - 72.8
-     - 101.1
+     - 268.3
+     - 92.4
+     - 153.8
 
 The wiring capacitance is the sum of Magic's coupling capacitors on each gate net, in-cell wiring included. It
-still differs by up to 36 fF between the two gates of a slot, because the parts inside the last stages and the
-tap groups are not alike.
+still differs by up to 73 fF between the two gates of a slot, because the parts inside the last stages and the
+tap groups are not alike. The P groups are taller and their gate buses and dummy fingers longer.
 
 Results
 -------
 
-Checked with the sign-off tool's drc, lvs and pex checks against the schematic of main at 2900ddc, with the
+Checked with the sign-off tool's drc, lvs and pex checks against the schematic of main at 265e1b1, with the
 estimated wiring capacitors removed.
 
 .. list-table::
@@ -90,13 +92,13 @@ estimated wiring capacitors removed.
    * - item
      - value
    * - area
-     - 129,041 um2
+     - 175,586 um2
    * - drc
      - no violation, KLayout deck and Magic full rules
    * - lvs
      - 533 devices and 14 ports match
    * - wiring capacitance
-     - 10,769 fF in all, 205 fF on OUT
+     - 12,491 fF in all, 254 fF on OUT, 29 to 31 fF on each delay line output
 
 Open
 ----
@@ -104,3 +106,7 @@ Open
 - The decoupling does not sit over the devices yet. The strips use met3 for their upper rows and lanes, which
   the MIM bottom plates need.
 - The gates of a slot have one routed length, not one capacitance.
+- Each delay line output crosses its column twice on met2, to the next stage and to the converter, and carries
+  about 30 fF against the 3 fF of the schematic's estimate. The extracted core of an earlier state of this layout
+  was about 0.8 ns slower to the first step than the schematic at tt, so the steps bench's 2 ns window missed the
+  last steps.
