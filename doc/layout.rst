@@ -78,7 +78,7 @@ last tie. Lengths are equal within 10 nm.
 
 The wiring capacitance is the sum of Magic's coupling capacitors on each gate net, in-cell wiring included. It
 still differs by up to 73 fF between the two gates of a slot, because the parts inside the last stages and the
-tap groups are not alike. The P groups are taller and their gate buses and dummy fingers longer.
+tap groups are not alike.
 
 Results
 -------
