@@ -3,7 +3,6 @@ PYTHON := $(VENV)/bin/python
 STAMP := $(VENV)/installed
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN := build/signoff/kutpulse.sim.pulse/spec/pulse/tt
-KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
 # The sign-off tool runs the benches' post scripts with the python3 on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -19,15 +18,23 @@ $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-layout: build/layout/pulse_core.gds
+layout: build/layout/pulse_core.gds build/lvs/pulse_core.spice
 
-build/layout/pulse_core.gds: layout/pulse_core.py spice/tap_driver.spice
+build/layout/pulse_core.gds: layout/pulse_core.py spice/tap_driver.spice $(STAMP)
 	@mkdir -p $(@D)
-	$(KLAYOUT_PYTHON) layout/pulse_core.py $@
+	$(PYTHON) layout/pulse_core.py $@
 
-layout-plot: layout/pulse_core.py spice/tap_driver.spice
+layout-plot: layout/pulse_core.py spice/tap_driver.spice $(STAMP)
 	@mkdir -p build/layout
-	$(KLAYOUT_PYTHON) layout/pulse_core.py build/layout/pulse_core.gds doc/pulse_core.png
+	$(PYTHON) layout/pulse_core.py build/layout/pulse_core.gds doc/pulse_core.png
+
+# LVS SCHEMATIC
+# The estimated wiring capacitors (CW_*) stand in for the layout in the whole-circuit schematic. They are not
+# devices, so the copy that LVS reads leaves them out.
+build/lvs/pulse_core.spice: $(wildcard spice/*.spice)
+	@mkdir -p $(@D)
+	cp spice/*.spice $(@D)/
+	grep -v '^CW_' spice/pulse_core.spice > $@
 
 # A missed row makes signoff sim exit non-zero, so the plot is drawn all the same; a run that left no record
 # fails in the plotting script.

@@ -8,7 +8,7 @@ import klayout.db as db
 # Widths are per finger in um, as in the schematic (w / nf).
 MCML_LOAD = 3.2
 MCML_PAIR = 2.0
-MCML_TAIL = (5.0, 0.5)
+MCML_TAIL = (6.0, 0.5)
 FOLLOWER_SUPPLY = 5.5
 FOLLOWER = 2.0
 CONVERTER_SINK = (2.0, 0.5)
@@ -305,7 +305,7 @@ def mcml_stage(width=0):
     n_parts = [
         Device("XMD1", "n", MCML_PAIR, d="OUTN", g="INP", s="TAIL"),
         Device("XMD2", "n", MCML_PAIR, d="OUTP", g="INN", s="TAIL"),
-        Device("XMT", "n", MCML_TAIL[0], MCML_TAIL[1], d="TAIL", g="VBN", s="VSS"),
+        Device("XMT", "n", MCML_TAIL[0] / 2, MCML_TAIL[1], 2, d="TAIL", g="VBN", s="VSS"),  # two fingers fit the row
     ]
     p_parts = [
         Device("XML1", "p", MCML_LOAD, d="OUTN", g="VBP", s="VDD"),

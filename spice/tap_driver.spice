@@ -75,7 +75,7 @@ XI21 A2 A1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps
 XI22 A2 A1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XI31 A3 A2 VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=15.08 as=15.08 pd=111.5 ps=111.5
 XI32 A3 A2 VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XI41 GATE A3 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI41 GATE A3 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI42 GATE A3 VDDTX VDDTX sky130_fd_pr__pfet_01v8_hvt w=450 l=0.15 nf=90 ad=65.25 as=66.7 pd=476.1 ps=486.7  $ hvt, off in power-down
 .ends p_open_group
 
@@ -91,7 +91,7 @@ XG4 A1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 XI21 A2 A1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XI22 A2 A1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 XI31 GATE A2 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=11 ad=7.118 as=7.118 pd=52.57 ps=52.57
-XI32 GATE A2 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI32 GATE A2 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends n_open_group
 
 .subckt p_open_branch FIRE EN GATE VDD VSS VDDTX VSSTX
@@ -107,7 +107,7 @@ XI21 A2 A1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps
 XI22 A2 A1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XI31 A3 A2 VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=15.08 as=15.08 pd=111.5 ps=111.5
 XI32 A3 A2 VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XI41 GATE A3 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI41 GATE A3 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI42 GATE A3 VDDTX VDDTX sky130_fd_pr__pfet_01v8_hvt w=450 l=0.15 nf=90 ad=65.25 as=66.7 pd=476.1 ps=486.7  $ hvt, off in power-down
 .ends p_open_branch
 
@@ -123,5 +123,5 @@ XG4 A1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 XI21 A2 A1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 XI22 A2 A1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
 XI31 GATE A2 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=11 ad=7.118 as=7.118 pd=52.57 ps=52.57
-XI32 GATE A2 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI32 GATE A2 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends n_open_branch
