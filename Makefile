@@ -45,8 +45,18 @@ pulse: rtl layout $(STAMP)
 unit: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, which is printed once both have ended.
 signoff: rtl layout $(STAMP)
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		(signoff run $$config > build/$$name.log 2>&1; echo $$? > build/$$name.status) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		cat build/$$name.log; \
+		test "$$(cat build/$$name.status)" = 0 || status=1; \
+	done; exit $$status
 
 test: unit signoff
 

@@ -37,7 +37,8 @@ Ordinary operation
        slow slot.
      - high
      - The slot is set for the measured peak at tt with the real port load, and the port budget is 390 fF.
-     - pulse bench ``peak_ghz`` at every corner; the extracted core is pending (``layout-pulse-core``)
+     - pulse bench ``peak_ghz`` at every corner, on the schematic; the extracted core is not yet in the whole
+       circuit (``layout-pulse-core-in-circuit`` in ``signoff/pending``)
    * - R4
      - Tap-rail bounce through the 0.5 nH pins against core-referenced tap gates lags lobe 2.
      - medium
@@ -48,10 +49,9 @@ Ordinary operation
      - The release tail has the same sign for both polarities because N and P switches cut off at different
        points of their gate edges.
      - medium
-     - The release acts in the last gate of each path, so every switch of a polarity opens at once. REL and
-       RELB come from one buffer chain, and the RELB inverter is sized so that the P and N cut-offs coincide at
-       tt. The tail is still above 30 mV (see S2).
-     - pulse bench ``tail_mv``, own row ``release_tail`` (pending)
+     - First fixed with a release in the last gate of each path, which could not hold 30 mV over the corners.
+       The release is now gone (C2): no current is cut against another.
+     - pulse bench ``tail_mv``, own row ``release_tail``
 
 Limits, errors and mode changes
 -------------------------------
@@ -114,9 +114,9 @@ Budgets
    * - B1
      - The crowbar current at release leaves 66 mV at tt and more with a few ps of skew.
      - high
-     - Not removed. The eight pairs switch in turn as the specification fixes them, so the taps still conduct
-       together until the release. The release is handled as in R5, and the tail stays an open row.
-     - pulse bench ``tail_mv``, own row ``release_tail`` (pending)
+     - Adopted after the first circuit (C2). The group switches are the taps of slots 4 and 5, so the eight
+       pairs still switch in turn with the weights of the step table, and nothing conducts after slot 8.
+     - pulse bench ``tail_mv``, own row ``release_tail``
    * - B2
      - 40 uA replicas cannot slew the gate decoupling and shift steady pulses.
      - high
@@ -135,8 +135,9 @@ Budgets
    * - B5
      - Decoupling brings the core to about 0.05 mm2.
      - low
-     - Decoupling is in kit MIM capacitors, which can sit over the devices.
-     - pending (``layout-pulse-core``)
+     - Decoupling is in kit MIM capacitors. The drawn core is 0.176 mm2, with the MIM units in rows beside the
+       devices rather than over them.
+     - ``pulse_core.area_um2`` from ``signoff run signoff/pulse_core.toml``
 
 Second reading
 --------------
@@ -160,8 +161,8 @@ Second reading
    * - S2
      - The release glitch exceeds 30 mV within the allowed driver skew, and no row limits it.
      - high
-     - Kept as the own row ``release_tail`` (30 mV) at every corner. The P release is sized against the N
-       release at tt; the best tail so far is listed in ``signoff/pending``.
+     - Kept as the own row ``release_tail`` (30 mV) at every corner, now read from the end of the pulse to the
+       next edge, through the re-arm. The release itself is gone (C2).
      - pulse bench ``tail_mv``
    * - S3
      - With MASK below 3, vgn and vgp may not have settled, so a negative pulse does not mirror a positive one.

@@ -308,3 +308,22 @@ The master of the vgn boost sees its own gate voltage as drain-source voltage, w
 vgn, so the boosted vgn lies 3.4 % low at ss_cold and 2.4 % high at ff_hot. After the window vgn settles with
 the time constant of the replica diode, which takes vgn to 2 % at 56 ns at ss_cold. A PMOS in the drain path of
 the master narrowed the spread only from 5.8 to 3.8 points and was not kept. This is open.
+
+Re-arm current in the quiet windows
+-----------------------------------
+
+The chains that open a switch re-armed it through a 0.42 um by 1 um device, so the gate took about 30 ns to
+return, and the gate charge came from VDDTX through the quiet windows after the falling edge. The pulse bench at
+tt read 30 to 32 uA there against the 20 uA that marks a conducting tap, and no pulse counted as correct,
+although no branch conducted (73 to 137 uA of VDDTX current 5 to 15 ns after the falling edge, under 4 uA on
+the OUT pin). The weak device is now 2 um by 1 um and the gate returns within a few ns. The same run also showed
+that the negative pulse after a positive one and the negative pulse after a negative one had differed by about
+10 % in their first lobe, and with the faster re-arm both read the same.
+
+Slot too long for the wider P fingers
+-------------------------------------
+
+The 8 um P current devices added drain capacitance on OUT, and the negative pulses at tt peaked at 3.24 GHz with
+the 110 uA MCML tails, 2.85 to 3.08 GHz at fs_hot (pulse bench, schematic). The MCML tails and the replica tail
+in the bias cell are now 6 um, about 130 uA, which raised the peaks at tt to 3.60 to 3.88 GHz in a hand run of the
+pulse bench (vgp pre-set near its final value), while the lobe error at tt rose from 4.8 % to 9.1 %.

@@ -26,7 +26,7 @@ change of size there needs no change of the script. A device that no longer fits
 its name and the room left. Chain devices wider than 6 um a finger are drawn in more fingers than the netlist
 gives, so that no diffusion lies far from a tap. Their extracted fingers take the model bin of the finger width,
 not of the total. The slot columns are as wide as the widest row of chain devices needs, 69.4 um with the sizes
-of main at 265e1b1.
+of the present netlist.
 
 Gate routes
 -----------
@@ -83,8 +83,9 @@ tap groups are not alike.
 Results
 -------
 
-Checked with the sign-off tool's drc, lvs and pex checks against the schematic of main at 265e1b1, with the
-estimated wiring capacitors removed.
+Checked with ``signoff run signoff/pulse_core.toml --only drc,lvs,pex`` against the present schematic, with the
+estimated wiring capacitors removed (``make layout`` writes that copy to ``build/lvs/``). The gate table above
+and the wiring figures come from the same checks one netlist earlier, before the MCML tails went from 5 to 6 um.
 
 .. list-table::
    :header-rows: 1
@@ -92,11 +93,11 @@ estimated wiring capacitors removed.
    * - item
      - value
    * - area
-     - 175,586 um2
+     - 175,590 um2
    * - drc
      - no violation, KLayout deck and Magic full rules
    * - lvs
-     - 533 devices and 14 ports match
+     - match, 14 ports
    * - wiring capacitance
      - 12,491 fF in all, 254 fF on OUT, 29 to 31 fF on each delay line output
 

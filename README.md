@@ -60,48 +60,50 @@ met, with its cause and fix, and `doc/design_review.rst` the review of the plan 
 
 ## Results
 
-Rows of `signoff/kutpulse.limits.toml` and the project's own rows, from `signoff run signoff/kutpulse.toml`
-on the whole circuit with the sequencer in d_cosim, schematic netlists with estimated wire loads. Pending rows
-give their reason in `signoff/pending`.
+Rows of `signoff/kutpulse.limits.toml` and the project's own rows. Every figure below comes from the schematic of
+the whole circuit (the sequencer in d_cosim, estimated wire loads in pulse_core), one `signoff sim
+signoff/kutpulse.toml BENCH --corner CORNER --samples 0 --schematic` a bench and corner on the circuit as
+committed here. The drawn core is checked by `signoff run signoff/pulse_core.toml` but is not yet in the whole
+circuit. Pending rows give their reason in `signoff/pending`.
 
-| row | limit | at tt | over the corners | status |
+| row | limit | at tt | worst corner | status |
 |---|---|---|---|---|
-| output_swing | at least 300 mV | 444 to 462 mV | 315 mV worst (ff_hot) | met on the schematic |
-| output_swing_stretch | at least 400 mV (stretch) | 444 mV | 315 mV worst (ff_hot) | missed, gates nothing |
-| spectral_peak | 3.2 to 4.8 GHz | 3.18 to 4.06 GHz | 0.002 GHz (ff_hot) | pending |
-| spectral_peak_stretch | 3.6 to 4.4 GHz (stretch) | 3.18 to 4.06 GHz | 0.002 GHz (ff_hot) | missed, gates nothing |
-| polarity_mirror | at most 10 % | 4.7 % | 227 % (ff_hot) | pending |
-| polarity_mirror_mismatch | at most 10 %, 8 samples | 7.0 to 49 % | | pending |
+| output_swing | at least 300 mV | 548 to 553 mV | 315 mV (ss_cold) | met on the schematic |
+| output_swing_stretch | at least 400 mV (stretch) | 548 mV | 315 mV (ss_cold) | missed, gates nothing |
+| spectral_peak | 3.2 to 4.8 GHz | 3.55 to 3.67 GHz | 2.44 GHz (ss_cold) | pending |
+| spectral_peak_stretch | 3.6 to 4.4 GHz (stretch) | 3.55 GHz | 2.44 GHz (ss_cold) | missed, gates nothing |
+| polarity_mirror | at most 10 % | 13.3 % | 67.8 % (ss_cold) | pending |
+| polarity_mirror_mismatch | at most 10 %, 8 samples | | | pending |
 | function_typical | 4 of 4 pulses at tt | 4 | | met on the schematic |
-| function | 4 of 4 pulses | 4 | 0 (ff_hot, fs_hot) | pending |
+| function | 4 of 4 pulses | 4 | 2 (ss_cold, ff_hot) | pending |
 | wake_time | at most 400 ns | 350.6 ns | 351.7 ns (ss_cold) | met on the schematic |
-| wake_amplitude | at most 10 % | 19.6 % | 0.31 % (fs_hot) | pending |
-| wake_idle | at most 30 mV | 21.5 mV | 22.8 mV (ff_hot) | met on the schematic |
-| sleep_idle | at most 30 mV | 25.8 mV | 41.6 mV (ss_cold) | pending |
-| powerdown_current | at most 15 uA at ff_hot | | 9.8 uA (ff_hot) | met on the schematic, sequencer not in it |
-| average_power | at most 7 mW at tt | 5.80 mW | | met on the schematic |
-| loop_stability | at least 60 deg | | 70.5 deg worst of two loops (sf_hot) | met on the schematic |
-| bias_startup | at most 200 ns | | 73.8 to 161.5 ns (ss_cold worst) | met on the schematic |
+| wake_amplitude | at most 10 % | 0.04 % | 0.36 % (ff_hot) | met on the schematic |
+| wake_idle | at most 30 mV | 3.3 mV | 227 mV (ss_cold) | pending |
+| sleep_idle | at most 30 mV | 9.4 mV | 36.7 mV (ff_hot) | pending |
+| powerdown_current | at most 15 uA at ff_hot | | 8.5 uA | met on the schematic, sequencer not in it |
+| average_power | at most 7 mW at tt | POWER_TT | | met on the schematic |
+| loop_stability | at least 60 deg | 77.4 deg | 75.3 deg (sf_hot) | met on the schematic |
+| bias_startup | at most 200 ns | 35.6 ns | 49.2 ns (ss_cold) | met on the schematic |
 | model_agreement | at most 5 % | | | pending, model not built |
 | sequencer_bench, sequencer_reset | no failure, no unknown output | | | pending, bench not built |
 | sequencer_setup, sequencer_hold, sequencer_route | no negative slack, no violation | | | pending, flow not built |
-| release_tail (own row) | at most 30 mV | 49 to 59 mV | 131 mV (fs_hot) | pending |
-| mask0_mirror (own row) | at most 10 % | 318 % | | pending |
-| mask0_swing (own row) | at least 150 mV | 299 and 632 mV | | met at tt |
-| wake_time_second (own row) | at most 400 ns | 350.6 ns | | met at tt |
-| wake_amplitude_second (own row) | at most 10 % | 19.6 % | | pending |
-| wake_idle_second (own row) | at most 30 mV | 21.5 mV | | met at tt |
-| sleep_idle_clock_low (own row) | at most 30 mV | 4.6 mV | | met at tt |
+| release_tail (own row) | at most 30 mV | 17.7 to 22.3 mV | 215 mV (ss_cold) | pending |
+| step_skew (own row) | at most 1.5 ps | 37.8 ps | 87.4 ps (ss_cold) | pending |
+| step_skew_mismatch (own row) | at most 1.5 ps, 8 samples | | | pending |
+| bias_startup_fast (own row) | at most 50 ns | 35.6 ns | 49.2 ns (ss_cold) | met on the schematic |
+| mask0_mirror (own row) | at most 10 % | 12.1 % | 65.8 % (ss_cold) | pending |
+| mask0_swing (own row) | at least 150 mV | 550 mV | 315 mV (ss_cold) | met on the schematic |
+| wake_time_second (own row) | at most 400 ns | 350.6 ns | 351.7 ns (ss_cold) | met on the schematic |
+| wake_amplitude_second (own row) | at most 10 % | 0.04 % | 0.36 % (ff_hot) | met on the schematic |
+| wake_idle_second (own row) | at most 30 mV | 3.3 mV | 227 mV (ss_cold) | pending |
+| sleep_idle_clock_low (own row) | at most 30 mV | 1.2 mV | 1.6 mV (ss_cold) | met on the schematic |
 
-The whole run took 22 minutes on 8 cores, and its longest single simulation was the wake bench (about
-12 minutes at one corner). That bench has since been split in two, so that the wake bench sleeps with a pulse in
-flight and the sleep bench with CLK low, and each took about 7 minutes at tt. The tt figures of the wake, sleep
-and mask0 rows come from `signoff sim signoff/kutpulse.toml BENCH --corner tt --samples 0` after that split and
-after the sequencer change that holds bias_en for one period after the taps. Their corner figures are from the
-whole run before it, and the new rows have none yet.
+The drawn pulse_core is DRC clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in
+LVS and covers 0.176 mm2 (`signoff run signoff/pulse_core.toml --only drc,lvs,pex`). Its
+extraction carries far more wiring than the estimates of the schematic, so it is not yet in the whole circuit.
 
-`doc/pulse.png` shows the pulse pair at tt and the spectrum of each pulse, from the
-pulse bench (`make pulse`, schematic).
+`doc/pulse.png` shows the pulse pair at tt and the spectrum of each pulse, and `doc/pulse_ss_cold.png` the same at
+ss_cold, the worst corner, both from the pulse bench on the schematic. `doc/pulse_core.png` is the layout.
 
 ## Use
 
@@ -109,8 +111,8 @@ Two commands set everything up on a fresh machine and run it:
 
 - `make pulse` builds the sequencer, runs the whole circuit at tt through the pulse bench and writes
   `doc/pulse.png` (the pulse pair and its spectrum).
-- `make test` runs the unit tests of the measurement code and then `signoff run` whole on each configuration in
-  `signoff/`.
+- `make test` runs the unit tests and then `signoff run` whole on each configuration in `signoff/`, side by
+  side, after building the sequencer and the layout of pulse_core.
 
 Both create a Python virtual environment in `.venv` from `requirements.txt`. CI runs `bash .ci/run`, which
 calls `make test` and prints `signoff/pending`.
@@ -124,6 +126,9 @@ Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fai
 
 The specification's rows are locked in `signoff/kutpulse.limits.toml`, a copy of the locked file that nobody
 in the project edits. `signoff/kutpulse.toml` adds the cells, the benches and the project's own rows.
+`signoff/pulse_core.toml` checks the drawn core (DRC, LVS against a copy of the schematic without the wiring
+estimates, extraction) and holds the step_skew row on pulse_core alone. Each configuration carries a planted
+fault, a patch in `tests/faults/` that signoff applies to a copy of the project.
 
 ## Layout of the repository
 
@@ -133,5 +138,6 @@ in the project edits. `signoff/kutpulse.toml` adds the cells, the benches and th
 | rtl/ | the sequencer in SystemVerilog and its d_cosim wrapper |
 | benches/ | plain ngspice decks run by `signoff` |
 | kutpulse/ | measurement code for the benches' post scripts, and the plotting script |
-| tests/ | unit tests of the measurement code |
-| doc/ | design review, design failures and plots |
+| tests/ | unit tests of the measurement code and of the netlists' junction areas; planted faults in tests/faults/ |
+| layout/ | the klayout.db script that draws pulse_core |
+| doc/ | design review, design failures, layout notes and plots |
