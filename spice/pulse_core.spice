@@ -59,7 +59,8 @@ XTAPS OUT GN1 GP1 GN2 GP2 GN3 GP3 GN4 GP4 GN5 GP5 GN6 GP6 GN7 GP7 GN8 GP8 VGN VG
 XDEC VDDTX VSSTX VGN VGP decap
 
 * ESTIMATED WIRING
-* Schematic only, from the planned floor plan; the extracted layout replaces them.
+* Schematic only, from the planned floor plan. The drawn core carries much more (see the layout notes), and its
+* extraction replaces these once it is in the whole circuit.
 CW_OUT OUT VSSTX 40f
 CW_D1P D1P VSS 3f
 CW_D1N D1N VSS 3f

@@ -1,12 +1,13 @@
+.subckt tap_array OUT GN1 GP1 GN2 GP2 GN3 GP3 GN4 GP4 GN5 GP5 GN6 GP6 GN7 GP7 GN8 GP8 VGN VGP VDDTX VSSTX
+
+* FINGERS
 * Per side two groups of three weighted branches. A branch is a current device at OUT with its gate at vgn or vgp,
 * over or under its own branch switch, and the three branch switches of a group reach the tap rail through one
-* group switch. A finger carries 200 uA, so 8, 16 and 6 fingers give steps of 0.267, 0.533 and 0.2 of the 6 mA
-* peak against the target's 0.261, 0.539 and 0.199. N fingers are 3 um. A P finger is an 8 um current device
-* under 9 um switches, the smallest that still carries 200 uA at ss, 1.62 V, -40 C through two switches with OUT
-* 0.25 V above mid-supply and vgp above ground. Every switch gate carries dummy fingers up to 30, so all sixteen
+* group switch. A finger carries about 200 uA, so 8, 16 and 6 fingers give steps of 0.267, 0.533 and 0.2 of the
+* 6 mA peak against the target's 0.261, 0.539 and 0.199. N fingers are 3 um. A P finger is an 8 um current device
+* under 9 um switches, which carries 216 uA at ss, 1.62 V, -40 C with its gate at ground and OUT 0.25 V above
+* mid-supply, so vgp stays above ground there. Every switch gate carries dummy fingers up to 30, so all sixteen
 * drivers see the load of a group switch.
-
-.subckt tap_array OUT GN1 GP1 GN2 GP2 GN3 GP3 GN4 GP4 GN5 GP5 GN6 GP6 GN7 GP7 GN8 GP8 VGN VGP VDDTX VSSTX
 
 * N GROUP A
 XSN4 NGA GN4 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=30 ad=13.05 as=13.92 pd=98.7 ps=105.3  $ group switch, 200 uA a finger with every branch on
