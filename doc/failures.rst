@@ -154,8 +154,9 @@ both the wake and the sleep bench), and the pulses settle about 100 ns after the
 deck run to 700 ns with the bias nets saved shows the cause. vgp slews down from VDD at about 3.2 mV/ns and
 reaches its final 0.23 V about 340 ns after bias_en, while vbn, vbp and vgn are within 2 % after 90 ns. vgp now
 carries 18 pF, while the bias block's start-up boost on vgp is sized for 10 pF. The boost and the P replica
-current have to be sized again for the larger capacitor. That change belongs to the bias block and is open
-(``wake_amplitude`` in ``signoff/pending``).
+current have to be sized again for the larger capacitor. The start-up boost of the bias block now settles every
+bias net within 50 ns, and the wake bench read 0.04 % at tt and at most 0.36 % over the corners (signoff sim,
+schematic).
 
 First pair at MASK = 0
 ----------------------
@@ -164,8 +165,9 @@ With MASK = 0 the first pulse comes 50 ns after bias_en. In the mask0 bench at t
 positive, had a negative first lobe and a spectral peak at 1.08 GHz, and the lobe error of the pair was 318 %.
 Both pulses stayed above 150 mV (299 and 632 mV), but about 62 uA flowed from VDDTX between them. At the first
 unmasked edge vbp was 40 % and vgn 24 % below their final values, and vgp was at 1.14 V against its final 0.23 V.
-The start-up boost that brings every bias net within 2 % in 50 ns is not built yet, so ``mask0_mirror`` stays
-open.
+The start-up boost now brings every bias net within 2 % in 50 ns. The first pair then read 12.1 % at tt, no longer
+set by the bias but by the P against N balance of the pulse itself, so ``mask0_mirror`` stays open with
+``polarity_mirror``.
 
 Release that could not be tuned
 -------------------------------
@@ -240,7 +242,9 @@ saturation and the replica carries 144 uA against 194 uA in the N replica, and t
 settles at 38 mV with the replica at its limit (194 uA against 205 uA), where 2 % of vgp is 0.75 mV. With two
 10 um switches vgp still settles at 43 mV at ss_cold (operating point of the bias cell). This is not fixed in
 the bias cell, because the replica copies a tap branch: the P branches of the output stage need more headroom
-(wider current devices or switches), and the replica will follow them.
+(wider current devices or switches), and the replica will follow them. The P fingers then grew to an 8 um
+current device under 9 um switches (see below), and the startup bench settled in 35.6 to 49.2 ns at every
+corner with vgp at 0.15 V at ss_cold (signoff sim, schematic).
 
 Bias too slow for a first pulse at 50 ns
 ----------------------------------------
@@ -307,7 +311,8 @@ Boosted vgn off its final value
 The master of the vgn boost sees its own gate voltage as drain-source voltage, while its outputs see VDD minus
 vgn, so the boosted vgn lies 3.4 % low at ss_cold and 2.4 % high at ff_hot. After the window vgn settles with
 the time constant of the replica diode, which takes vgn to 2 % at 56 ns at ss_cold. A PMOS in the drain path of
-the master narrowed the spread only from 5.8 to 3.8 points and was not kept. This is open.
+the master narrowed the spread only from 5.8 to 3.8 points and was not kept. After the P fingers were widened,
+the startup bench read 49.2 ns at ss_cold, inside the 50 ns row, so the spread is left as it is.
 
 Re-arm current in the quiet windows
 -----------------------------------
