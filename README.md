@@ -73,7 +73,7 @@ circuit. Pending rows give their reason in `signoff/pending`.
 | spectral_peak | 3.2 to 4.8 GHz | 3.55 to 3.67 GHz | 2.44 GHz (ss_cold) | pending |
 | spectral_peak_stretch | 3.6 to 4.4 GHz (stretch) | 3.55 GHz | 2.44 GHz (ss_cold) | missed, gates nothing |
 | polarity_mirror | at most 10 % | 13.3 % | 67.8 % (ss_cold) | pending |
-| polarity_mirror_mismatch | at most 10 %, 8 samples | | | pending |
+| polarity_mirror_mismatch | at most 10 %, 8 samples | 8.6 to 38.1 %, 7 samples outside | | pending |
 | function_typical | 4 of 4 pulses at tt | 4 | | met on the schematic |
 | function | 4 of 4 pulses | 4 | 2 (ss_cold, ff_hot) | pending |
 | wake_time | at most 400 ns | 350.6 ns | 351.7 ns (ss_cold) | met on the schematic |
@@ -81,7 +81,7 @@ circuit. Pending rows give their reason in `signoff/pending`.
 | wake_idle | at most 30 mV | 3.3 mV | 227 mV (ss_cold) | pending |
 | sleep_idle | at most 30 mV | 9.4 mV | 36.7 mV (ff_hot) | pending |
 | powerdown_current | at most 15 uA at ff_hot | | 8.5 uA | met on the schematic, sequencer not in it |
-| average_power | at most 7 mW at tt | POWER_TT | | met on the schematic |
+| average_power | at most 7 mW at tt | 5.52 mW | | met on the schematic |
 | loop_stability | at least 60 deg | 77.4 deg | 75.3 deg (sf_hot) | met on the schematic |
 | bias_startup | at most 200 ns | 35.6 ns | 49.2 ns (ss_cold) | met on the schematic |
 | model_agreement | at most 5 % | | | pending, model not built |
@@ -89,7 +89,7 @@ circuit. Pending rows give their reason in `signoff/pending`.
 | sequencer_setup, sequencer_hold, sequencer_route | no negative slack, no violation | | | pending, flow not built |
 | release_tail (own row) | at most 30 mV | 17.7 to 22.3 mV | 215 mV (ss_cold) | pending |
 | step_skew (own row) | at most 1.5 ps | 37.8 ps | 87.4 ps (ss_cold) | pending |
-| step_skew_mismatch (own row) | at most 1.5 ps, 8 samples | | | pending |
+| step_skew_mismatch (own row) | at most 1.5 ps, 8 samples | 60.6 ps worst sample | | pending |
 | bias_startup_fast (own row) | at most 50 ns | 35.6 ns | 49.2 ns (ss_cold) | met on the schematic |
 | mask0_mirror (own row) | at most 10 % | 12.1 % | 65.8 % (ss_cold) | pending |
 | mask0_swing (own row) | at least 150 mV | 550 mV | 315 mV (ss_cold) | met on the schematic |
@@ -97,6 +97,11 @@ circuit. Pending rows give their reason in `signoff/pending`.
 | wake_amplitude_second (own row) | at most 10 % | 0.04 % | 0.36 % (ff_hot) | met on the schematic |
 | wake_idle_second (own row) | at most 30 mV | 3.3 mV | 227 mV (ss_cold) | pending |
 | sleep_idle_clock_low (own row) | at most 30 mV | 1.2 mV | 1.6 mV (ss_cold) | met on the schematic |
+
+The mismatch figures, average_power and the run time come from the whole `bash .ci/run` in a fresh clone, which
+gave the same figures as the single runs for every other row. It took 42 minutes on 8 cores with both
+configurations side by side, against the 30 minutes aimed at; the longest single runs were the 8 mismatch
+samples of the pulse bench and the steps bench on the extracted core, about 11 to 18 minutes each under that load.
 
 The drawn pulse_core is DRC clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in
 LVS and covers 0.176 mm2 (`signoff run signoff/pulse_core.toml --only drc,lvs,pex`). Its
