@@ -100,8 +100,9 @@ circuit. Pending rows give their reason in `signoff/pending`.
 
 The mismatch figures, average_power and the run time come from the whole `bash .ci/run` in a fresh clone, which
 gave the same figures as the single runs for every other row. It took 42 minutes on 8 cores with both
-configurations side by side, against the 30 minutes aimed at; the longest single runs were the 8 mismatch
-samples of the pulse bench and the steps bench on the extracted core, about 11 to 18 minutes each under that load.
+configurations side by side, against the 30 minutes aimed at. Its spec check took 41 minutes for kutpulse and
+18 minutes for pulse_core, and single runs of the pulse bench and of the steps bench on the extracted core took
+more than 11 minutes each under that load.
 
 The drawn pulse_core is DRC clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in
 LVS and covers 0.176 mm2 (`signoff run signoff/pulse_core.toml --only drc,lvs,pex`). Its
