@@ -134,6 +134,15 @@ def up_to_met3(cell, x, y):
 
 
 # DEVICES
+def gate_contact(cell, x, y, top):
+    """Contact at the end of a gate bar, with its met1 stripe up to top."""
+    box(cell, LICON, x - 85, y - 85, x + 85, y + 85)
+    box(cell, NPC, x - 185, y - 185, x + 185, y + 185)
+    box(cell, LI, x - 85, y - 170, x + 85, y + 170)
+    box(cell, MCON, x - 85, y - 85, x + 85, y + 85)
+    box(cell, MET1, x - STRIPE // 2, y - 145, x + STRIPE // 2, top)
+
+
 class Device:
     def __init__(self, name, kind, width, length=0.15, fingers=1, d="", g="", s="", flavour="", source_first=True):
         self.name, self.kind, self.flavour = name, kind, flavour
@@ -180,11 +189,7 @@ def draw_device(cell, device, x0, rail, top, terminals):
         box(cell, POLY, x, -130, x + device.l, bar + BAR)
     box(cell, POLY, x0 + SD, bar, xg + 165, bar + BAR)
     yc = bar + BAR // 2
-    box(cell, LICON, xg - 85, yc - 85, xg + 85, yc + 85)
-    box(cell, NPC, xg - 185, yc - 185, xg + 185, yc + 185)
-    box(cell, LI, xg - 85, yc - 170, xg + 85, yc + 170)
-    box(cell, MCON, xg - 85, yc - 85, xg + 85, yc + 85)
-    box(cell, MET1, xg - STRIPE // 2, yc - 145, xg + STRIPE // 2, top)
+    gate_contact(cell, xg, yc, top)
     terminals.append((xg, device.g))
     mark = {"lvt": LVTN, "hvt": HVTP}.get(device.flavour)
     if mark:
@@ -576,11 +581,7 @@ def tap_units(name, kind, branches, dummies, nets, width, start):
     xg = right - SD // 2 + HEAD
     box(cell, POLY, start + SD, bar, xg + 165, bar + BAR)
     yc = bar + BAR // 2
-    box(cell, LICON, xg - 85, yc - 85, xg + 85, yc + 85)
-    box(cell, NPC, xg - 185, yc - 185, xg + 185, yc + 185)
-    box(cell, LI, xg - 85, yc - 170, xg + 85, yc + 170)
-    box(cell, MCON, xg - 85, yc - 85, xg + 85, yc + 85)
-    box(cell, MET1, xg - STRIPE // 2, yc - 145, xg + STRIPE // 2, top)
+    gate_contact(cell, xg, yc, top)
     terminals.append((xg, nets["bias"]))
 
     # dummy fingers
