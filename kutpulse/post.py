@@ -119,10 +119,9 @@ def commanded_sign(time, pol, falling, edge, vdd):
     return 1 if measure.value_at(time, pol, measure.last_before(falling, edge)) > vdd / 2 else -1
 
 
-def pulse_set_figures(wave, launches, vdd):
+def pulse_set_figures(wave, launches, clock, vdd):
     time, clk, pol = wave.time, wave["clk"], wave["pol"]
     falling = measure.crossings(time, clk, vdd / 2, "fall")
-    clock = measure.period(measure.crossings(time, clk, vdd / 2, "rise"))
     ends = list(launches[1:]) + [min(launches[-1] + clock, wave.end)]
 
     pulses = []
@@ -161,7 +160,7 @@ def pulse_figures(wave, count, vdd):
     launches = rising[-count:]
     if count > 1:
         measure.check_regular(launches)
-    return pulse_set_figures(wave, launches, vdd)
+    return pulse_set_figures(wave, launches, measure.period(rising), vdd)
 
 
 def mask0_figures(wave, vdd):
@@ -180,7 +179,7 @@ def mask0_figures(wave, vdd):
     launches = after[first:first + 2]
 
     idle = measure.mean_over(time, ant, release - IDLE_SPAN, release)
-    figures = pulse_set_figures(wave, launches, vdd)
+    figures = pulse_set_figures(wave, launches, measure.period(rising), vdd)
     figures.append(("wake_excursion_mv", measure.departure(time, ant, release, launches[0], idle) * 1e3))
     return figures
 
@@ -294,9 +293,8 @@ def steps_figures(wave, vdd):
         staircases[sign] = measure.step_times(time, sign * (current - idle), edge, stop) - edge
 
     skew = staircases[1] - staircases[-1]
-    for slot, value in enumerate(skew, start=1):
-        print(f"slot {slot}: positive {staircases[1][slot - 1] * 1e12:.2f} ps, "
-              f"negative {staircases[-1][slot - 1] * 1e12:.2f} ps", file=sys.stderr)
+    for slot, (positive, negative) in enumerate(zip(staircases[1], staircases[-1]), start=1):
+        print(f"slot {slot}: positive {positive * 1e12:.2f} ps, negative {negative * 1e12:.2f} ps", file=sys.stderr)
     return [("step_skew_ps", float(np.max(np.abs(skew))) * 1e12)]
 
 
