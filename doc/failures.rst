@@ -332,3 +332,14 @@ The 8 um P current devices added drain capacitance on OUT, and the negative puls
 the 110 uA MCML tails, 2.85 to 3.08 GHz at fs_hot (pulse bench, schematic). The MCML tails and the replica tail
 in the bias cell are now 6 um, about 130 uA, which raised the peaks at tt to 3.60 to 3.88 GHz in a hand run of the
 pulse bench (vgp pre-set near its final value), while the lobe error at tt rose from 4.8 % to 9.1 %.
+
+Enable latch open in the wrong phase
+------------------------------------
+
+The opener of the enable latch named its NOR output OPENB and its inverter output OPEN, so the latch was
+transparent while CKP or FIRE8 was high and held only while both were low, the reverse of its purpose. At tt the
+sequencer's POL_Q and TAP_EN arrive about 0.4 ns after the falling CLK edge, just after FIRE8 falls, and the
+fault stayed hidden. At ss_cold FIRE8 falls 1.2 ns after CKP, the new polarity reached the drivers during the
+re-arm, and the pulse bench read a 224 mV tail after each change of polarity and 2 correct pulses of 4. The
+opener's outputs are swapped in the netlist and in the layout script. The same ss_cold run then read 24 to 29 mV
+of tail and 4 correct pulses (pulse bench, schematic, hand run of the signoff deck).

@@ -455,7 +455,7 @@ def enable_latch(width_min=0):
         return Device(name, "p", width, d=d, g=g, s=s_net, flavour=flavour)
 
     n_parts = [
-        n("XO1", 1, "OPENB", "CKP", "VSS"), n("XO2", 0.42, "OPENB", "FIRE", "VSS"), n("XO5", 1, "OPEN", "OPENB", "VSS"),
+        n("XO1", 1, "OPEN", "CKP", "VSS"), n("XO2", 0.42, "OPEN", "FIRE", "VSS"), n("XO5", 1, "OPENB", "OPEN", "VSS"),
         n("XR1", 1, "POLB", "POL_Q", "VSS"),
         n("XPREQB1", 1, "PREQB", "TAP_EN", "PRM"), n("XPREQB2", 1, "PRM", "POL_Q", "VSS"),
         n("XNREQB1", 1, "NREQB", "TAP_EN", "NRM"), n("XNREQB2", 1, "NRM", "POLB", "VSS"),
@@ -466,7 +466,7 @@ def enable_latch(width_min=0):
         n("XEP1", 2, "EP", "EPB", "VSS"), n("XEN1", 2, "EN", "ENB", "VSS"),
     ]
     p_parts = [
-        p("XO3", 0.42, "OPENB", "CKP", "OM"), p("XO4", 0.42, "OM", "FIRE", "VDD"), p("XO6", 2, "OPEN", "OPENB", "VDD", "hvt"),
+        p("XO3", 0.42, "OPEN", "CKP", "OM"), p("XO4", 0.42, "OM", "FIRE", "VDD"), p("XO6", 2, "OPENB", "OPEN", "VDD", "hvt"),
         p("XR2", 2, "POLB", "POL_Q", "VDD"),
         p("XPREQB3", 1, "PREQB", "TAP_EN", "VDD"), p("XPREQB4", 1, "PREQB", "POL_Q", "VDD"),
         p("XNREQB3", 1, "NREQB", "TAP_EN", "VDD"), p("XNREQB4", 1, "NREQB", "POLB", "VDD"),
