@@ -20,11 +20,11 @@ $(STAMP): requirements.txt
 
 layout: build/layout/pulse_core.gds build/lvs/pulse_core.spice
 
-build/layout/pulse_core.gds: layout/pulse_core.py spice/tap_driver.spice $(STAMP)
+build/layout/pulse_core.gds: layout/pulse_core.py spice/tap_driver.spice spice/decap.spice $(STAMP)
 	@mkdir -p $(@D)
 	$(PYTHON) layout/pulse_core.py $@
 
-layout-plot: layout/pulse_core.py spice/tap_driver.spice $(STAMP)
+layout-plot: layout/pulse_core.py spice/tap_driver.spice spice/decap.spice $(STAMP)
 	@mkdir -p build/layout
 	$(PYTHON) layout/pulse_core.py build/layout/pulse_core.gds doc/pulse_core.png
 

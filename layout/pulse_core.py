@@ -659,14 +659,45 @@ def tap_group(kind, group, lane):
 MIM_UNIT = 30.0
 MIM_PITCH = 31.6
 PLATE = 150  # bottom plate beyond the top plate, kept small as capm.11 spaces it from other bottom plates
-DECAP_MAP = [
-    "TTTTTTTTTTTTTTT",
-    "TTTTTTTTTTTTTDD",
-    "DDDDDDDDDDDDDDN",
-    "PPPPPPPPPPNNNNN",
-]
 TAP_ROW_UNITS = 6  # more tap rail units in the tap row, between the pairs and then right of the last one
+DECAP_COLUMNS = 15
 DECAP_PLATES = {"T": ("VDDTX", "VSSTX"), "D": ("DAMP", "VSSTX"), "N": ("VGN", "VSSTX"), "P": ("VDDTX", "VGP")}
+
+
+def read_decap(path):
+    """MIM units of each kind in the decoupling schematic, by their top and bottom plates."""
+    kinds = {plates: kind for kind, plates in DECAP_PLATES.items()}
+    counts = dict.fromkeys(DECAP_PLATES, 0)
+    for line in open(path):
+        words = line.split("$")[0].split()
+        if len(words) > 3 and words[3] == "sky130_fd_pr__cap_mim_m3_1":
+            values = dict(word.split("=") for word in words[4:] if "=" in word)
+            assert (float(values["w"]), float(values["l"])) == (MIM_UNIT, MIM_UNIT), f"{words[0]} is no {MIM_UNIT} um unit"
+            assert (words[1], words[2]) in kinds, f"{words[0]}: no unit has plates {words[1]} and {words[2]}"
+            counts[kinds[words[1], words[2]]] += 1
+    return counts
+
+
+def decap_map(counts):
+    """Rows of the MIM array, top first, blank where no unit sits.
+
+    Tap rail and damping units fill from the top left, vgp units the bottom rows from the left, and vgn units the
+    rest from the bottom right, so that each net stays one connected region.
+    """
+    array = dict(counts, T=counts["T"] - TAP_ROW_UNITS)
+    rows = math.ceil(sum(array.values()) / DECAP_COLUMNS)
+    cells = [[" "] * DECAP_COLUMNS for _ in range(rows)]
+    forward = [(r, c) for r in range(rows) for c in range(DECAP_COLUMNS)]
+    upward = [(r, c) for r in range(rows - 1, -1, -1) for c in range(DECAP_COLUMNS)]
+    for kind, order in (("T", forward), ("D", forward), ("P", upward), ("N", forward[::-1])):
+        free = [(r, c) for r, c in order if cells[r][c] == " "]
+        assert len(free) >= array[kind], f"no room for {array[kind]} units of {kind}"
+        for r, c in free[:array[kind]]:
+            cells[r][c] = kind
+    return ["".join(row) for row in cells]
+
+
+DECAP_MAP = decap_map(read_decap(pathlib.Path(__file__).resolve().parent.parent / "spice" / "decap.spice"))
 DAMPING_RESISTOR = (12.0, 1.0)
 
 
@@ -717,7 +748,8 @@ def decap():
     place = {}
     for r, line in enumerate(DECAP_MAP):
         for c, kind in enumerate(line):
-            place[r, c] = (c * pitch, (rows - 1 - r) * pitch, kind)
+            if kind != " ":
+                place[r, c] = (c * pitch, (rows - 1 - r) * pitch, kind)
     for (r, c), (x, y, kind) in place.items():
         mim_unit(cell, x, y)
         for neighbour in ((r, c + 1), (r + 1, c)):
@@ -736,8 +768,10 @@ def decap():
         if c == 0 and DECAP_PLATES[kind][0] == "VDDTX":
             box(cell, MET4, -1000, y, x, y + unit)
     # damping resistor beside the last column, between a tap rail unit and a damping unit
-    rail_x, rail_y, _ = place[0, len(DECAP_MAP[0]) - 1]
-    damp_x, damp_y, _ = place[1, len(DECAP_MAP[0]) - 1]
+    last = len(DECAP_MAP[0]) - 1
+    assert DECAP_MAP[0][last] + DECAP_MAP[1][last] == "TD", "the damping resistor needs a tap rail unit over a damping unit"
+    rail_x, rail_y, _ = place[0, last]
+    damp_x, damp_y, _ = place[1, last]
     resistor_x = width + 2000
     top_pad, bottom_pad = poly_resistor(cell, resistor_x, rail_y - 1500, *DAMPING_RESISTOR)
     box(cell, MET4, rail_x + unit, rail_y, top_pad[2], rail_y + 3000)
@@ -746,11 +780,11 @@ def decap():
     box(cell, MET4, bottom_pad[0], damp_y + unit - 3000, bottom_pad[2], bottom_pad[3])
     label(cell, MET4, "VDDTX", -2500, height // 2)
     label(cell, MET3, "VSSTX", place[0, 0][0] + unit // 2, place[0, 0][1] - PLATE // 2)
-    vgn_x, vgn_y, _ = place[rows - 1, len(DECAP_MAP[0]) - 1]
+    vgn_x, vgn_y, _ = place[max(r for r in range(rows) if DECAP_MAP[r][last] == "N"), last]
     label(cell, MET4, "VGN", vgn_x + unit // 2, vgn_y + unit // 2)
     vgp_x, vgp_y, _ = place[rows - 1, 0]
     label(cell, MET3, "VGP", vgp_x + unit // 2, vgp_y - PLATE // 2)
-    return cell, (width, height)
+    return cell, (width, height), vgn_y
 
 
 # TOP
@@ -976,7 +1010,7 @@ def main(path, plot=None):
             assert other == net or abs(x_s - x_l) >= 700, (net, other)
 
     # DECOUPLING
-    decap_cell, decap_size = decap()
+    decap_cell, decap_size, vgn_row = decap()
     x_d = -1500
     y_d = y_tap + ROW_BOTTOM - 8000 - decap_size[1]
     top.insert(db.CellInstArray(decap_cell.cell_index(), db.Trans(x_d, y_d)))
@@ -1041,9 +1075,9 @@ def main(path, plot=None):
         via3(top, x, bias_y[net])
         box(top, MET3, x - 190, bias_y[net] - 190, decap_right + 20000, bias_y[net] + 190)
     vgn_x, vgp_x = decap_right + 16000, decap_right + 19500
-    rows = len(DECAP_MAP)
     pitch, unit = nm(MIM_PITCH), nm(MIM_UNIT)
-    bottom = y_d  # its row ends in vgn units
+    bottom = y_d + vgn_row
+    assert DECAP_MAP[-1][5] == "P", "vgp is reached under the sixth unit of the bottom row"
     via3(top, vgn_x, bias_y["VGN"])
     box(top, MET4, vgn_x - 500, bottom, vgn_x + 500, bias_y["VGN"] + 300)
     box(top, MET4, decap_right - 10, bottom, vgn_x, bottom + unit)
