@@ -64,8 +64,8 @@ TAP_UNITS = 30
 NWELL, DIFF, TAP, POLY, LICON, NPC = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (95, 20)
 NSDM, PSDM, LVTN, HVTP, POLYRES, SUBCUT = (93, 44), (94, 20), (125, 44), (78, 44), (66, 13), (81, 53)
 LI, MCON, MET1, VIA1, MET2, VIA2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44)
-MET3, VIA3, MET4, CAPM = (70, 20), (70, 44), (71, 20), (89, 44)
-LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+MET3, VIA3, MET4, VIA4, MET5, CAPM = (70, 20), (70, 44), (71, 20), (71, 44), (72, 20), (89, 44)
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5), MET5: (72, 5)}
 
 # RULES, NM
 SD = 500            # source or drain stripe between gates
@@ -123,6 +123,10 @@ def via2(cell, x, y):
 
 def via3(cell, x, y):
     box(cell, VIA3, x - 100, y - 100, x + 100, y + 100)
+
+
+def via4(cell, x, y):
+    box(cell, VIA4, x - 400, y - 400, x + 400, y + 400)
 
 
 def up_to_met3(cell, x, y):
@@ -501,6 +505,8 @@ def bias_enable(tracks):
 # Branch of each unit finger, mirrored about the middle of the group so that every branch has its centroid there.
 TAP_ORDER = {"A": "212321221232123", "B": "232123223212321"}
 BUS_PITCH = 600
+OUT_LEVEL = 3000  # above the channel, within the current devices of both sides
+OUT_STRAP = 1600
 
 
 def centroid_order(half):
@@ -540,13 +546,33 @@ def tap_units(name, kind, branches, dummies, nets, width, start):
         if role == "switch":
             group_left = sd_nets[index] == nets["group"]
             box(cell, DIFF, x - SD if group_left else x - SD // 2, 0, x + l + (SD // 2 if group_left else SD), w)
+    out_y = top - OUT_LEVEL
+    assert OUT_STRAP // 2 <= out_y <= w_current - OUT_STRAP // 2, f"the OUT strap of {name} leaves its diffusion"
+    outs = []
     for index, net in enumerate(sd_nets):
         x = start + index * pitch + SD // 2
         low, high = cuts(cell, LICON, x, 60, (w if net == nets["group"] else w_current) - 60, 340)
         box(cell, LI, x - 85, low - 80, x + 85, high + 80)
-        mlow, _ = cuts(cell, MCON, x, low, high, 360)
+        mlow, mhigh = cuts(cell, MCON, x, low, high, 360)
+        if net == nets["out"]:
+            box(cell, MET1, x - STRIPE // 2, mlow - 60, x + STRIPE // 2, mhigh + 60)
+            via1(cell, x, out_y)
+            box(cell, MET2, x - 140, out_y - 185, x + 140, out_y + 185)
+            via2(cell, x, out_y)
+            box(cell, MET3, x - 245, out_y - 245, x + 245, out_y + 245)  # met3 area
+            via3(cell, x, out_y)
+            outs.append(x)
+            continue
         box(cell, MET1, x - STRIPE // 2, mlow - 60, x + STRIPE // 2, top)
         terminals.append((x, net))
+
+    # OUT strap
+    # OUT leaves each finger straight up to met4 over its own diffusion, so that it runs beside no other net.
+    strap = (outs[0] - 400, outs[-1] + 400)
+    box(cell, MET4, strap[0], out_y - OUT_STRAP // 2, strap[1], out_y + OUT_STRAP // 2)
+    box(cell, MET5, strap[0], out_y - OUT_STRAP // 2, strap[1], out_y + OUT_STRAP // 2)
+    for xc in range(strap[0] + 800, strap[1] - 799, 3200):
+        via4(cell, xc, out_y)
     for index, (role, branch) in enumerate(gates):
         x = start + SD + index * pitch
         if role == "bias":
@@ -617,7 +643,9 @@ def tap_units(name, kind, branches, dummies, nets, width, start):
     well_and_tap(cell, kind, width, dummy_top - w, w, rail_base=dummy_top - w, implant=False)
     for xt, _ in terminals[:-3]:
         up_to_met3(cell, xt, top - 200)
-    return Row(cell, terminals, top, rail=dummy_top - w + sum(RAIL) // 2, bottom=dummy_top - w + ROW_BOTTOM)
+    row = Row(cell, terminals, top, rail=dummy_top - w + sum(RAIL) // 2, bottom=dummy_top - w + ROW_BOTTOM)
+    row.out = strap
+    return row
 
 
 def tap_group(kind, group, lane):
@@ -643,9 +671,10 @@ def tap_group(kind, group, lane):
     base = nm(widest) + GATE_GAP + BAR + 300  # OUT on one level in every group
     lower = device_row(f"tap_{kind}{group}_switch", kind, [switch], rail, width, start=start, base=base)
     upper = tap_units(f"tap_{kind}{group}_units", kind, group, dummies, nets, width, start)
-    tracks = ["OUT"] + nets["branch"] + [node, nets["bias"]] + gates
-    group_strip = Strip(f"tap_{kind}{group}", lower, upper, tracks, width, rails=(rail, rail), right=["OUT"],
-                        left=["OUT", nets["bias"]], ports=["OUT", nets["bias"], rail] + gates)
+    tracks = nets["branch"] + [node, nets["bias"]] + gates
+    group_strip = Strip(f"tap_{kind}{group}", lower, upper, tracks, width, rails=(rail, rail),
+                        left=[nets["bias"]], ports=[nets["bias"], rail] + gates)
+    group_strip.out = upper.out + (group_strip.channel[1] + OUT_LEVEL,)
     box(group_strip.cell, MET1, 300, group_strip.rails[0], 800, group_strip.rails[1])
     ties = {net: x for x, net in upper.terminals[-3:]}
     above = group_strip.channel[1] + 600
@@ -970,16 +999,28 @@ def main(path, plot=None):
 
     # TAP ARRAY
     taps = [Placed(one, x, y_tap, mirror) for one, x, mirror in pairs]
-    for left_tap, right_tap in zip(taps, taps[1:]):
-        y, _, high = left_tap.track("OUT")
-        box(top, MET2, high - 10, y - TRACK // 2, right_tap.x + 10, y + TRACK // 2)
+
+    # OUT
+    # The straps of a pair are joined straight across its gate landings. Between the pairs OUT rises over the tap
+    # row units, whose met4 plates would otherwise lie right under it.
+    straps = []
+    for placed in taps:
+        low, high, y = placed.strip.out
+        straps.append((*sorted((placed.at(low), placed.at(high))), y_tap + y))
+    half = OUT_STRAP // 2
+    for (_, first, y), (second, _, _) in (straps[0:2], straps[2:4]):
+        box(top, MET5, first - 10, y - half, second + 10, y + half)
+    y_link = y_tap + ROW_BOTTOM + 300 + nm(MIM_UNIT) + 2 * OUT_STRAP
+    (_, first, y), (second, _, _) = straps[1], straps[2]
+    box(top, MET5, first - OUT_STRAP, y - half, first, y_link + half)
+    box(top, MET5, first - OUT_STRAP, y_link - half, second + OUT_STRAP, y_link + half)
+    box(top, MET5, second, y - half, second + OUT_STRAP, y_link + half)
     for index in range(2):
         rail_to_strap("VSSTX", taps[0].y + taps[0].strip.rails[index], STRAPS["VSSTX"] + 400)
     bus = y_tap + ROW_BOTTOM - 1500
     rail_to_strap("VSSTX", bus, taps[2].x + 800)
     box(top, MET1, taps[2].x + 300, bus, taps[2].x + 800, taps[2].y + taps[2].strip.rails[0])
-    y, low, _ = taps[0].track("OUT")
-    pin(MET2, "OUT", low + 300, y)
+    pin(MET5, "OUT", straps[0][0] + 2000, straps[0][2])
 
     # GATE ROUTES
     # The P and N gate of a slot have the same length from the last terminal of the driver's track to the landing
@@ -1067,7 +1108,7 @@ def main(path, plot=None):
     # static gates
     bias_y = {"VGN": y_tap + ROW_BOTTOM - 3000, "VGP": y_tap + ROW_BOTTOM - 5000}
     for placed in taps:
-        net = "VGN" if placed.strip.tracks[5] == "VGN" else "VGP"
+        net = "VGN" if "VGN" in placed.strip.tracks else "VGP"
         x = placed.at(1200 + 700 * 4)
         y = reach(placed, net, x)
         met3_to_met4(x, y)
