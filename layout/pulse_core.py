@@ -507,6 +507,7 @@ TAP_ORDER = {"A": "212321221232123", "B": "232123223212321"}
 BUS_PITCH = 600
 OUT_LEVEL = 3000  # above the channel, within the current devices of both sides
 OUT_STRAP = 1600
+BRANCH_CONTACT = 760
 
 
 def centroid_order(half):
@@ -551,7 +552,10 @@ def tap_units(name, kind, branches, dummies, nets, width, start):
     outs = []
     for index, net in enumerate(sd_nets):
         x = start + index * pitch + SD // 2
-        low, high = cuts(cell, LICON, x, 60, (w if net == nets["group"] else w_current) - 60, 340)
+        # A branch node carries no current along its contacts, so it is contacted only at the channel end, away
+        # from the OUT stripes beside it.
+        bottom = w_current - BRANCH_CONTACT if net in nets["branch"] else 60
+        low, high = cuts(cell, LICON, x, bottom, (w if net == nets["group"] else w_current) - 60, 340)
         box(cell, LI, x - 85, low - 80, x + 85, high + 80)
         mlow, mhigh = cuts(cell, MCON, x, low, high, 360)
         if net == nets["out"]:
