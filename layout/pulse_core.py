@@ -361,6 +361,8 @@ def converter(width=0):
                  right=["VBN", "BIAS_EN", "BIAS_ENB"], width=width, margin=MARGIN, bases=BASES["converter"])
 
 
+DELAY_LANES = {"P": 4550, "N": 2600}  # from the left of a column, clear of the converter's load row terminals
+
 # DRIVER CHAINS
 LANE = 700
 MARGIN = 6400
@@ -864,9 +866,13 @@ def reach(placed, net, x):
     return y
 
 
-def lane(x, points):
+def lane(x, points, levels=()):
+    """A met3 lane at x down the tracks of points, and up to met4 at levels."""
     ys = [reach(placed, net, x) for placed, net in points]
     box(top, MET3, x - STUB3 // 2, min(ys) - 185, x + STUB3 // 2, max(ys) + 185)
+    for y in levels:
+        box(top, MET3, x - STUB3 // 2, min(ys + [y]) - 200, x + STUB3 // 2, max(ys + [y]) + 200)
+        via3(top, x, y)
 
 
 def met3_to_met4(x, y):
@@ -973,11 +979,17 @@ def main(path, plot=None):
     latched = Placed(latch, right, y_chains)
 
     # SLOT LANES
+    # A delay line output drops to its converter right beside the stage and reaches the next stage on met4 over the
+    # empty part of its own row, the P output over the load row and the N output over the pair row.
+    levels = {"P": y_mcml + stage.channel[1] + 2500, "N": y_mcml + stage.channel[0] - 1000}
     for k in range(8):
         x_b = (k + 1) * column
         following = stages[k + 1] if k < 7 else end
-        lane(x_b - 600, [(stages[k], "OUTP"), (following, "INP"), (converters[k], "INP")])
-        lane(x_b - 1300, [(stages[k], "OUTN"), (following, "INN"), (converters[k], "INN")])
+        for side, drop in (("P", x_b - 600), ("N", x_b - 1300)):
+            x_a, y = k * column + DELAY_LANES[side], levels[side]
+            lane(x_a, [(stages[k], f"OUT{side}"), (converters[k], f"IN{side}")], [y])
+            lane(drop, [(following, f"IN{side}")], [y])
+            box(top, MET4, x_a - 165, y - 165, drop + 165, y + 165)
         lane(x_b - 2000, [(converters[k], "FIRE"), (chain_rows[k], "FIRE")])
         for x, net in zip((x_b - 3400, x_b - 4100), links(k + 1)):
             lane(x, [(chain_rows[k], net), (lasts[k], net)])
