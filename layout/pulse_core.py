@@ -826,7 +826,7 @@ def decap():
 GAP = 1500
 STRAPS = {"VDD": -2000, "VSS": -3500, "VDDTX": -5000, "VSSTX": -6500}
 STRAP_WIDTH = 1000
-GATE_PITCH = 800
+GATE_PITCH = 1600
 PAIR_GAP = 1000
 SOURCES = [(-6100, -4800), (-2700, -600)]  # free of the lanes in a slot column, from its right edge
 
