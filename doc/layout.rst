@@ -15,8 +15,31 @@ Floor plan
   slots 5 and 6.
 - In each group the group switch row lies between the unit fingers and the rail that it switches. A P unit finger
   steps its diffusion from the 9 um switch down to the 8 um current device halfway across the branch node.
-- The decoupling is 60 MIM units in four rows under the tap row and six tap rail units in the tap row itself,
-  placed between the pairs and then right of pair B as far as they fit.
+- The decoupling is an array of MIM units, 15 to a row, under the tap row and six tap rail units in the tap row
+  itself, placed between the pairs and then right of pair B as far as they fit.
+
+We read the unit count of each decoupling net (tap rails, damping, vgn and vgp) from the decap netlist at build
+time. Tap rail and damping units fill the array from the top left, vgp units the bottom rows from the left and vgn
+units the rest from the bottom right, so each net stays one connected region. With vgp at 16 units the array
+grows by one row, to about 198,000 um2 in all, and stays DRC clean and LVS matched.
+
+Tap port
+--------
+
+OUT never enters the channel of a tap group. Each drain stripe rises on its own via stack to a met4 strap over the
+current devices, and a met5 strap lies on top. The straps of all four groups are at one height, so the two groups of
+a pair are joined straight across their gate landings. Between the pairs the met5 link rises over the tap row
+units, because their met4 plates would otherwise lie under it.
+
+A branch node carries no current along its stripe, since switch and current device share the diffusion. Its
+stripe is contacted only at the channel end, which keeps it away from the OUT stripes on either side.
+
+Delay line outputs
+------------------
+
+Each output drops on met3 to its converter right beside the stage, then reaches the next stage on met4 over the
+empty part of the stage row: the P output over the load row, the N output over the pair row. The eighth stage
+drives the termination, whose inputs sit where a stage has them, so all eight outputs are drawn alike.
 
 Driver chains
 -------------
@@ -34,7 +57,7 @@ Gate routes
 The P and N gate of a slot leave their last stage at places chosen so that both have one length from the last
 drain of the driver's track to the landing on the tap group. The landings of a pair are symmetric about its
 middle. The branch gates land from above on their met3 ties, the group switch gates on their tracks past the
-last tie. Lengths are equal within 10 nm.
+last tie. Lengths are equal within 10 nm. The horizontal runs lie 1.6 um apart.
 
 .. list-table::
    :header-rows: 1
@@ -45,61 +68,79 @@ last tie. Lengths are equal within 10 nm.
      - extracted wiring of P gate, fF
    * - 1
      - 93.8
-     - 69.8
-     - 73.8
+     - 70.9
+     - 74.3
    * - 2
      - 163.8
-     - 85.7
-     - 93.0
+     - 83.6
+     - 87.6
    * - 3
      - 233.9
-     - 92.7
-     - 99.7
+     - 84.9
+     - 88.8
    * - 4
      - 269.2
-     - 77.7
-     - 131.2
+     - 64.0
+     - 123.2
    * - 5
      - 95.1
-     - 55.7
-     - 58.2
+     - 55.9
+     - 58.1
    * - 6
      - 128.2
-     - 64.6
-     - 137.3
+     - 62.4
+     - 132.1
    * - 7
      - 198.2
-     - 84.1
-     - 157.0
+     - 76.5
+     - 145.9
    * - 8
      - 268.3
-     - 92.4
-     - 153.8
+     - 79.3
+     - 146.0
 
 The wiring capacitance is the sum of Magic's coupling capacitors on each gate net, in-cell wiring included. It
-still differs by up to 73 fF between the two gates of a slot, because the parts inside the last stages and the
-tap groups are not alike.
+still differs by up to 70 fF between the two gates of a slot. Most of the difference is the P gate's coupling to
+VDDTX inside its tap group, where the switch gate buses run over the well.
 
 Results
 -------
 
-Checked with ``signoff run signoff/pulse_core.toml --only drc,lvs,pex`` against the present schematic, with the
-estimated wiring capacitors removed (``make layout`` writes that copy to ``build/lvs/``). The gate table above
-and the wiring figures come from the same checks one netlist earlier, before the MCML tails went from 5 to 6 um.
+We check with ``signoff run signoff/pulse_core.toml --only drc,lvs,pex`` after ``make layout``, which also writes
+the schematic copy without the estimated wiring capacitors to ``build/lvs/``. The capacitances below are the sums
+of Magic's coupling capacitors on each net in the extracted netlist,
+``build/signoff/pulse_core/netlists/pulse_core.spice``. Device junctions are not part of them.
 
 .. list-table::
    :header-rows: 1
 
    * - item
-     - value
+     - before
+     - now
    * - area
      - 175,590 um2
+     - 179,080 um2
    * - drc
+     - no violation
      - no violation, KLayout deck and Magic full rules
    * - lvs
      - match, 14 ports
-   * - wiring capacitance
-     - 12,491 fF in all, 254 fF on OUT, 29 to 31 fF on each delay line output
+     - match, 14 ports
+   * - wiring capacitance in all
+     - 12,491 fF
+     - 12,189 fF
+   * - OUT
+     - 254 fF
+     - 130 fF
+   * - each delay line output
+     - 28.4 to 31.0 fF
+     - 16.4 to 16.8 fF
+
+Of the 130 fF on OUT, about 21 fF is the met5 link between the pairs and 54 fF lies in each pair. Inside a pair
+the largest parts are the group node stripes next to each OUT stripe (20 fF), the substrate and wells (13 fF)
+and the P bias gates (3 fF). The drains on OUT have 165 um2 of junction area and 720 um of perimeter in the
+extraction, against 96 um2 in the schematic, because the drawn drain stripes are 0.5 um wide where the schematic
+takes 0.29 um.
 
 Open
 ----
@@ -107,7 +148,7 @@ Open
 - The decoupling does not sit over the devices yet. The strips use met3 for their upper rows and lanes, which
   the MIM bottom plates need.
 - The gates of a slot have one routed length, not one capacitance.
-- Each delay line output crosses its column twice on met2, to the next stage and to the converter, and carries
-  about 30 fF against the 3 fF of the schematic's estimate. The extracted core of an earlier state of this layout
-  was about 0.8 ns slower to the first step than the schematic at tt, so the steps bench's 2 ns window missed the
-  last steps.
+- OUT is still above its 40 fF budget. Narrower drain stripes would take off junction and wiring together, and
+  moving pair B next to pair A would save most of the link at the cost of longer gate routes for slots 5 to 8.
+- Each delay line output still spans one column, 69.4 um, and carries about 17 fF against the 3 fF of the
+  schematic's estimate.
