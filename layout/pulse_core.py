@@ -59,6 +59,9 @@ CHAINS = read_chains(pathlib.Path(__file__).resolve().parent.parent / "spice" / 
 TAP_FINGER = {"n": (3.0, 3.0), "p": (9.0, 8.0)}  # switch and current device
 TAP_BRANCHES = {"A": (8, 16, 6), "B": (6, 16, 8)}
 TAP_UNITS = 30
+OUT_LEVEL = 3000  # above the channel, within the current devices of both sides
+OUT_STRAP = 1600
+BRANCH_CONTACT = 760
 
 # LAYERS
 NWELL, DIFF, TAP, POLY, LICON, NPC = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (95, 20)
@@ -507,9 +510,6 @@ def bias_enable(tracks):
 # Branch of each unit finger, mirrored about the middle of the group so that every branch has its centroid there.
 TAP_ORDER = {"A": "212321221232123", "B": "232123223212321"}
 BUS_PITCH = 600
-OUT_LEVEL = 3000  # above the channel, within the current devices of both sides
-OUT_STRAP = 1600
-BRANCH_CONTACT = 760
 
 
 def centroid_order(half):
@@ -707,7 +707,8 @@ def read_decap(path):
         words = line.split("$")[0].split()
         if len(words) > 3 and words[3] == "sky130_fd_pr__cap_mim_m3_1":
             values = dict(word.split("=") for word in words[4:] if "=" in word)
-            assert (float(values["w"]), float(values["l"])) == (MIM_UNIT, MIM_UNIT), f"{words[0]} is no {MIM_UNIT} um unit"
+            size = (float(values["w"]), float(values["l"]))
+            assert size == (MIM_UNIT, MIM_UNIT), f"{words[0]} is no {MIM_UNIT} um unit"
             assert (words[1], words[2]) in kinds, f"{words[0]}: no unit has plates {words[1]} and {words[2]}"
             counts[kinds[words[1], words[2]]] += 1
     return counts
@@ -804,7 +805,7 @@ def decap():
             box(cell, MET4, -1000, y, x, y + unit)
     # damping resistor beside the last column, between a tap rail unit and a damping unit
     last = len(DECAP_MAP[0]) - 1
-    assert DECAP_MAP[0][last] + DECAP_MAP[1][last] == "TD", "the damping resistor needs a tap rail unit over a damping unit"
+    assert DECAP_MAP[0][last] + DECAP_MAP[1][last] == "TD", "the damping resistor needs a rail unit over a damping unit"
     rail_x, rail_y, _ = place[0, last]
     damp_x, damp_y, _ = place[1, last]
     resistor_x = width + 2000
