@@ -59,13 +59,16 @@ CHAINS = read_chains(pathlib.Path(__file__).resolve().parent.parent / "spice" / 
 TAP_FINGER = {"n": (3.0, 3.0), "p": (9.0, 8.0)}  # switch and current device
 TAP_BRANCHES = {"A": (8, 16, 6), "B": (6, 16, 8)}
 TAP_UNITS = 30
+OUT_LEVEL = 3000  # above the channel, within the current devices of both sides
+OUT_STRAP = 1600
+BRANCH_CONTACT = 760
 
 # LAYERS
 NWELL, DIFF, TAP, POLY, LICON, NPC = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (95, 20)
 NSDM, PSDM, LVTN, HVTP, POLYRES, SUBCUT = (93, 44), (94, 20), (125, 44), (78, 44), (66, 13), (81, 53)
 LI, MCON, MET1, VIA1, MET2, VIA2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44)
-MET3, VIA3, MET4, CAPM = (70, 20), (70, 44), (71, 20), (89, 44)
-LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+MET3, VIA3, MET4, VIA4, MET5, CAPM = (70, 20), (70, 44), (71, 20), (71, 44), (72, 20), (89, 44)
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5), MET5: (72, 5)}
 
 # RULES, NM
 SD = 500            # source or drain stripe between gates
@@ -123,6 +126,10 @@ def via2(cell, x, y):
 
 def via3(cell, x, y):
     box(cell, VIA3, x - 100, y - 100, x + 100, y + 100)
+
+
+def via4(cell, x, y):
+    box(cell, VIA4, x - 400, y - 400, x + 400, y + 400)
 
 
 def up_to_met3(cell, x, y):
@@ -357,6 +364,8 @@ def converter(width=0):
                  right=["VBN", "BIAS_EN", "BIAS_ENB"], width=width, margin=MARGIN, bases=BASES["converter"])
 
 
+DELAY_LANES = {"P": 4550, "N": 2600}  # from the left of a column, clear of the converter's load row terminals
+
 # DRIVER CHAINS
 LANE = 700
 MARGIN = 6400
@@ -540,13 +549,36 @@ def tap_units(name, kind, branches, dummies, nets, width, start):
         if role == "switch":
             group_left = sd_nets[index] == nets["group"]
             box(cell, DIFF, x - SD if group_left else x - SD // 2, 0, x + l + (SD // 2 if group_left else SD), w)
+    out_y = top - OUT_LEVEL
+    assert OUT_STRAP // 2 <= out_y <= w_current - OUT_STRAP // 2, f"the OUT strap of {name} leaves its diffusion"
+    outs = []
     for index, net in enumerate(sd_nets):
         x = start + index * pitch + SD // 2
-        low, high = cuts(cell, LICON, x, 60, (w if net == nets["group"] else w_current) - 60, 340)
+        # A branch node carries no current along its contacts, so it is contacted only at the channel end, away
+        # from the OUT stripes beside it.
+        bottom = w_current - BRANCH_CONTACT if net in nets["branch"] else 60
+        low, high = cuts(cell, LICON, x, bottom, (w if net == nets["group"] else w_current) - 60, 340)
         box(cell, LI, x - 85, low - 80, x + 85, high + 80)
-        mlow, _ = cuts(cell, MCON, x, low, high, 360)
+        mlow, mhigh = cuts(cell, MCON, x, low, high, 360)
+        if net == nets["out"]:
+            box(cell, MET1, x - STRIPE // 2, mlow - 60, x + STRIPE // 2, mhigh + 60)
+            via1(cell, x, out_y)
+            box(cell, MET2, x - 140, out_y - 185, x + 140, out_y + 185)
+            via2(cell, x, out_y)
+            box(cell, MET3, x - 245, out_y - 245, x + 245, out_y + 245)  # met3 area
+            via3(cell, x, out_y)
+            outs.append(x)
+            continue
         box(cell, MET1, x - STRIPE // 2, mlow - 60, x + STRIPE // 2, top)
         terminals.append((x, net))
+
+    # OUT strap
+    # OUT leaves each finger straight up to met4 over its own diffusion, so that it runs beside no other net.
+    strap = (outs[0] - 400, outs[-1] + 400)
+    box(cell, MET4, strap[0], out_y - OUT_STRAP // 2, strap[1], out_y + OUT_STRAP // 2)
+    box(cell, MET5, strap[0], out_y - OUT_STRAP // 2, strap[1], out_y + OUT_STRAP // 2)
+    for xc in range(strap[0] + 800, strap[1] - 799, 3200):
+        via4(cell, xc, out_y)
     for index, (role, branch) in enumerate(gates):
         x = start + SD + index * pitch
         if role == "bias":
@@ -617,7 +649,9 @@ def tap_units(name, kind, branches, dummies, nets, width, start):
     well_and_tap(cell, kind, width, dummy_top - w, w, rail_base=dummy_top - w, implant=False)
     for xt, _ in terminals[:-3]:
         up_to_met3(cell, xt, top - 200)
-    return Row(cell, terminals, top, rail=dummy_top - w + sum(RAIL) // 2, bottom=dummy_top - w + ROW_BOTTOM)
+    row = Row(cell, terminals, top, rail=dummy_top - w + sum(RAIL) // 2, bottom=dummy_top - w + ROW_BOTTOM)
+    row.out = strap
+    return row
 
 
 def tap_group(kind, group, lane):
@@ -643,9 +677,10 @@ def tap_group(kind, group, lane):
     base = nm(widest) + GATE_GAP + BAR + 300  # OUT on one level in every group
     lower = device_row(f"tap_{kind}{group}_switch", kind, [switch], rail, width, start=start, base=base)
     upper = tap_units(f"tap_{kind}{group}_units", kind, group, dummies, nets, width, start)
-    tracks = ["OUT"] + nets["branch"] + [node, nets["bias"]] + gates
-    group_strip = Strip(f"tap_{kind}{group}", lower, upper, tracks, width, rails=(rail, rail), right=["OUT"],
-                        left=["OUT", nets["bias"]], ports=["OUT", nets["bias"], rail] + gates)
+    tracks = nets["branch"] + [node, nets["bias"]] + gates
+    group_strip = Strip(f"tap_{kind}{group}", lower, upper, tracks, width, rails=(rail, rail),
+                        left=[nets["bias"]], ports=[nets["bias"], rail] + gates)
+    group_strip.out = upper.out + (group_strip.channel[1] + OUT_LEVEL,)
     box(group_strip.cell, MET1, 300, group_strip.rails[0], 800, group_strip.rails[1])
     ties = {net: x for x, net in upper.terminals[-3:]}
     above = group_strip.channel[1] + 600
@@ -659,14 +694,46 @@ def tap_group(kind, group, lane):
 MIM_UNIT = 30.0
 MIM_PITCH = 31.6
 PLATE = 150  # bottom plate beyond the top plate, kept small as capm.11 spaces it from other bottom plates
-DECAP_MAP = [
-    "TTTTTTTTTTTTTTT",
-    "TTTTTTTTTTTTTDD",
-    "DDDDDDDDDDDDDDN",
-    "PPPPPPPPPPNNNNN",
-]
 TAP_ROW_UNITS = 6  # more tap rail units in the tap row, between the pairs and then right of the last one
+DECAP_COLUMNS = 15
 DECAP_PLATES = {"T": ("VDDTX", "VSSTX"), "D": ("DAMP", "VSSTX"), "N": ("VGN", "VSSTX"), "P": ("VDDTX", "VGP")}
+
+
+def read_decap(path):
+    """MIM units of each kind in the decoupling schematic, by their top and bottom plates."""
+    kinds = {plates: kind for kind, plates in DECAP_PLATES.items()}
+    counts = dict.fromkeys(DECAP_PLATES, 0)
+    for line in open(path):
+        words = line.split("$")[0].split()
+        if len(words) > 3 and words[3] == "sky130_fd_pr__cap_mim_m3_1":
+            values = dict(word.split("=") for word in words[4:] if "=" in word)
+            size = (float(values["w"]), float(values["l"]))
+            assert size == (MIM_UNIT, MIM_UNIT), f"{words[0]} is no {MIM_UNIT} um unit"
+            assert (words[1], words[2]) in kinds, f"{words[0]}: no unit has plates {words[1]} and {words[2]}"
+            counts[kinds[words[1], words[2]]] += 1
+    return counts
+
+
+def decap_map(counts):
+    """Rows of the MIM array, top first, blank where no unit sits.
+
+    Tap rail and damping units fill from the top left, vgp units the bottom rows from the left, and vgn units the
+    rest from the bottom right, so that each net stays one connected region.
+    """
+    array = dict(counts, T=counts["T"] - TAP_ROW_UNITS)
+    rows = math.ceil(sum(array.values()) / DECAP_COLUMNS)
+    cells = [[" "] * DECAP_COLUMNS for _ in range(rows)]
+    forward = [(r, c) for r in range(rows) for c in range(DECAP_COLUMNS)]
+    upward = [(r, c) for r in range(rows - 1, -1, -1) for c in range(DECAP_COLUMNS)]
+    for kind, order in (("T", forward), ("D", forward), ("P", upward), ("N", forward[::-1])):
+        free = [(r, c) for r, c in order if cells[r][c] == " "]
+        assert len(free) >= array[kind], f"no room for {array[kind]} units of {kind}"
+        for r, c in free[:array[kind]]:
+            cells[r][c] = kind
+    return ["".join(row) for row in cells]
+
+
+DECAP_MAP = decap_map(read_decap(pathlib.Path(__file__).resolve().parent.parent / "spice" / "decap.spice"))
 DAMPING_RESISTOR = (12.0, 1.0)
 
 
@@ -717,7 +784,8 @@ def decap():
     place = {}
     for r, line in enumerate(DECAP_MAP):
         for c, kind in enumerate(line):
-            place[r, c] = (c * pitch, (rows - 1 - r) * pitch, kind)
+            if kind != " ":
+                place[r, c] = (c * pitch, (rows - 1 - r) * pitch, kind)
     for (r, c), (x, y, kind) in place.items():
         mim_unit(cell, x, y)
         for neighbour in ((r, c + 1), (r + 1, c)):
@@ -736,8 +804,10 @@ def decap():
         if c == 0 and DECAP_PLATES[kind][0] == "VDDTX":
             box(cell, MET4, -1000, y, x, y + unit)
     # damping resistor beside the last column, between a tap rail unit and a damping unit
-    rail_x, rail_y, _ = place[0, len(DECAP_MAP[0]) - 1]
-    damp_x, damp_y, _ = place[1, len(DECAP_MAP[0]) - 1]
+    last = len(DECAP_MAP[0]) - 1
+    assert DECAP_MAP[0][last] + DECAP_MAP[1][last] == "TD", "the damping resistor needs a rail unit over a damping unit"
+    rail_x, rail_y, _ = place[0, last]
+    damp_x, damp_y, _ = place[1, last]
     resistor_x = width + 2000
     top_pad, bottom_pad = poly_resistor(cell, resistor_x, rail_y - 1500, *DAMPING_RESISTOR)
     box(cell, MET4, rail_x + unit, rail_y, top_pad[2], rail_y + 3000)
@@ -746,18 +816,18 @@ def decap():
     box(cell, MET4, bottom_pad[0], damp_y + unit - 3000, bottom_pad[2], bottom_pad[3])
     label(cell, MET4, "VDDTX", -2500, height // 2)
     label(cell, MET3, "VSSTX", place[0, 0][0] + unit // 2, place[0, 0][1] - PLATE // 2)
-    vgn_x, vgn_y, _ = place[rows - 1, len(DECAP_MAP[0]) - 1]
+    vgn_x, vgn_y, _ = place[max(r for r in range(rows) if DECAP_MAP[r][last] == "N"), last]
     label(cell, MET4, "VGN", vgn_x + unit // 2, vgn_y + unit // 2)
     vgp_x, vgp_y, _ = place[rows - 1, 0]
     label(cell, MET3, "VGP", vgp_x + unit // 2, vgp_y - PLATE // 2)
-    return cell, (width, height)
+    return cell, (width, height), vgn_y
 
 
 # TOP
 GAP = 1500
 STRAPS = {"VDD": -2000, "VSS": -3500, "VDDTX": -5000, "VSSTX": -6500}
 STRAP_WIDTH = 1000
-GATE_PITCH = 800
+GATE_PITCH = 1600
 PAIR_GAP = 1000
 SOURCES = [(-6100, -4800), (-2700, -600)]  # free of the lanes in a slot column, from its right edge
 
@@ -797,9 +867,13 @@ def reach(placed, net, x):
     return y
 
 
-def lane(x, points):
+def lane(x, points, levels=()):
+    """A met3 lane at x down the tracks of points, and up to met4 at levels."""
     ys = [reach(placed, net, x) for placed, net in points]
     box(top, MET3, x - STUB3 // 2, min(ys) - 185, x + STUB3 // 2, max(ys) + 185)
+    for y in levels:
+        box(top, MET3, x - STUB3 // 2, min(ys + [y]) - 200, x + STUB3 // 2, max(ys + [y]) + 200)
+        via3(top, x, y)
 
 
 def met3_to_met4(x, y):
@@ -906,11 +980,17 @@ def main(path, plot=None):
     latched = Placed(latch, right, y_chains)
 
     # SLOT LANES
+    # A delay line output drops to its converter right beside the stage and reaches the next stage on met4 over the
+    # empty part of its own row, the P output over the load row and the N output over the pair row.
+    levels = {"P": y_mcml + stage.channel[1] + 2500, "N": y_mcml + stage.channel[0] - 1000}
     for k in range(8):
         x_b = (k + 1) * column
         following = stages[k + 1] if k < 7 else end
-        lane(x_b - 600, [(stages[k], "OUTP"), (following, "INP"), (converters[k], "INP")])
-        lane(x_b - 1300, [(stages[k], "OUTN"), (following, "INN"), (converters[k], "INN")])
+        for side, drop in (("P", x_b - 600), ("N", x_b - 1300)):
+            x_a, y = k * column + DELAY_LANES[side], levels[side]
+            lane(x_a, [(stages[k], f"OUT{side}"), (converters[k], f"IN{side}")], [y])
+            lane(drop, [(following, f"IN{side}")], [y])
+            box(top, MET4, x_a - 165, y - 165, drop + 165, y + 165)
         lane(x_b - 2000, [(converters[k], "FIRE"), (chain_rows[k], "FIRE")])
         for x, net in zip((x_b - 3400, x_b - 4100), links(k + 1)):
             lane(x, [(chain_rows[k], net), (lasts[k], net)])
@@ -936,16 +1016,28 @@ def main(path, plot=None):
 
     # TAP ARRAY
     taps = [Placed(one, x, y_tap, mirror) for one, x, mirror in pairs]
-    for left_tap, right_tap in zip(taps, taps[1:]):
-        y, _, high = left_tap.track("OUT")
-        box(top, MET2, high - 10, y - TRACK // 2, right_tap.x + 10, y + TRACK // 2)
+
+    # OUT
+    # The straps of a pair are joined straight across its gate landings. Between the pairs OUT rises over the tap
+    # row units, whose met4 plates would otherwise lie right under it.
+    straps = []
+    for placed in taps:
+        low, high, y = placed.strip.out
+        straps.append((*sorted((placed.at(low), placed.at(high))), y_tap + y))
+    half = OUT_STRAP // 2
+    for (_, first, y), (second, _, _) in (straps[0:2], straps[2:4]):
+        box(top, MET5, first - 10, y - half, second + 10, y + half)
+    y_link = y_tap + ROW_BOTTOM + 300 + nm(MIM_UNIT) + 2 * OUT_STRAP
+    (_, first, y), (second, _, _) = straps[1], straps[2]
+    box(top, MET5, first - OUT_STRAP, y - half, first, y_link + half)
+    box(top, MET5, first - OUT_STRAP, y_link - half, second + OUT_STRAP, y_link + half)
+    box(top, MET5, second, y - half, second + OUT_STRAP, y_link + half)
     for index in range(2):
         rail_to_strap("VSSTX", taps[0].y + taps[0].strip.rails[index], STRAPS["VSSTX"] + 400)
     bus = y_tap + ROW_BOTTOM - 1500
     rail_to_strap("VSSTX", bus, taps[2].x + 800)
     box(top, MET1, taps[2].x + 300, bus, taps[2].x + 800, taps[2].y + taps[2].strip.rails[0])
-    y, low, _ = taps[0].track("OUT")
-    pin(MET2, "OUT", low + 300, y)
+    pin(MET5, "OUT", straps[0][0] + 2000, straps[0][2])
 
     # GATE ROUTES
     # The P and N gate of a slot have the same length from the last terminal of the driver's track to the landing
@@ -976,7 +1068,7 @@ def main(path, plot=None):
             assert other == net or abs(x_s - x_l) >= 700, (net, other)
 
     # DECOUPLING
-    decap_cell, decap_size = decap()
+    decap_cell, decap_size, vgn_row = decap()
     x_d = -1500
     y_d = y_tap + ROW_BOTTOM - 8000 - decap_size[1]
     top.insert(db.CellInstArray(decap_cell.cell_index(), db.Trans(x_d, y_d)))
@@ -1033,7 +1125,7 @@ def main(path, plot=None):
     # static gates
     bias_y = {"VGN": y_tap + ROW_BOTTOM - 3000, "VGP": y_tap + ROW_BOTTOM - 5000}
     for placed in taps:
-        net = "VGN" if placed.strip.tracks[5] == "VGN" else "VGP"
+        net = "VGN" if "VGN" in placed.strip.tracks else "VGP"
         x = placed.at(1200 + 700 * 4)
         y = reach(placed, net, x)
         met3_to_met4(x, y)
@@ -1041,9 +1133,9 @@ def main(path, plot=None):
         via3(top, x, bias_y[net])
         box(top, MET3, x - 190, bias_y[net] - 190, decap_right + 20000, bias_y[net] + 190)
     vgn_x, vgp_x = decap_right + 16000, decap_right + 19500
-    rows = len(DECAP_MAP)
     pitch, unit = nm(MIM_PITCH), nm(MIM_UNIT)
-    bottom = y_d  # its row ends in vgn units
+    bottom = y_d + vgn_row
+    assert DECAP_MAP[-1][5] == "P", "vgp is reached under the sixth unit of the bottom row"
     via3(top, vgn_x, bias_y["VGN"])
     box(top, MET4, vgn_x - 500, bottom, vgn_x + 500, bias_y["VGN"] + 300)
     box(top, MET4, decap_right - 10, bottom, vgn_x, bottom + unit)
