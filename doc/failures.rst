@@ -343,3 +343,27 @@ fault stayed hidden. At ss_cold FIRE8 falls 1.2 ns after CKP, the new polarity r
 re-arm, and the pulse bench read a 224 mV tail after each change of polarity and 2 correct pulses of 4. The
 opener's outputs are swapped in the netlist and in the layout script. The same ss_cold run then read 24 to 29 mV
 of tail and 4 correct pulses (pulse bench, schematic, hand run of the signoff deck).
+
+Converter without level shift
+-----------------------------
+
+At ss_cold the converter's level-shift followers leave the sources of its amplifier pairs at about 20 mV, so the
+amplifier tails sit in deep triode, FIRE takes 600 ps to rise and starts 0.7 ns after CKP. We tried two converters
+that drive the amplifier pairs straight from the stage outputs, with 80 uA tails and 2 um mirrors (pulse bench,
+schematic, hand runs of the signoff deck, enable latch already mended).
+
+- Pairs of 2 um: FIRE1 comes 110 ps earlier at tt, but the doubled gate load on the stage outputs stretches the
+  line from 25 to 37 ps a stage, and the peak falls to 2.59 to 2.93 GHz at tt. ss_cold reads 2.37 to 2.45 GHz.
+- Pairs of 1 um: 31 ps a stage, 3.08 to 3.31 GHz and a 4.6 % lobe error at tt, 2.32 to 2.67 GHz and 79 % at
+  ss_cold.
+
+Neither was kept. The spread between the corners comes from the driver chains and from the headroom of the P
+branches at 1.62 V, not from the line, which runs at 24 to 25 ps a stage at both tt and ss_cold.
+
+vgp decoupling in proportion to the gate area
+---------------------------------------------
+
+With 16 units (28.8 pF) on vgp, 8/3 of vgn as the gate areas are, the startup bench read 294 ns at tt, 198 ns
+at ss_cold, 45 ns at ff_hot, 83 ns at sf_hot and 50 ns at fs_hot (hand runs of the signoff deck). The vgp boost
+trips about 20 mV above the final value and leaves the rest to the replica loop, which is slower with the larger
+capacitor. vgp keeps 10 units (18 pF).
