@@ -367,3 +367,14 @@ With 16 units (28.8 pF) on vgp, 8/3 of vgn as the gate areas are, the startup be
 at ss_cold, 45 ns at ff_hot, 83 ns at sf_hot and 50 ns at fs_hot (hand runs of the signoff deck). The vgp boost
 trips about 20 mV above the final value and leaves the rest to the replica loop, which is slower with the larger
 capacitor. vgp keeps 10 units (18 pF).
+
+Re-arm kick at ff_hot
+---------------------
+
+At ff_hot the pulse bench read 25 to 35 mV on OUT about 0.8 ns after each falling CLK edge, and two pulses of
+four failed the idle check. The closing chains re-armed their switches through full-size devices (12 um P,
+4 um N), and the half-nanosecond gate edge of the P branch switches of group A kicked their branch nodes
+through the switch overlap, and the current devices passed the kick to OUT. Those re-arm devices are now 4 um P
+and 1.5 um N, still far faster than the weak closing of the group switch that must follow them. The pulse bench
+(schematic, hand run of the signoff deck) then read 17 to 27 mV at ff_hot and 14 to 22 mV at tt, with 4 correct
+pulses at both.

@@ -11,7 +11,7 @@ XI21 A2 A1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.5
 XI22 A2 A1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58
 XI31 A3 A2 VSS VSS sky130_fd_pr__nfet_01v8 w=34 l=0.15 nf=8 ad=4.93 as=6.162 pd=36.32 ps=45.4
 XI32 A3 A2 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XI41 GATE A3 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ re-arm edge only
+XI41 GATE A3 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ re-arm edge only
 XI42 GATE A3 VDDTX VDDTX sky130_fd_pr__pfet_01v8_hvt w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3  $ hvt, off in power-down
 .ends n_close_branch
 
@@ -27,7 +27,7 @@ XG4 A1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 XI21 A2 A1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XI22 A2 A1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ smaller than in the group chain, so a P branch of slots 1 to 3 closes with its N mirror
 XI31 GATE A2 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=135 l=0.15 nf=34 ad=19.57 as=20.73 pd=144.9 ps=153.4  $ sets the P closing edge; 1.8 times the N chains for the 9 um P switch gates
-XI32 GATE A2 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ re-arm edge only
+XI32 GATE A2 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ re-arm edge only, slow enough that its gate kick through the switch stays under 20 mV on OUT at ff_hot
 .ends p_close_branch
 
 .subckt n_close_group FIRE EN GATE VDD VSS VDDTX VSSTX
@@ -43,7 +43,7 @@ XI21 A2 A1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.5
 XI22 A2 A1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58
 XI31 A3 A2 VSS VSS sky130_fd_pr__nfet_01v8 w=34 l=0.15 nf=8 ad=4.93 as=6.162 pd=36.32 ps=45.4
 XI32 A3 A2 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XI41 GATE A3 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XI41 GATE A3 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XI42 GATE A3 VDDTX VDDTX sky130_fd_pr__pfet_01v8_hvt w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3  $ hvt, off in power-down
 .ends n_close_group
 
@@ -59,7 +59,7 @@ XG4 A1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 XI21 A2 A1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XI22 A2 A1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=27 l=0.15 nf=5 ad=4.698 as=4.698 pd=34.14 ps=34.14
 XI31 GATE A2 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=135 l=0.15 nf=34 ad=19.57 as=20.73 pd=144.9 ps=153.4  $ sets the P closing edge of group B
-XI32 GATE A2 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XI32 GATE A2 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends p_close_group
 
 .subckt p_open_group FIRE EN GATE VDD VSS VDDTX VSSTX
