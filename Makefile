@@ -18,7 +18,7 @@ $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-layout: build/layout/pulse_core.gds build/lvs/pulse_core.spice
+layout: build/layout/pulse_core.gds build/extracted/pulse_core.merged.spice
 
 build/layout/pulse_core.gds: layout/pulse_core.py spice/tap_driver.spice spice/decap.spice $(STAMP)
 	@mkdir -p $(@D)
@@ -28,13 +28,14 @@ layout-plot: layout/pulse_core.py spice/tap_driver.spice spice/decap.spice $(STA
 	@mkdir -p build/layout
 	$(PYTHON) layout/pulse_core.py build/layout/pulse_core.gds doc/pulse_core.png
 
-# LVS SCHEMATIC
-# The estimated wiring capacitors (CW_*) stand in for the layout in the whole-circuit schematic. They are not
-# devices, so the copy that LVS reads leaves them out.
-build/lvs/pulse_core.spice: $(wildcard spice/*.spice)
-	@mkdir -p $(@D)
-	cp spice/*.spice $(@D)/
-	grep -v '^CW_' spice/pulse_core.spice > $@
+# EXTRACTION FOR THE WHOLE CIRCUIT
+# Magic writes each finger as a transistor of its own, which makes the benches several times slower. The
+# whole circuit simulates the same extraction with its parallel fingers merged back into nf devices.
+build/extracted/pulse_core.spice: build/layout/pulse_core.gds
+	signoff extract signoff/pulse_core.toml pulse_core
+
+build/extracted/pulse_core.merged.spice: build/extracted/pulse_core.spice layout/merge_fingers.py $(STAMP)
+	$(PYTHON) layout/merge_fingers.py $< $@
 
 # A missed row makes signoff sim exit non-zero, so the plot is drawn all the same; a run that left no record
 # fails in the plotting script.

@@ -23,7 +23,7 @@ PULSE_WINDOW = 5 * NS
 IDLE_SPAN = 5 * NS  # idle level is the mean over this span before the edge
 IDLE_START = 20 * NS
 QUIET_WINDOWS = ((20 * NS, 24.5 * NS), (45 * NS, 49.5 * NS))
-STEP_WINDOW = 2 * NS
+STEP_WINDOW = 5 * NS
 
 # WAKE, SLEEP AND POWER
 # bias_en rises at the second rising edge after the PD release, so with MASK = 0 the third edge sends the

@@ -58,41 +58,4 @@ XF8 FIRE8 EP GN8 VDD VSS VDDTX VSSTX n_open_branch
 XTAPS OUT GN1 GP1 GN2 GP2 GN3 GP3 GN4 GP4 GN5 GP5 GN6 GP6 GN7 GP7 GN8 GP8 VGN VGP VDDTX VSSTX tap_array
 XDEC VDDTX VSSTX VGN VGP decap
 
-* ESTIMATED WIRING
-* Schematic only, from the planned floor plan. The drawn core carries much more (see the layout notes), and its
-* extraction replaces these once it is in the whole circuit.
-CW_OUT OUT VSSTX 40f
-CW_D1P D1P VSS 3f
-CW_D1N D1N VSS 3f
-CW_D2P D2P VSS 3f
-CW_D2N D2N VSS 3f
-CW_D3P D3P VSS 3f
-CW_D3N D3N VSS 3f
-CW_D4P D4P VSS 3f
-CW_D4N D4N VSS 3f
-CW_D5P D5P VSS 3f
-CW_D5N D5N VSS 3f
-CW_D6P D6P VSS 3f
-CW_D6N D6N VSS 3f
-CW_D7P D7P VSS 3f
-CW_D7N D7N VSS 3f
-CW_D8P D8P VSS 3f
-CW_D8N D8N VSS 3f
-CW_GN1 GN1 VSSTX 10f
-CW_GP1 GP1 VSSTX 10f
-CW_GN2 GN2 VSSTX 10f
-CW_GP2 GP2 VSSTX 10f
-CW_GN3 GN3 VSSTX 10f
-CW_GP3 GP3 VSSTX 10f
-CW_GN4 GN4 VSSTX 10f
-CW_GP4 GP4 VSSTX 10f
-CW_GN5 GN5 VSSTX 10f
-CW_GP5 GP5 VSSTX 10f
-CW_GN6 GN6 VSSTX 10f
-CW_GP6 GP6 VSSTX 10f
-CW_GN7 GN7 VSSTX 10f
-CW_GP7 GP7 VSSTX 10f
-CW_GN8 GN8 VSSTX 10f
-CW_GP8 GP8 VSSTX 10f
-
 .ends pulse_core
