@@ -378,3 +378,23 @@ through the switch overlap, and the current devices passed the kick to OUT. Thos
 and 1.5 um N, still far faster than the weak closing of the group switch that must follow them. The pulse bench
 (schematic, hand run of the signoff deck) then read 17 to 27 mV at ff_hot and 14 to 22 mV at tt, with 4 correct
 pulses at both.
+
+Drawn core far slower than its schematic
+----------------------------------------
+
+The first whole-circuit run on the extracted pulse_core (pulse bench at tt, hand run of the signoff deck with
+the merged extraction) peaked at 1.24 to 1.56 GHz against 3.50 to 3.67 GHz on the schematic, with a 24 % lobe
+error and a 66 mV tail. The delay line ran at 66 ps a stage instead of 25 ps, and the first current step came
+1.46 ns after the CLK edge instead of 0.66 ns. Each MCML output carries about 17 fF of wire across its 69 um slot
+column, against the 3 fF that the schematic estimated and the few fF of gates that the stage drives, and CKP
+carries 97 fF to the enable latch right of slot 8, which delays stage 1. The floor plan is being reworked so
+that each converter sits beside its stage and only CMOS signals cross the columns.
+
+Extraction too slow to simulate
+-------------------------------
+
+Magic writes every finger as its own transistor, 1,846 of them in pulse_core, and the steps bench took 11.4
+minutes at tt on the extraction against about 2 minutes on the schematic. layout/merge_fingers.py merges the
+parallel fingers back into 466 devices with nf fingers and summed junction areas, keeping all 2,246 wiring
+capacitors, and the same bench took 2.1 minutes. The step times of the two netlists agree within 0.1 mA of
+threshold and a few ps, and the merged netlist is the one that the whole circuit simulates.
