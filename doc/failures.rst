@@ -396,5 +396,6 @@ Extraction too slow to simulate
 Magic writes every finger as its own transistor, 1,846 of them in pulse_core, and the steps bench took 11.4
 minutes at tt on the extraction against about 2 minutes on the schematic. layout/merge_fingers.py merges the
 parallel fingers back into 466 devices with nf fingers and summed junction areas, keeping all 2,246 wiring
-capacitors, and the same bench took 2.1 minutes. The step times of the two netlists agree within 0.1 mA of
-threshold and a few ps, and the merged netlist is the one that the whole circuit simulates.
+capacitors, and the same bench took 2.1 minutes. Fifteen of the sixteen 50 % points of the two netlists agree within 5 ps. The
+sixteenth (slot 4 of the negative pulse) lands on another crossing of a ringing step, 1,603 against 1,739 ps.
+The merged netlist is the one that the whole circuit simulates.
