@@ -1,5 +1,5 @@
-Layout of pulse_core
-====================
+Layout
+======
 
 A klayout.db script draws pulse_core at build time. Every device is placed by hand in rows, and each net between
 rows has its own met2 track. Lower rows reach their tracks on met1 and upper rows on met3, so the two never cross.
@@ -152,3 +152,39 @@ Open
   moving pair B next to pair A would save most of the link at the cost of longer gate routes for slots 5 to 8.
 - Each delay line output still spans one column, 69.4 um, and carries about 17 fF against the 3 fF of the
   schematic's estimate.
+
+Clock buffer
+------------
+
+``layout/clkbuf.py`` draws clkbuf as one strip, the nine NMOS in the lower row and the nine PMOS in the upper
+row in the order of the schematic, with a met2 track for each net between them. Like the driver chains of
+pulse_core, the devices and their sizes are read from ``spice/clkbuf.spice`` at build time. The rows, strips and
+vias are those of ``layout/pulse_core.py``, which ``layout/rows.py`` imports and extends for the leaf cells, so
+the pulse_core script is unchanged. XA32 is drawn in its two fingers and every other device in one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - where
+   * - CLK, BIAS_EN, CKP, CKN
+     - met2 track, labelled at its right end
+   * - VDD, VSS
+     - met1 rail of the PMOS and of the NMOS row
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - result
+   * - size
+     - 18.6 um by 18.1 um, 337 um2
+   * - drc
+     - no violation, KLayout deck and Magic full rules
+   * - lvs
+     - match, 18 devices and 6 ports
+   * - extracted wiring (``clkbuf.wiring_fF``)
+     - 60.2 fF
+
+The results come from ``signoff run signoff/pulse_core.toml --only drc,lvs,pex`` after ``make layout``.
+``doc/clkbuf.png`` shows the cell.
