@@ -18,7 +18,7 @@ $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-layout: build/layout/pulse_core.gds build/layout/clkbuf.gds build/lvs/pulse_core.spice
+layout: build/layout/pulse_core.gds build/layout/clkbuf.gds build/layout/bias.gds build/lvs/pulse_core.spice
 
 build/layout/pulse_core.gds: layout/pulse_core.py spice/tap_driver.spice spice/decap.spice $(STAMP)
 	@mkdir -p $(@D)
@@ -29,10 +29,15 @@ build/layout/clkbuf.gds: layout/clkbuf.py layout/rows.py layout/pulse_core.py sp
 	@mkdir -p $(@D)
 	$(PYTHON) layout/clkbuf.py $@
 
-layout-plot: layout/pulse_core.py layout/clkbuf.py layout/rows.py $(wildcard spice/*.spice) $(STAMP)
+build/layout/bias.gds: layout/bias.py layout/rows.py layout/pulse_core.py spice/bias.spice $(STAMP)
+	@mkdir -p $(@D)
+	$(PYTHON) layout/bias.py $@
+
+layout-plot: layout/pulse_core.py layout/clkbuf.py layout/bias.py layout/rows.py $(wildcard spice/*.spice) $(STAMP)
 	@mkdir -p build/layout
 	$(PYTHON) layout/pulse_core.py build/layout/pulse_core.gds doc/pulse_core.png
 	$(PYTHON) layout/clkbuf.py build/layout/clkbuf.gds doc/clkbuf.png
+	$(PYTHON) layout/bias.py build/layout/bias.gds doc/bias.png
 
 # LVS SCHEMATIC
 # The estimated wiring capacitors (CW_*) stand in for the layout in the whole-circuit schematic. They are not

@@ -7,7 +7,7 @@ import klayout.db as db
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 from pulse_core import (CAPM, GAP, LANE, LI, LICON, MCON, MET1, MET2, MET3, MET4, NPC, POLY, POLYRES, PSDM,  # noqa: E402
-                        ROW_BOTTOM, STUB3, Device, Tie, box, label, layout, nm, row_width, strip, via1, via2, via3)
+                        ROW_BOTTOM, STUB3, SUBCUT, Device, Tie, box, label, layout, nm, row_width, strip, via1, via2, via3)
 
 SPICE = pathlib.Path(__file__).resolve().parent.parent / "spice"
 MODELS = {"sky130_fd_pr__nfet_01v8": ("n", ""), "sky130_fd_pr__nfet_01v8_lvt": ("n", "lvt"),
@@ -77,8 +77,8 @@ def part(entry, name=None):
                   g=entry["g"], s=entry["s"], flavour=entry["flavour"])
 
 
-def dummy(kind, width, length, rail):
-    return Device("DUMMY", kind, width, length, d=rail, g=rail, s=rail)
+def dummy(kind, width, length, rail, flavour=""):
+    return Device("DUMMY", kind, width, length, d=rail, g=rail, s=rail, flavour=flavour)
 
 
 # STRIPS
@@ -164,8 +164,8 @@ class Stack:
 
     def finish_lanes(self):
         for net, x in self.lane_x.items():
-            ys = self.lane_ys[net]
-            box(self.top, MET3, x - STUB3 // 2, min(ys) - 185, x + STUB3 // 2, max(ys) + 185)
+            low, high = min(self.lane_ys[net]) - 300, max(self.lane_ys[net]) + 300
+            box(self.top, MET3, x - STUB3 // 2, low, x + STUB3 // 2, max(high, low + 1000))
 
     def straps(self, bottom):
         """Core rails to the met2 straps, which run from bottom to the top of the stack."""
@@ -244,7 +244,7 @@ def high_po(cell, x, y, length):
         box(cell, LI, x - 175, inner - sign * 80, x + 175, outer + sign * 80)
         centre = (inner + outer) // 2
         for index in range(6):
-            ym = centre - 900 + index * 360
+            ym = centre - 985 + index * 360
             box(cell, MCON, x - 85, ym, x + 85, ym + 170)
         box(cell, MET1, x - 200, centre - 1050, x + 200, centre + 1050)
         pads.append((x, centre))
