@@ -1,11 +1,12 @@
 import sys
 
-from rows import (MET2, ROW_BOTTOM, STRAPS, SUBCUT, Group, Stack, box, dummy, high_po, mim, nm, pad_stack, part,
-                  read_cell, row_width, write)
+from rows import (MET2, ROW_BOTTOM, STRAPS, SUBCUT, Group, Stack, box, dummy, high_po, mim, nm, pad_stack, 
+                  read_cell, write)
 
 PORTS = ["IBIAS", "BIAS_EN", "VBN", "VBP", "VGN", "VGP"]
 UNITS = [f"Xgnf{k}" for k in range(1, 12)]
-PASSIVE_RIGHT = -5000
+RESISTOR_X = -6000
+CAP_RIGHT = -8000
 PASSIVE_GAP = 3000
 
 
@@ -17,56 +18,83 @@ def numbered(prefix, count):
 # Mirror and replica units share a row in one orientation, with a dummy at each end.
 def analog_groups():
     p_unit, n_reference, n_tail = dummy("p", 4, 0.5, "VDD"), dummy("n", 8, 1, "VSS"), dummy("n", 1, 0.5, "VSS")
-    return [
-        Group("mirror",
-              [n_reference, "Xref", "Xpgsink", *numbered("Xgpf", 3), *numbered("Xgpk", 9), n_reference],
-              [p_unit, "Xpgdio", "Xbnf1", "Xbnf2", *UNITS, *numbered("Xmbf", 3), *numbered("Xsbf", 4),
-               *numbered("Xnbf", 6), "Xtu", "Xeu", "Xwtp", p_unit]),
-        Group("tails",
-              [n_tail, "Xbnd1", "Xbnd2", "Xswt", "Xotat", "Xcmt", "Xcsn", "Xwtn", *numbered("Xdtk", 9),
-               *numbered("Xnbd", 6), n_tail, "Xrt1"],
-              [dummy("p", 4, 1, "VDD", "lvt"), "Xlda", "Xldb", "Xmra", "Xmrb", dummy("p", 4, 1, "VDD", "lvt"),
-               "Xcml1", "Xcml2", "Xcsp", "Xrload", "Xhup", "Xoffa", "Xoffb"]),
-        Group("ota",
-              [dummy("n", 4, 0.5, "VSS", "lvt"), "Xinr", "Xins", dummy("n", 4, 0.5, "VSS", "lvt"), "Xmnc", "Xmno",
-               "Xrpair", "Xcma", "Xcmb", "Xcmw", "Xcsw", "Xbpoff", "Xbnoff", "Xpgsw", "Xenn"],
-              ["Xenp", "Xpgoff"]),
-        Group("master",
-              [n_tail, *numbered("Xvbk", 11), *numbered("Xmbd", 3), n_tail, "Xmbr", "Xvbw"],
-              ["Xmbs", "Xvbu", "Xvbs", "Xvbd"]),
-        Group("vgn",
-              ["Xgndev", "Xgnsw", "Xgngs"] + [f"{prefix}{k}" for k in range(1, 7) for prefix in ("Xgbd", "Xgbw", "Xgbg")],
-              [name for k in range(1, 7) for name in (f"Xvos{k}", f"Xvof{k}")]),
-        Group("vgp",
-              ["Xgpfol", "Xgpfsw", "Xgpsw0", "Xgcd", "Xgcn", "Xdtw", "Xdtr", "Xdtb", "Xgpa", "Xgpb"],
-              ["Xgpgs", "Xgpsw", "Xgpdev", "Xdgs", "Xdbs", "Xdtd", "Xgcf", "Xgcp"]),
-        Group("sink", ["Xgpk", "Xsbd", "Xsbr"], ["Xsbs"]),
-        Group("tap_rails", ["Xgnoff"], ["Xgpoff"], rails=("VSSTX", "VDDTX")),
-    ]
+    ota_load, ota_pair = dummy("p", 4, 1, "VDD", "lvt"), dummy("n", 4, 0.5, "VSS", "lvt")
+    return {
+        "mirror": Group(
+            "mirror",
+            [n_reference, "Xref", "Xpgsink", *numbered("Xgpf", 3), *numbered("Xgpk", 9), n_reference],
+            [p_unit, "Xpgdio", "Xbnf1", "Xbnf2", *UNITS, *numbered("Xmbf", 3), *numbered("Xsbf", 4),
+             *numbered("Xnbf", 6), "Xtu", "Xeu", "Xwtp", p_unit]),
+        "tails": Group(
+            "tails",
+            [n_tail, "Xbnd1", "Xbnd2", "Xswt", "Xotat", "Xcmt", "Xcsn", "Xwtn", *numbered("Xdtk", 9),
+             *numbered("Xnbd", 6), n_tail, "Xrt1", "Xsbd", "Xgpk", "Xsbr"],
+            [ota_load, "Xlda", "Xldb", "Xmra", "Xmrb", ota_load, "Xcml1", "Xcml2", "Xcsp", "Xrload", "Xhup", "Xoffa",
+             "Xoffb", "Xsbs"]),
+        "ota": Group(
+            "ota",
+            [ota_pair, "Xinr", "Xins", ota_pair, "Xmnc", "Xmno", "Xrpair", "Xcma", "Xcmb", "Xcmw", "Xcsw", "Xbpoff",
+             "Xbnoff", "Xpgsw", "Xenn", "Xgpfol", "Xgpfsw", "Xgpsw0", "Xgcd", "Xgcn", "Xdtw", "Xdtr", "Xdtb", "Xgpa",
+             "Xgpb"],
+            ["Xenp", "Xpgoff", "Xgpgs", "Xgpsw", "Xgpdev", "Xdgs", "Xdbs", "Xdtd", "Xgcf", "Xgcp"]),
+        "vgn": Group(
+            "vgn",
+            ["Xgndev", "Xgnsw", "Xgngs"] + [f"{prefix}{k}" for k in range(1, 7) for prefix in ("Xgbd", "Xgbw", "Xgbg")],
+            [name for k in range(1, 7) for name in (f"Xvos{k}", f"Xvof{k}")]),
+        "master": Group(
+            "master",
+            [n_tail, *numbered("Xvbk", 11), *numbered("Xmbd", 3), n_tail, "Xmbr", "Xvbw"],
+            ["Xmbs", "Xvbu", "Xvbs", "Xvbd"]),
+        "tap_rails": Group("tap_rails", ["Xgnoff"], ["Xgpoff"], rails=("VSSTX", "VDDTX")),
+    }
 
 
-def logic_groups(devices, placed, width):
-    """The remaining gates in schematic order, in strips no wider than the analog ones."""
-    groups, n, p = [], [], []
-    for name, entry in devices.items():
-        if entry["type"] != "mos" or name in placed:
-            continue
-        row = n if entry["kind"] == "n" else p
-        if row_width([part(devices[item]) for item in row + [name]]) > width:
-            groups.append(Group(f"logic{len(groups) + 1}", n, p))
-            n, p = [], []
-            row = n if entry["kind"] == "n" else p
-        row.append(name)
-    groups.append(Group(f"logic{len(groups) + 1}", n, p))
-    return groups
+def logic(devices, placed, name, inside):
+    """The gates left over, those of the boost window in bias itself or those of bias_core."""
+    names = [item for item, entry in devices.items()
+             if entry["type"] == "mos" and item not in placed and (entry["parent"] == "bias") == inside]
+    return Group(name, [item for item in names if devices[item]["kind"] == "n"],
+                 [item for item in names if devices[item]["kind"] == "p"])
+
+
+def joined(name, first, second):
+    return Group(name, first.n_names + second.n_names, first.p_names + second.p_names)
+
+
+def column(stack, devices, names, near):
+    """Lower edges of passives one above the other, each as near its strip as the others and the stack allow."""
+    heights = {name: nm(devices[name]["l"]) + (4600 if devices[name]["type"] == "res" else 300) for name in names}
+    order = sorted(names, key=lambda name: stack.rail(near[name], "VSS"))
+    places, y = {}, ROW_BOTTOM
+    for name in order:
+        places[name] = max(stack.rail(near[name], "VSS"), y)
+        y = places[name] + heights[name] + PASSIVE_GAP
+    limit = stack.height
+    for name in reversed(order):
+        limit = places[name] = min(places[name], limit - heights[name])
+        limit -= PASSIVE_GAP
+    assert places[order[0]] >= ROW_BOTTOM, "the passives no longer fit beside the stack"
+    return places
+
+
+def clear_of(taken, low, high, count, distance=1200):
+    """count heights between low and high, each at least distance from the taken ones and from each other."""
+    chosen = []
+    for y in sorted(range(low + 600, high - 599, 100), key=lambda y: abs(2 * y - low - high)):
+        if all(abs(y - other) >= distance for other in taken + chosen):
+            chosen.append(y)
+            if len(chosen) == count:
+                return chosen
+    raise AssertionError(f"no room for {count} runs between {low} and {high}")
 
 
 def main(path, plot=None):
     devices = read_cell("bias")
     analog = analog_groups()
-    placed = {name for group in analog for name in group.n_names + group.p_names if isinstance(name, str)}
-    width = max(group.build(devices).width for group in analog)
-    groups = analog[:1] + logic_groups(devices, placed, width) + analog[1:]
+    placed = {name for group in analog.values() for name in group.n_names + group.p_names if isinstance(name, str)}
+    groups = [analog["mirror"], analog["tails"], analog["ota"], analog["vgn"],
+              joined("window", logic(devices, placed, "window", True), analog["master"]),
+              logic(devices, placed, "control", False), analog["tap_rails"]]
     names = [name for group in groups for name in group.n_names + group.p_names if isinstance(name, str)]
     passives = [name for name, entry in devices.items() if entry["type"] != "mos"]
     missing = set(devices) - set(names) - set(passives)
@@ -76,35 +104,33 @@ def main(path, plot=None):
     stack = Stack("bias", groups, devices, lanes=lanes + PORTS, ports=PORTS)
 
     # PASSIVES
-    # Each sits left of the rail straps beside the strip that holds its net, one above the other.
-    near = {"Xcvbp": "ota", "Xtc": "logic1", "Xec": "logic1", "Xvbc": "master", "Xswr": "tails", "Xvbr": "master"}
-    heights = {name: nm(entry["l"]) + (4600 if entry["type"] == "res" else 300) for name, entry in devices.items()
-               if name in passives}
-    wanted = sorted(passives, key=lambda name: stack.rail(near[name], "VSS"))
-    y, bottom = None, None
-    for name in wanted:
+    # Resistors stand in a column next to the rail straps and caps in one beyond, each beside the strip that holds
+    # its net. The runs of a cap cross the resistor column clear of the resistor pads.
+    near = {"Xcvbp": "ota", "Xtc": "window", "Xec": "window", "Xvbc": "window", "Xswr": "tails", "Xvbr": "window"}
+    resistors = [name for name in passives if devices[name]["type"] == "res"]
+    caps = [name for name in passives if devices[name]["type"] == "mim"]
+    pads = []
+    for name, y in column(stack, devices, resistors, near).items():
         entry = devices[name]
-        y = max(stack.rail(near[name], "VSS"), y if y is not None else -10 ** 9)
-        bottom = y if bottom is None else bottom
-        if entry["type"] == "mim":
-            w, l = nm(entry["w"]), nm(entry["l"])
-            x = PASSIVE_RIGHT - w - 150
-            mim(stack.top, x, y + 150, entry["w"], entry["l"])
-            stack.route_to_lane(entry["top"], x + w // 2, y + 150 + l // 2)
-            stack.to_strap(entry["bottom"], x + w, y + 150 + l // 4)
-        else:
-            x = PASSIVE_RIGHT - 1000
-            top_pad, bottom_pad = high_po(stack.top, x, y + 2300, entry["l"])
-            for net, pad in zip(entry["ends"], (top_pad, bottom_pad)):
-                if net in STRAPS:
-                    pad_stack(stack.top, *pad, up_to=MET2)
-                    box(stack.top, MET2, pad[0] - 200, pad[1] - 300, STRAPS[net], pad[1] + 300)
-                else:
-                    pad_stack(stack.top, *pad)
-                    stack.route_to_lane(net, pad[0], pad[1])
-        y += heights[name] + PASSIVE_GAP
+        top_pad, bottom_pad = high_po(stack.top, RESISTOR_X, y + 2300, entry["l"])
+        for net, pad in zip(entry["ends"], (top_pad, bottom_pad)):
+            pads.append(pad[1])
+            if net in STRAPS:
+                pad_stack(stack.top, *pad, up_to=MET2)
+                box(stack.top, MET2, pad[0] - 200, pad[1] - 300, STRAPS[net], pad[1] + 300)
+            else:
+                pad_stack(stack.top, *pad)
+                stack.route_to_lane(net, pad[0], pad[1])
+    for name, y in column(stack, devices, caps, near).items():
+        entry = devices[name]
+        w, l = nm(entry["w"]), nm(entry["l"])
+        x = CAP_RIGHT - w
+        mim(stack.top, x, y + 150, entry["w"], entry["l"])
+        route, bar = clear_of(pads, y + 150, y + 150 + l, 2)
+        stack.route_to_lane(entry["top"], x + w // 2, route)
+        stack.to_strap(entry["bottom"], x + w, bar)
     stack.finish_lanes()
-    stack.straps(min(bottom, 0) + ROW_BOTTOM)
+    stack.straps(ROW_BOTTOM)
     stack.label_ports()
     stack.label_rails(["VDDTX", "VSSTX"])
 

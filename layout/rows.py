@@ -40,7 +40,10 @@ def read_subcircuits(path):
 
 
 def flatten(subcircuits, name, nets=None):
-    """Elements of a subcircuit with instances expanded; inner nets keep their names, ports take the outer ones."""
+    """Elements of a subcircuit with instances expanded; inner nets keep their names, ports take the outer ones.
+
+    Each element keeps the name of the subcircuit that holds it as its parent.
+    """
     nets = nets or {}
     out = []
     for words in subcircuits[name]["elements"]:
@@ -52,14 +55,14 @@ def flatten(subcircuits, name, nets=None):
             out += flatten(subcircuits, model, dict(zip(subcircuits[model]["ports"], pins)))
         elif model in MODELS:
             kind, flavour = MODELS[model]
-            out.append({"name": plain[0], "type": "mos", "kind": kind, "flavour": flavour, "d": pins[0],
+            out.append({"name": plain[0], "parent": name, "type": "mos", "kind": kind, "flavour": flavour, "d": pins[0],
                         "g": pins[1], "s": pins[2], "b": pins[3], "w": float(params["w"]), "l": float(params["l"]),
                         "nf": int(params.get("nf", 1))})
         elif model == MIM:
-            out.append({"name": plain[0], "type": "mim", "top": pins[0], "bottom": pins[1],
+            out.append({"name": plain[0], "parent": name, "type": "mim", "top": pins[0], "bottom": pins[1],
                         "w": float(params["w"]), "l": float(params["l"])})
         elif model == HIGH_PO:
-            out.append({"name": plain[0], "type": "res", "ends": pins[:2], "body": pins[2], "l": float(params["l"])})
+            out.append({"name": plain[0], "parent": name, "type": "res", "ends": pins[:2], "body": pins[2], "l": float(params["l"])})
         else:
             raise AssertionError(f"{plain[0]}: no drawing for model {model}")
     return out
