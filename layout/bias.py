@@ -129,7 +129,7 @@ def main(path, plot=None):
         route, bar = clear_of(pads, y + 150, y + 150 + l, 2)
         stack.route_to_lane(entry["top"], x + w // 2, route)
         stack.to_strap(entry["bottom"], x + w, bar)
-    stack.finish_lanes()
+    stack.finish()
     stack.straps(ROW_BOTTOM)
     stack.label_ports()
     stack.label_rails(["VDDTX", "VSSTX"])

@@ -8,6 +8,7 @@ def main(path, plot=None):
     n = [name for name, entry in devices.items() if entry["kind"] == "n"]
     p = [name for name, entry in devices.items() if entry["kind"] == "p"]
     stack = Stack("clkbuf", [Group("buffer", n, p)], devices, ports=["CLK", "BIAS_EN", "CKP", "CKN"])
+    stack.finish()
     stack.label_ports()
     stack.label_rails(["VSS", "VDD"])
     write(path, plot)

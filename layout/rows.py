@@ -19,6 +19,7 @@ MAX_FINGER = 6.0
 STRAPS = {"VSS": -1500, "VDD": -3000}
 STRAP_WIDTH = 1000
 ROUTE = 600  # met4 from a passive to its lane
+LANE_GAP = 500
 RPM = 86, 20
 
 
@@ -117,40 +118,67 @@ class Group:
 class Stack:
     """Strips one above the other, left aligned, with a met3 lane for every net that leaves its strip.
 
-    The lanes lie in a margin right of the widest strip. The core rails reach met2 straps on the left.
+    The lanes lie in a margin right of the widest strip, and nets whose lanes do not overlap share a column. The
+    core rails reach met2 straps on the left.
     """
 
     def __init__(self, name, groups, devices, lanes=(), ports=()):
-        self.top = layout.create_cell(name)
-        self.devices = devices
-        groups = [group.build(devices) for group in groups]
+        self.name, self.top, self.ports = name, layout.create_cell(name), ports
+        self.groups = [group.build(devices) for group in groups]
         used = {}
-        for group in groups:
+        for group in self.groups:
             for net in group.tracks:
                 used.setdefault(net, []).append(group)
         self.lane_nets = [net for net in used if len(used[net]) > 1 and net not in STRAPS] + \
                          [net for net in lanes if net in used and len(used[net]) == 1]
-        self.ports = ports
-        core = max(group.width for group in groups)
-        margin = 800 + len(self.lane_nets) * LANE if self.lane_nets else 0
-        self.width = core + margin
-        self.lane_x = {net: core + 400 + LANE // 2 + index * LANE for index, net in enumerate(self.lane_nets)}
-        self.placed, y = [], 0
-        for group in groups:
-            right = [net for net in group.tracks if net in self.lane_x or net in ports]
-            one = strip(f"{name}_{group.name}", group.n, group.p, group.tracks, rails=group.rails,
-                        width=self.width, margin=margin, right=right)
+        self.core = self.width = max(group.width for group in self.groups)
+        self.placed = self.build(self.core)
+        _, last, y = self.placed[-1]
+        self.height = y + last.top
+        self.lane_ys = {net: [y + one.track_y[net] for group, one, y in self.placed if net in group.tracks]
+                        for net in self.lane_nets}
+        self.lane_x, self.routes = {}, []
+
+    def build(self, width, margin=0):
+        placed, y = [], 0
+        for group in self.groups:
+            right = [net for net in group.tracks if net in self.lane_nets or net in self.ports]
+            one = strip(f"{self.name}_{group.name}", group.n, group.p, group.tracks, rails=group.rails, width=width,
+                        margin=margin, right=right)
             y -= ROW_BOTTOM
-            self.top.insert(db.CellInstArray(one.cell.cell_index(), db.Trans(0, y)))
-            self.placed.append((group, one, y))
+            placed.append((group, one, y))
             y += one.top + GAP
-        self.height = y - GAP
-        self.lane_ys = {net: [] for net in self.lane_nets}
+        return placed
+
+    def finish(self):
+        """Columns for the lanes, the strips at their final width, then the lanes and the runs to them.
+
+        The strips are drawn a second time because only the lanes, once every run has joined them, fix the
+        margin.
+        """
+        spans = {net: (min(ys) - 300, max(max(ys) + 300, min(ys) + 1000)) for net, ys in self.lane_ys.items()}
+        ends = []
+        for net in sorted(spans, key=spans.get):
+            low, high = spans[net]
+            column = next((k for k, end in enumerate(ends) if end + LANE_GAP <= low), len(ends))
+            ends[column:column + 1] = [high]
+            self.lane_x[net] = self.core + 400 + LANE // 2 + column * LANE
+        margin = 800 + len(ends) * LANE if ends else 0
+        self.width = self.core + margin
+        for _, one, _ in self.placed:
+            layout.delete_cell_rec(one.cell.cell_index())
+        self.placed = self.build(self.width, margin)
         for group, one, y in self.placed:
+            self.top.insert(db.CellInstArray(one.cell.cell_index(), db.Trans(0, y)))
             for net in group.tracks:
                 if net in self.lane_x:
-                    self.lane_ys[net].append(y + one.track_y[net])
                     via2(self.top, self.lane_x[net], y + one.track_y[net])
+        for net, x in self.lane_x.items():
+            box(self.top, MET3, x - STUB3 // 2, spans[net][0], x + STUB3 // 2, spans[net][1])
+        for net, x, y in self.routes:
+            x_lane = self.lane_x[net]
+            box(self.top, MET4, x - ROUTE // 2, y - ROUTE // 2, x_lane + ROUTE // 2, y + ROUTE // 2)
+            via3(self.top, x_lane, y)
 
     def track(self, net):
         """Where a net has its first track: y and right end."""
@@ -164,11 +192,6 @@ class Stack:
             if group.name == group_name:
                 return y + one.rail_y[net]
         raise KeyError(group_name)
-
-    def finish_lanes(self):
-        for net, x in self.lane_x.items():
-            low, high = min(self.lane_ys[net]) - 300, max(self.lane_ys[net]) + 300
-            box(self.top, MET3, x - STUB3 // 2, low, x + STUB3 // 2, max(high, low + 1000))
 
     def straps(self, bottom):
         """Core rails to the met2 straps, which run from bottom to the top of the stack."""
@@ -202,9 +225,7 @@ class Stack:
 
     def route_to_lane(self, net, x, y):
         """A met4 run at y from x to the lane of net, and down onto the lane."""
-        x_lane = self.lane_x[net]
-        box(self.top, MET4, x - ROUTE // 2, y - ROUTE // 2, x_lane + ROUTE // 2, y + ROUTE // 2)
-        via3(self.top, x_lane, y)
+        self.routes.append((net, x, y))
         self.lane_ys[net].append(y)
 
     def to_strap(self, net, x, y, layer_spec=MET3):
