@@ -188,3 +188,114 @@ the pulse_core script is unchanged. XA32 is drawn in its two fingers and every o
 
 The results come from ``signoff run signoff/pulse_core.toml --only drc,lvs,pex`` after ``make layout``.
 ``doc/clkbuf.png`` shows the cell.
+
+Bias
+----
+
+``layout/bias.py`` draws bias as seven strips stacked from the bottom up, each an NMOS row under a PMOS row with
+its own channel, the same rows as in clkbuf. The devices and their sizes come from ``spice/bias.spice`` at build
+time, with bias_core flattened into bias, and the script names the strip of each device. Devices wider than
+6 um are split into equal fingers, so the large followers and switches share their diffusion. A device that is
+placed twice or not at all stops the build.
+
+.. list-table::
+   :header-rows: 1
+
+   * - strip
+     - NMOS row
+     - PMOS row
+   * - mirror
+     - the 14 reference units on IBIAS (8/1, two fingers each)
+     - the 29 PMOS mirror units on PG and the 0.9 unit of the detector arming
+   * - tails
+     - the 22 tail fingers on VBN, the MCML replica tail and the sink of the VGP pull-down
+     - OTA loads, the VBP helper comparator, replica load and power-down pulls
+   * - ota
+     - OTA pair and current mirror, replica pair, follower, drain preset, detector, VGP pull-down
+     - P tap replica beside the detector copy, preset switches, enable inverter
+   * - vgn
+     - N tap replica beside its six boost copies
+     - the six boost output switches and mirror outputs
+   * - window
+     - boost window, VBN boost, master sinks of the VGN boost
+     - the same, with the master mirror
+   * - control
+     - help, arming and pull-down latches of bias_core
+     - the same
+   * - tap_rails
+     - Xgnoff on VSSTX
+     - Xgpoff on VDDTX
+
+Matching
+~~~~~~~~
+
+Every set of mirror or replica units lies side by side in one row, in one orientation. The PMOS units, the
+reference units, the VBN tail fingers and the master sinks have a dummy of their own size at each end of their
+run, and the OTA pair and its loads have low-Vt dummies on both sides. The dummies are shorted to their rail, so
+LVS drops them. The P tap replica and the detector copy that trips the VGP pull-down sit next to each other, as
+do the N tap replica and its six boost copies.
+
+Wiring
+~~~~~~
+
+Each net has one met2 track in every strip that uses it. A net that leaves its strip reaches the others on a
+met3 lane in a margin right of the strips. Lanes that do not overlap share a column, so 49 lanes take 33 columns
+and the margin is 23.9 um wide. The script draws the strips once to find where the lanes run and then again at
+their final width. VDD and VSS leave every strip on met1 to two met2 straps on the left side.
+
+Passives
+~~~~~~~~
+
+The two resistors stand in a column left of the straps and the four MIM capacitors in a column beyond, each as
+close to the strip that holds its net as the others allow. Xcvbp (VBP, 31 um) lies beside the OTA strip and the
+ramp capacitors beside the boost window. A top plate reaches its lane on met4 over the strips, and a bottom plate
+reaches its strap on met3 clear of the resistor pads. The resistors are straight res_high_po_0p35 bars with the
+heads of the kit's device generator. Their bodies lie on the substrate, which is VSS, as in the schematic.
+
+Tap rails
+~~~~~~~~~
+
+Xgnoff has its body on VSSTX and Xgpoff on VDDTX. Their strip runs on the tap rails with its own n-well, and
+81/53 covers its NMOS row, so that its substrate tap does not short VSSTX to VSS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - where
+   * - IBIAS, BIAS_EN, VBN, VBP, VGN, VGP
+     - met3 lane, labelled halfway along it
+   * - VDD, VSS
+     - met2 strap on the left
+   * - VDDTX, VSSTX
+     - met1 rail of the tap rail strip
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - result
+   * - size
+     - 143.6 um by 196.7 um, 28,251 um2
+   * - drc
+     - no violation, KLayout deck and Magic full rules
+   * - lvs
+     - match, 261 devices and 10 ports
+   * - extracted wiring (``bias.wiring_fF``)
+     - 2,988 fF
+   * - VBN, VBP
+     - 144 fF, 149 fF
+   * - VGN, VGP
+     - 174 fF, 111 fF
+
+The results come from ``signoff run signoff/pulse_core.toml --only drc,lvs,pex`` after ``make layout``. The
+net capacitances are the sums of Magic's coupling capacitors in
+``build/signoff/pulse_core/netlists/bias.spice``. ``doc/bias.png`` shows the cell.
+
+Open items of the leaf cells:
+
+- The units of a mirror are grouped by output, not interleaved, so a gradient across the row reaches the
+  outputs unequally. The mirror row is 75 um long.
+- The resistors have no dummy bars.
+- About half the height of the stack is channel. The strips could share tracks between nets that do not
+  overlap, as the lanes do.
