@@ -1,10 +1,9 @@
 import sys
 
-from rows import (MET2, ROW_BOTTOM, STRAPS, SUBCUT, Group, Stack, box, dummy, high_po, mim, nm, pad_stack, 
-                  read_cell, write)
+from rows import (MET2, ROW_BOTTOM, STRAPS, SUBCUT, Group, Stack, box, dummy, high_po, mim, nm, pad_stack, read_cell,
+                  write)
 
 PORTS = ["IBIAS", "BIAS_EN", "VBN", "VBP", "VGN", "VGP"]
-UNITS = [f"Xgnf{k}" for k in range(1, 12)]
 RESISTOR_X = -6000
 CAP_RIGHT = -8000
 PASSIVE_GAP = 3000
@@ -23,7 +22,7 @@ def analog_groups():
         "mirror": Group(
             "mirror",
             [n_reference, "Xref", "Xpgsink", *numbered("Xgpf", 3), *numbered("Xgpk", 9), n_reference],
-            [p_unit, "Xpgdio", "Xbnf1", "Xbnf2", *UNITS, *numbered("Xmbf", 3), *numbered("Xsbf", 4),
+            [p_unit, "Xpgdio", "Xbnf1", "Xbnf2", *numbered("Xgnf", 11), *numbered("Xmbf", 3), *numbered("Xsbf", 4),
              *numbered("Xnbf", 6), "Xtu", "Xeu", "Xwtp", p_unit]),
         "tails": Group(
             "tails",

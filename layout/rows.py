@@ -1,13 +1,10 @@
 import math
 import pathlib
-import sys
 
 import klayout.db as db
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-
-from pulse_core import (CAPM, GAP, LANE, LI, LICON, MCON, MET1, MET2, MET3, MET4, NPC, POLY, POLYRES, PSDM,  # noqa: E402
-                        ROW_BOTTOM, STUB3, SUBCUT, Device, Tie, box, label, layout, nm, row_width, strip, via1, via2, via3)
+from pulse_core import (CAPM, GAP, LANE, LI, LICON, MCON, MET1, MET2, MET3, MET4, NPC, POLY, POLYRES, PSDM, ROW_BOTTOM,
+                        STUB3, SUBCUT, Device, Tie, box, label, layout, nm, row_width, strip, via1, via2, via3)
 
 SPICE = pathlib.Path(__file__).resolve().parent.parent / "spice"
 MODELS = {"sky130_fd_pr__nfet_01v8": ("n", ""), "sky130_fd_pr__nfet_01v8_lvt": ("n", "lvt"),
@@ -41,9 +38,10 @@ def read_subcircuits(path):
 
 
 def flatten(subcircuits, name, nets=None):
-    """Elements of a subcircuit with instances expanded; inner nets keep their names, ports take the outer ones.
+    """Elements of a subcircuit with its instances expanded.
 
-    Each element keeps the name of the subcircuit that holds it as its parent.
+    Inner nets keep their names and ports take the outer ones. Each element keeps the name of the subcircuit that
+    holds it as its parent.
     """
     nets = nets or {}
     out = []
@@ -56,14 +54,15 @@ def flatten(subcircuits, name, nets=None):
             out += flatten(subcircuits, model, dict(zip(subcircuits[model]["ports"], pins)))
         elif model in MODELS:
             kind, flavour = MODELS[model]
-            out.append({"name": plain[0], "parent": name, "type": "mos", "kind": kind, "flavour": flavour, "d": pins[0],
-                        "g": pins[1], "s": pins[2], "b": pins[3], "w": float(params["w"]), "l": float(params["l"]),
-                        "nf": int(params.get("nf", 1))})
+            out.append({"name": plain[0], "parent": name, "type": "mos", "kind": kind, "flavour": flavour,
+                        "d": pins[0], "g": pins[1], "s": pins[2], "b": pins[3], "w": float(params["w"]),
+                        "l": float(params["l"]), "nf": int(params.get("nf", 1))})
         elif model == MIM:
             out.append({"name": plain[0], "parent": name, "type": "mim", "top": pins[0], "bottom": pins[1],
                         "w": float(params["w"]), "l": float(params["l"])})
         elif model == HIGH_PO:
-            out.append({"name": plain[0], "parent": name, "type": "res", "ends": pins[:2], "body": pins[2], "l": float(params["l"])})
+            out.append({"name": plain[0], "parent": name, "type": "res", "ends": pins[:2], "body": pins[2],
+                        "l": float(params["l"])})
         else:
             raise AssertionError(f"{plain[0]}: no drawing for model {model}")
     return out
@@ -74,10 +73,10 @@ def read_cell(cell):
     return {element["name"]: element for element in elements}
 
 
-def part(entry, name=None):
+def part(entry):
     """A netlist MOSFET as a row device, split into fingers no wider than MAX_FINGER."""
     fingers = max(entry["nf"], math.ceil(entry["w"] / MAX_FINGER - 1e-9))
-    return Device(name or entry["name"], entry["kind"], entry["w"] / fingers, entry["l"], fingers, d=entry["d"],
+    return Device(entry["name"], entry["kind"], entry["w"] / fingers, entry["l"], fingers, d=entry["d"],
                   g=entry["g"], s=entry["s"], flavour=entry["flavour"])
 
 
@@ -87,7 +86,7 @@ def dummy(kind, width, length, rail, flavour=""):
 
 # STRIPS
 class Group:
-    """N devices under P devices on one pair of rails; an entry is a netlist name or a ready Device."""
+    """N devices under P devices on one pair of rails. An entry is a netlist name or a ready Device."""
 
     def __init__(self, name, n, p, rails=("VSS", "VDD")):
         self.name, self.n_names, self.p_names, self.rails = name, n, p, rails
@@ -95,10 +94,10 @@ class Group:
     def build(self, devices):
         self.n = [item if isinstance(item, Device) else part(devices[item]) for item in self.n_names]
         self.p = [item if isinstance(item, Device) else part(devices[item]) for item in self.p_names]
-        for item, rail in [(item, self.rails[0]) for item in self.n_names] + [(item, self.rails[1]) for item in
-                                                                              self.p_names]:
-            if not isinstance(item, Device):
-                assert devices[item]["b"] == rail, f"{item}: body {devices[item]['b']} is not the row rail {rail}"
+        for names, rail in ((self.n_names, self.rails[0]), (self.p_names, self.rails[1])):
+            for item in names:
+                if not isinstance(item, Device):
+                    assert devices[item]["b"] == rail, f"{item}: body {devices[item]['b']} is not the row rail {rail}"
         self.tracks = []
         for row, rail in ((self.n, self.rails[0]), (self.p, self.rails[1])):
             for device in row:
@@ -228,12 +227,10 @@ class Stack:
         self.routes.append((net, x, y))
         self.lane_ys[net].append(y)
 
-    def to_strap(self, net, x, y, layer_spec=MET3):
+    def to_strap(self, net, x, y):
         """A met3 run at y from x to the strap of net, and down onto it."""
-        x_strap = STRAPS[net]
-        box(self.top, layer_spec, x, y - 300, x_strap + 300, y + 300)
-        if layer_spec == MET3:
-            via2(self.top, x_strap, y)
+        box(self.top, MET3, x, y - 300, STRAPS[net] + 300, y + 300)
+        via2(self.top, STRAPS[net], y)
 
 
 # PASSIVES
@@ -249,9 +246,9 @@ def mim(cell, x, y, width, length):
 
 
 def high_po(cell, x, y, length):
-    """res_high_po_0p35 as a vertical bar centred on x with its body from y up; returns the pad centres, top first.
+    """res_high_po_0p35 as a vertical bar centred on x with its body from y up. Returns the pad centres, top first.
 
-    The heads follow the kit's device generator: a 2 um contact slot on each end and the rpm and psdm
+    The heads follow the kit's device generator, with a 2 um contact slot at each end and the rpm and psdm
     implants around the whole bar.
     """
     half = nm(length) // 2
