@@ -18,15 +18,26 @@ $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-layout: build/layout/pulse_core.gds build/extracted/pulse_core.merged.spice
+layout: build/layout/pulse_core.gds build/layout/clkbuf.gds build/layout/bias.gds build/extracted/pulse_core.merged.spice
 
 build/layout/pulse_core.gds: layout/pulse_core.py spice/tap_driver.spice spice/decap.spice $(STAMP)
 	@mkdir -p $(@D)
 	$(PYTHON) layout/pulse_core.py $@
 
-layout-plot: layout/pulse_core.py spice/tap_driver.spice spice/decap.spice $(STAMP)
+# The cell scripts take their rows and strips from layout/pulse_core.py.
+build/layout/clkbuf.gds: layout/clkbuf.py layout/rows.py layout/pulse_core.py spice/clkbuf.spice $(STAMP)
+	@mkdir -p $(@D)
+	$(PYTHON) layout/clkbuf.py $@
+
+build/layout/bias.gds: layout/bias.py layout/rows.py layout/pulse_core.py spice/bias.spice $(STAMP)
+	@mkdir -p $(@D)
+	$(PYTHON) layout/bias.py $@
+
+layout-plot: layout/pulse_core.py layout/clkbuf.py layout/bias.py layout/rows.py $(wildcard spice/*.spice) $(STAMP)
 	@mkdir -p build/layout
 	$(PYTHON) layout/pulse_core.py build/layout/pulse_core.gds doc/pulse_core.png
+	$(PYTHON) layout/clkbuf.py build/layout/clkbuf.gds doc/clkbuf.png
+	$(PYTHON) layout/bias.py build/layout/bias.gds doc/bias.png
 
 # EXTRACTION FOR THE WHOLE CIRCUIT
 # Magic writes each finger as a transistor of its own, which makes the benches several times slower. The
