@@ -106,8 +106,9 @@ VDDTX inside its tap group, where the switch gate buses run over the well.
 Results
 -------
 
-We check with ``signoff run signoff/pulse_core.toml --only drc,lvs,pex`` after ``make layout``, which also writes
-the schematic copy without the estimated wiring capacitors to ``build/lvs/``. The capacitances below are the sums
+We check with ``signoff run signoff/pulse_core.toml --only drc,lvs,pex`` after ``make layout``. The capacitances
+below were taken while the schematic still carried estimated wiring capacitors, which LVS read from a copy
+without them. They are the sums
 of Magic's coupling capacitors on each net in the extracted netlist,
 ``build/signoff/pulse_core/netlists/pulse_core.spice``. Device junctions are not part of them.
 
@@ -299,3 +300,12 @@ Open items of the leaf cells:
 - The resistors have no dummy bars.
 - About half the height of the stack is channel. The strips could share tracks between nets that do not
   overlap, as the lanes do.
+
+Extraction in the whole circuit
+-------------------------------
+
+``make layout`` also extracts pulse_core with ``signoff extract`` and merges its parallel fingers back into
+multi-finger devices (``layout/merge_fingers.py``), because Magic writes each of the 1,842 fingers as its own
+transistor and the benches then run about five times slower. The merged netlist keeps every wiring capacitor,
+and ``signoff/kutpulse.toml`` names it as the extraction of pulse_core, so the whole-circuit benches run the
+core as drawn. The schematic no longer carries estimated wiring.
