@@ -9,7 +9,7 @@ import klayout.db as db
 MCML_LOAD = 3.2
 MCML_PAIR = 2.0
 MCML_TAIL = (6.0, 0.5)
-FOLLOWER_SUPPLY = 5.5
+FOLLOWER_SUPPLY = 5.5  # two fingers, so the load row stays low
 FOLLOWER = 2.0
 CONVERTER_SINK = (2.0, 0.5)
 CONVERTER_PAIR = 2.0
@@ -174,6 +174,13 @@ class Tie:
         self.name, self.net, self.span = f"tie_{net}", net, 650
 
 
+class Gap:
+    """Room left free in a row, so that a device lines up with its partner in the other row."""
+
+    def __init__(self, span):
+        self.name, self.w, self.span = "gap", 0, span
+
+
 def draw_device(cell, device, x0, rail, top, terminals):
     """One device of a row whose channel lies above, with the diffusion from y = 0 to w."""
     w, pitch = device.w, SD + device.l
@@ -243,7 +250,9 @@ def device_row(name, kind, parts, rail, width, raised=False, start=400, base=0):
             f"{part.name} no longer fits row {name}: {part.w / 1000} um a finger against {room / 1000} um"
     terminals, x = [], start
     for part in parts:
-        if isinstance(part, Tie):
+        if isinstance(part, Gap):
+            pass
+        elif isinstance(part, Tie):
             xc = x + 325
             box(cell, MET1, xc - STRIPE // 2, RAIL[0], xc + STRIPE // 2, top)
             terminals.append((xc, part.net))
@@ -329,47 +338,56 @@ def mcml_stage(width=0):
 
 
 # CONVERTER
-def converter(width=0):
+# Each amplifier sits at one end with its output inverter, and the level shift lies between them. The nodes that
+# the 40 uA tails slew (OA, OB, MA, MB) then have their terminals within a few microns of each other, and their
+# tracks lie next to the P row that holds most of their terminals.
+def converter(width=0, margin=None):
     sink, tail = CONVERTER_SINK
     n_parts = [
+        Device("XIA1", "n", INVERTER_A[0], d="FIRE", g="OA", s="VSS"),
+        Device("XA2", "n", CONVERTER_PAIR, d="OA", g="SP", s="TA", flavour="lvt", source_first=False),
+        Device("XA1", "n", CONVERTER_PAIR, d="MA", g="SN", s="TA", flavour="lvt"),
+        Device("XAT", "n", sink, tail, d="TA", g="VBN", s="VSS"),
         Device("XPS1", "n", IDLE, d="SP", g="BIAS_ENB", s="VSS"),
         Device("XFS1", "n", sink, tail, d="SP", g="VBN", s="VSS"),
-        Device("XF1", "n", FOLLOWER, d="SP", g="INP", s="FD", flavour="lvt"),
+        Device("XF1", "n", FOLLOWER, d="SP", g="INP", s="FD", flavour="lvt", source_first=False),
         Device("XF2", "n", FOLLOWER, d="SN", g="INN", s="FD", flavour="lvt"),
         Device("XFS2", "n", sink, tail, d="SN", g="VBN", s="VSS"),
         Device("XPS2", "n", IDLE, d="SN", g="BIAS_ENB", s="VSS"),
-        Device("XAT", "n", sink, tail, d="TA", g="VBN", s="VSS"),
-        Device("XA1", "n", CONVERTER_PAIR, d="MA", g="SN", s="TA", flavour="lvt"),
-        Device("XA2", "n", CONVERTER_PAIR, d="OA", g="SP", s="TA", flavour="lvt"),
-        Device("XIA1", "n", INVERTER_A[0], d="FIRE", g="OA", s="VSS"),
         Device("XBT", "n", sink, tail, d="TB", g="VBN", s="VSS"),
-        Device("XB1", "n", CONVERTER_PAIR, d="MB", g="SP", s="TB", flavour="lvt"),
+        Device("XB1", "n", CONVERTER_PAIR, d="MB", g="SP", s="TB", flavour="lvt", source_first=False),
         Device("XB2", "n", CONVERTER_PAIR, d="OB", g="SN", s="TB", flavour="lvt"),
         Device("XPB", "n", IDLE, d="OB", g="BIAS_ENB", s="VSS"),
         Device("XIB1", "n", INVERTER_B[0], d="FIREB", g="OB", s="VSS"),
     ]
     p_parts = [
-        Device("XFD", "p", FOLLOWER_SUPPLY, d="FD", g="BIAS_ENB", s="VDD", flavour="hvt"),
-        Device("XA3", "p", CONVERTER_MIRROR, d="MA", g="MA", s="VDD"),
-        Device("XA4", "p", CONVERTER_MIRROR, d="OA", g="MA", s="VDD"),
-        Device("XPA", "p", IDLE, d="OA", g="BIAS_EN", s="VDD"),
         Device("XIA2", "p", INVERTER_A[1], d="FIRE", g="OA", s="VDD"),
+        Device("XPA", "p", IDLE, d="OA", g="BIAS_EN", s="VDD", source_first=False),
+        Device("XA4", "p", CONVERTER_MIRROR, d="OA", g="MA", s="VDD", source_first=False),
+        Device("XA3", "p", CONVERTER_MIRROR, d="MA", g="MA", s="VDD"),
+        Gap(CONVERTER_GAPS[0]),
+        Device("XFD", "p", FOLLOWER_SUPPLY / 2, fingers=2, d="FD", g="BIAS_ENB", s="VDD", flavour="hvt"),
+        Gap(CONVERTER_GAPS[1]),
         Device("XB3", "p", CONVERTER_MIRROR, d="MB", g="MB", s="VDD"),
         Device("XB4", "p", CONVERTER_MIRROR, d="OB", g="MB", s="VDD"),
         Device("XIB2", "p", INVERTER_B[1], d="FIREB", g="OB", s="VDD"),
     ]
-    tracks = ["INP", "INN", "FD", "SP", "SN", "TA", "TB", "MA", "MB", "OA", "OB", "FIRE", "FIREB", "VBN", "BIAS_EN", "BIAS_ENB"]
+    tracks = ["TA", "TB", "FD", "SP", "SN", "INP", "INN", "VBN", "BIAS_EN", "BIAS_ENB", "FIRE", "FIREB", "MA", "MB",
+              "OB", "OA"]
     ports = ["INP", "INN", "FIRE", "FIREB", "VBN", "BIAS_EN", "BIAS_ENB", "VDD", "VSS"]
     return strip("converter", n_parts, p_parts, tracks, ports=ports, left=["VBN", "BIAS_EN", "BIAS_ENB"],
-                 right=["VBN", "BIAS_EN", "BIAS_ENB"], width=width, margin=MARGIN, bases=BASES["converter"])
+                 right=["VBN", "BIAS_EN", "BIAS_ENB"], width=width, margin=MARGIN if margin is None else margin,
+                 bases=BASES["converter"])
 
 
-DELAY_LANES = {"P": 4550, "N": 2600}  # from the left of a column, clear of the converter's load row terminals
+CONVERTER_GAPS = (4800, 6900)  # XFD over the followers, amplifier B's mirror over its pair
+DELAY_LANES = {"P": 9500, "N": 17000}  # from the left of a column, clear of the converter's load row terminals
+FIRE_LANE = 21000  # past the P devices of every chain row
 
 # DRIVER CHAINS
 LANE = 700
 MARGIN = 6400
-BASES = {"mcml": (6000, 4100), "converter": (2900, 6400), "chains": (9000, 17000), "last": (5000, 7000)}
+BASES = {"mcml": (6000, 4100), "converter": (2900, 3900), "chains": (9000, 17000), "last": (5000, 7000)}
 SHARED = ["CKP", "EN", "EP", "FIRE"]
 
 
@@ -991,7 +1009,7 @@ def main(path, plot=None):
             lane(x_a, [(stages[k], f"OUT{side}"), (converters[k], f"IN{side}")], [y])
             lane(drop, [(following, f"IN{side}")], [y])
             box(top, MET4, x_a - 165, y - 165, drop + 165, y + 165)
-        lane(x_b - 2000, [(converters[k], "FIRE"), (chain_rows[k], "FIRE")])
+        lane(k * column + FIRE_LANE, [(converters[k], "FIRE"), (chain_rows[k], "FIRE")])
         for x, net in zip((x_b - 3400, x_b - 4100), links(k + 1)):
             lane(x, [(chain_rows[k], net), (lasts[k], net)])
     lane(-600, [(stages[0], "INP"), (chain_rows[0], "CKP")])
