@@ -372,7 +372,7 @@ def converter(width=0, margin=None):
         Device("XB4", "p", CONVERTER_MIRROR, d="OB", g="MB", s="VDD"),
         Device("XIB2", "p", INVERTER_B[1], d="FIREB", g="OB", s="VDD"),
     ]
-    tracks = ["TA", "TB", "FD", "SP", "SN", "INP", "INN", "VBN", "BIAS_EN", "BIAS_ENB", "FIRE", "FIREB", "MA", "MB",
+    tracks = ["FIRE", "TA", "TB", "FD", "SP", "SN", "INP", "INN", "VBN", "BIAS_EN", "BIAS_ENB", "FIREB", "MA", "MB",
               "OB", "OA"]
     ports = ["INP", "INN", "FIRE", "FIREB", "VBN", "BIAS_EN", "BIAS_ENB", "VDD", "VSS"]
     return strip("converter", n_parts, p_parts, tracks, ports=ports, left=["VBN", "BIAS_EN", "BIAS_ENB"],
@@ -382,13 +382,14 @@ def converter(width=0, margin=None):
 
 CONVERTER_GAPS = (4800, 6900)  # XFD over the followers, amplifier B's mirror over its pair
 DELAY_LANES = {"P": 9500, "N": 17000}  # from the left of a column, clear of the converter's load row terminals
-FIRE_LANE = 21000  # past the P devices of every chain row
+FIRE_LANE = 23500  # past the P devices of every chain row
 
 # DRIVER CHAINS
 LANE = 700
 MARGIN = 6400
 BASES = {"mcml": (6000, 4100), "converter": (2900, 3900), "chains": (9000, 17000), "last": (5000, 7000)}
-SHARED = ["CKP", "EN", "EP", "FIRE"]
+SHARED = ["CKL", "EN", "EP", "FIRE"]
+LATCH_CLOCK = ((0.5, 1.0), (1.0, 2.0))  # buffer from CKP to the latch, N and P widths of each inverter
 
 
 FLAVOURS = {"sky130_fd_pr__nfet_01v8": ("n", ""), "sky130_fd_pr__pfet_01v8": ("p", ""),
@@ -435,7 +436,16 @@ def chain_devices(slot, last):
     if not last:
         n.append(Device("XLN", "n", FIRE_LOAD, d="VSS", g="FIRE", s="VSS"))
         p.append(Device("XLP", "p", FIRE_LOAD, d="VDD", g="FIRE", s="VDD"))
-    return n, p, SHARED + rise_nets + fall_nets
+    # Every chain row keeps the buffer's tracks, so that all rows have one height and their rails abut.
+    tracks = SHARED + ["CKP", "CKLB"] + rise_nets + fall_nets
+    if slot > 1:
+        return n, p, tracks
+
+    # latch clock buffer
+    (n1, p1), (n2, p2) = LATCH_CLOCK
+    n = [Device("XCL1", "n", n1, d="CKLB", g="CKP", s="VSS"), Device("XCL3", "n", n2, d="CKL", g="CKLB", s="VSS")] + n
+    p = [Device("XCL2", "p", p1, d="CKLB", g="CKP", s="VDD"), Device("XCL4", "p", p2, d="CKL", g="CKLB", s="VDD")] + p
+    return n, p, tracks
 
 
 def last_devices(slot):
@@ -455,9 +465,10 @@ def links(slot):
 
 def chains(slot, width, last):
     n, p, tracks = chain_devices(slot, last)
-    through = ["CKP", "EN", "EP"] + (["FIRE"] if last else [])
+    through = ["CKL", "EN", "EP"] + (["FIRE"] if last else [])
+    left = ["CKP", "EN", "EP"] if slot == 1 else through
     return strip(f"chains{slot}", n, p, tracks, width=width, margin=MARGIN, bases=BASES["chains"],
-                 left=through, right=through)
+                 left=left, right=through)
 
 
 def last_stages(slot, width, swap=False):
@@ -482,7 +493,7 @@ def enable_latch(width_min=0):
         return Device(name, "p", width, d=d, g=g, s=s_net, flavour=flavour)
 
     n_parts = [
-        n("XO1", 1, "OPEN", "CKP", "VSS"), n("XO2", 0.42, "OPEN", "FIRE", "VSS"), n("XO5", 1, "OPENB", "OPEN", "VSS"),
+        n("XO1", 1, "OPEN", "CKL", "VSS"), n("XO2", 0.42, "OPEN", "FIRE", "VSS"), n("XO5", 1, "OPENB", "OPEN", "VSS"),
         n("XR1", 1, "POLB", "POL_Q", "VSS"),
         n("XPREQB1", 1, "PREQB", "TAP_EN", "PRM"), n("XPREQB2", 1, "PRM", "POL_Q", "VSS"),
         n("XNREQB1", 1, "NREQB", "TAP_EN", "NRM"), n("XNREQB2", 1, "NRM", "POLB", "VSS"),
@@ -493,7 +504,7 @@ def enable_latch(width_min=0):
         n("XEP1", 2, "EP", "EPB", "VSS"), n("XEN1", 2, "EN", "ENB", "VSS"),
     ]
     p_parts = [
-        p("XO3", 0.42, "OPEN", "CKP", "OM"), p("XO4", 0.42, "OM", "FIRE", "VDD"), p("XO6", 2, "OPENB", "OPEN", "VDD", "hvt"),
+        p("XO3", 0.42, "OPEN", "CKL", "OM"), p("XO4", 0.42, "OM", "FIRE", "VDD"), p("XO6", 2, "OPENB", "OPEN", "VDD", "hvt"),
         p("XR2", 2, "POLB", "POL_Q", "VDD"),
         p("XPREQB3", 1, "PREQB", "TAP_EN", "VDD"), p("XPREQB4", 1, "PREQB", "POL_Q", "VDD"),
         p("XNREQB3", 1, "NREQB", "TAP_EN", "VDD"), p("XNREQB4", 1, "NREQB", "POLB", "VDD"),
