@@ -378,3 +378,22 @@ through the switch overlap, and the current devices passed the kick to OUT. Thos
 and 1.5 um N, still far faster than the weak closing of the group switch that must follow them. The pulse bench
 (schematic, hand run of the signoff deck) then read 17 to 27 mV at ff_hot and 14 to 22 mV at tt, with 4 correct
 pulses at both.
+
+Extracted converter slow on its own wiring
+------------------------------------------
+
+With the extracted core, FIRE1 crossed 1240 ps after the CLK edge against 513 ps on the schematic, and the first
+current step came at 1.46 ns (pulse bench, hand run). A trimmed deck of clkbuf, bias, the line and three
+converters from the schematic, with capacitors added per net, gave most of the difference to OA and OB. They
+carried 11.5 fF of wiring, and each femtofarad costs about 20 ps there because only the 40 uA tail slews them.
+Their terminals lay up to 16 um apart along the converter. Each amplifier now sits at one end of the converter
+with its output inverter and its mirror above it, and OA drops to 5.2 fF. With the latch clock buffer below, the
+first step comes at 1.09 ns (steps bench, extracted core, tt).
+
+Chain rows of unequal height
+----------------------------
+
+The first layout with the latch clock buffer passed netgen but failed the sign-off LVS, which found a device in
+slot 7's chain row that reached VDD only through the well. The buffer gave slot 1's chain row two more tracks, so
+its load row and VDD rail sat 1.2 um higher than in the other rows, and the rails of slots 2 to 8 no longer
+abutted the one that reaches the strap. Every chain row now keeps the two tracks, used or not.
