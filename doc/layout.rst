@@ -203,7 +203,21 @@ slot's current step in ``post.log``) and pulse figures from the pulse bench run 
      - 288
      - 293
      - within 1.5
-PULSE_ROWS
+   * - pulse bench, vpp_mv positive / negative
+     -
+     - 564 / 415
+     - about 500
+   * - pulse bench, peak_ghz positive / negative
+     - 1.24 to 1.56
+     - 1.32 / 1.65
+     - 3.5 to 3.67
+   * - pulse bench, lobe_error_pct and tail_mv
+     -
+     - 42.2, 11 to 59
+     -
+
+The before column of the pulse figures is from a hand run of the pulse bench on the extracted core. The positive
+pulses read 59 mV of tail, above the 30 mV of release_tail.
 Most of the gain is in the converter. In a trimmed deck (clkbuf, bias, line and converters from the schematic,
 with capacitors added per net) 11 fF on OA and OB delayed FIRE1 by 313 ps, 17 fF on every line output by 23 ps
 and 33 ps a stage, 97 fF on CKP by 75 ps, 9 fF on SP and SN by 18 ps and 8.5 fF on MA and MB by 37 ps.
