@@ -222,8 +222,9 @@ Most of the gain is in the converter. In a trimmed deck (clkbuf, bias, line and 
 with capacitors added per net) 11 fF on OA and OB delayed FIRE1 by 313 ps, 17 fF on every line output by 23 ps
 and 33 ps a stage, 97 fF on CKP by 75 ps, 9 fF on SP and SN by 18 ps and 8.5 fF on MA and MB by 37 ps.
 
-In both polarities the steps of slots 7 and 8 that the N branch switches make come 200 to 300 ps late. This is
-what step_skew reads. It was there before this change and is left open.
+In the positive pulse, where N branch switches open in slots 6 to 8, the steps of slots 7 and 8 come 256 and
+367 ps after slot 6. In the negative pulse they come 8 and 16 ps after it. This is what step_skew reads. It was
+there before this change and is left open.
 
 Open
 ----
