@@ -9,7 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 include rtl/rtl.mk
 
-.PHONY: all layout layout-plot pulse test unit signoff clean
+.PHONY: all layout layout-plot pulse test unit signoff crossings package clean
 
 all: rtl
 
@@ -59,6 +59,11 @@ signoff: rtl layout $(STAMP)
 	done; exit $$status
 
 test: unit signoff
+
+# CROSSINGS AND PACKAGE
+crossings: rtl $(STAMP)
+	$(PYTHON) -m kutpulse.crossings --out build/crossings
+
 
 clean:
 	rm -rf build
