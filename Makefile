@@ -64,6 +64,8 @@ test: unit signoff
 crossings: rtl $(STAMP)
 	$(PYTHON) -m kutpulse.crossings --out build/crossings
 
+package: rtl $(STAMP)
+	$(PYTHON) -m kutpulse.package --out build/package
 
 clean:
 	rm -rf build

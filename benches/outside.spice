@@ -1,17 +1,22 @@
 * Outside world of every whole-circuit bench: package, bias source and antenna port
 
-* SUPPLIES, 0.5 NH AND 0.2 OHM A PIN
+* PACKAGE
+* make package sets these again after this file is read, in copies of the pulse bench.
+.param pin_inductance = 0.5n
+.param pad_capacitance = 100f
+
+* SUPPLIES, PIN INDUCTANCE AND 0.2 OHM A PIN
 VVDD VDD_S 0 {vdd}
-LVDD VDD_S VDD_L 0.5n
+LVDD VDD_S VDD_L {pin_inductance}
 RVDD VDD_L VDD 0.2
 VVSS VSS_S 0 0
-LVSS VSS_S VSS_L 0.5n
+LVSS VSS_S VSS_L {pin_inductance}
 RVSS VSS_L VSS 0.2
 VVDDTX VDDTX_S 0 {vdd}
-LVDDTX VDDTX_S VDDTX_L 0.5n
+LVDDTX VDDTX_S VDDTX_L {pin_inductance}
 RVDDTX VDDTX_L VDDTX 0.2
 VVSSTX VSSTX_S 0 0
-LVSSTX VSSTX_S VSSTX_L 0.5n
+LVSSTX VSSTX_S VSSTX_L {pin_inductance}
 RVSSTX VSSTX_L VSSTX 0.2
 
 * BIAS CURRENT INTO THE PIN
@@ -21,7 +26,7 @@ RIBIAS IBIAS 0 10Meg
 * ANTENNA PORT
 * VOUT only measures the pin current. The choke has Q = 20 at 4 GHz.
 VOUT OUT PAD 0
-CPAD PAD 0 100f
+CPAD PAD 0 {pad_capacitance}
 LCHOKE PAD CHOKE 22n
 RCHOKE CHOKE MID 27.6
 VMID MID 0 {vdd/2}

@@ -84,17 +84,41 @@ def read_output(run, text):
         raise RunError("; ".join(f"row {name} {status}: {detail}" for name, status, detail in unmeasured))
 
 
+def descendants(pid):
+    children = {}
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            fields = (entry / "stat").read_text().rsplit(")", 1)[1].split()
+        except (OSError, IndexError):
+            continue
+        children.setdefault(int(fields[1]), []).append(int(entry.name))
+    found, waiting = [], [pid]
+    while waiting:
+        for child in children.get(waiting.pop(), []):
+            found.append(child)
+            waiting.append(child)
+    return found
+
+
+def stop(process):
+    # signoff starts ngspice in a session of its own, so the whole tree is stopped by process id.
+    for pid in [process.pid] + descendants(process.pid):
+        try:
+            os.kill(pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+
+
 def simulate(run):
     run.out.parent.mkdir(parents=True, exist_ok=True)
     start = time.monotonic()
-
-    # signoff starts ngspice and the post script below itself, so a time-out stops the whole process group.
-    process = subprocess.Popen(run.command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                               start_new_session=True)
+    process = subprocess.Popen(run.command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     try:
         text, _ = process.communicate(timeout=RUN_TIMEOUT)
     except subprocess.TimeoutExpired:
-        os.killpg(process.pid, signal.SIGKILL)
+        stop(process)
         text, _ = process.communicate()
         run.fault = f"stopped after {RUN_TIMEOUT / 60:.0f} minutes"
     run.status = process.returncode

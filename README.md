@@ -123,6 +123,17 @@ Two commands set everything up on a fresh machine and run it:
 Both create a Python virtual environment in `.venv` from `requirements.txt`. CI runs `bash .ci/run`, which
 calls `make test` and prints `signoff/pending`.
 
+Two more targets are run by hand and are not part of CI:
+
+- `make crossings` runs the startup, steps, wake, sleep and mask0 benches once at each of five crossings
+  outside the locked corners, declared in `signoff/crossings/kutpulse_crossings.toml`, and prints every figure
+  and row. The note Crossings outside the corners, among the design notes, records its results.
+- `make package` runs the pulse bench at tt with zero pin inductance and with 50 fF and 200 fF of pad
+  capacitance, against the default package, and prints the pulse figures of each case. The note Package and
+  pad records its results.
+
+Both fail when a run crashes, times out or prints no figures.
+
 ## Sign-off
 
 The project needs the sign-off tool `signoff`, which is installed on the machine and is not part of this
@@ -143,7 +154,7 @@ fault, a patch in `tests/faults/` that signoff applies to a copy of the project.
 | spice/ | one subcircuit a file; `kutpulse.spice` connects the leaf cells clkbuf, bias and pulse_core |
 | rtl/ | the sequencer in SystemVerilog and its d_cosim wrapper |
 | benches/ | plain ngspice decks run by `signoff` |
-| kutpulse/ | measurement code for the benches' post scripts, and the plotting script |
+| kutpulse/ | measurement code for the benches' post scripts, the plotting script and the runners of `make crossings` and `make package` |
 | tests/ | unit tests of the measurement code and of the netlists' junction areas; planted faults in tests/faults/ |
 | layout/ | the klayout.db script that draws pulse_core |
-| doc/ | design review, design failures, layout notes and plots |
+| doc/ | design review, design failures, layout notes, notes on the crossings and the package, and plots |
