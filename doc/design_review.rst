@@ -38,13 +38,15 @@ Ordinary operation
      - high
      - The slot is set for the measured peak at tt with the real port load, and the port budget is 390 fF.
      - pulse bench ``peak_ghz`` at every corner, on the schematic; the extracted core is not yet in the whole
-       circuit (``layout-pulse-core-in-circuit`` in ``signoff/pending``)
+       circuit (``layout-pulse-core-in-circuit`` in ``signoff/pending``); ``make package`` with 50 and 200 fF
+       of pad at tt (note Package and pad)
    * - R4
      - Tap-rail bounce through the 0.5 nH pins against core-referenced tap gates lags lobe 2.
      - medium
      - vgn is decoupled to VSSTX and vgp to VDDTX in pulse_core, the drivers' last stages run on the tap rails,
        and 61 pF sits between VDDTX and VSSTX.
-     - pulse bench with the package model. The run with zero pin inductance is not made yet.
+     - pulse bench with the package model, against ``make package`` with zero pin inductance at tt (note
+       Package and pad), which lowers the swing and raises the lobe error
    * - R5
      - The release tail has the same sign for both polarities because N and P switches cut off at different
        points of their gate edges.
