@@ -9,8 +9,7 @@ Floor plan
 
 - Eight slot columns of one width. Each holds its MCML stage, its converter, the core part of both driver chains
   and, at the bottom, the last stages of both chains on the tap rails.
-- The enable latch, the line termination and the bias enable sit right of the eighth column. The latch takes its
-  clock from a two-inverter buffer at the left end of slot 1's chain row, so CKP carries one small gate.
+- The enable latch, the line termination and the bias enable sit right of the eighth column.
 - Below the last stages the tap groups form two pairs. Each pair is an N group and a mirrored P group whose gate
   ends face each other, left of the slots that it serves. Pair A lies under slots 1 and 2, pair B under
   slots 5 and 6.
@@ -41,19 +40,6 @@ Delay line outputs
 Each output drops on met3 to its converter right beside the stage, then reaches the next stage on met4 over the
 empty part of the stage row: the P output over the load row, the N output over the pair row. The eighth stage
 drives the termination, whose inputs sit where a stage has them, so all eight outputs are drawn alike.
-
-Converter
----------
-
-The amplifier nodes OA and OB and the mirror nodes MA and MB are slewed by 40 uA tails, so every femtofarad on
-them costs about 20 ps. Amplifier A sits at the left end of the converter with its output inverter, amplifier B
-at the right end with its own, and the level shift lies between them. P devices are spaced so that each one lies
-over its N partner. The tracks of OA, OB, MA and MB are next to the P row, which holds most of their terminals,
-and FIRE is the lowest track, away from OA. XFD is drawn in two fingers, which brings the load row down by
-2.5 um and shortens every P stub.
-
-FIRE leaves the converter at 23.5 um from the column edge, past the P devices of every chain row, and drops
-straight to the chain row's FIRE track.
 
 Driver chains
 -------------
@@ -157,86 +143,8 @@ and the P bias gates (3 fF). The drains on OUT have 165 um2 of junction area and
 extraction, against 96 um2 in the schematic, because the drawn drain stripes are 0.5 um wide where the schematic
 takes 0.29 um.
 
-Speed of the extracted core
----------------------------
-
-The figures below are for the extracted core at tt. Capacitances are Magic's coupling capacitors per net in
-``build/extracted/pulse_core.spice``, for slot 1 where a net exists per slot. Step times come from
-``signoff sim signoff/kutpulse.toml steps --corner tt --samples 0 --out build/dev/NAME`` (the 50% point of each
-slot's current step in ``post.log``) and pulse figures from the pulse bench run the same way.
-
-.. list-table::
-   :header-rows: 1
-
-   * - item
-     - before
-     - now
-     - schematic
-   * - CKP, CKN wiring, fF
-     - 97.4, 2.1
-     - 13.8, 1.9 (latch clock 93.7 on its own buffer)
-     -
-   * - OA, MA of a converter, fF
-     - 11.5, 8.5
-     - 5.2, 4.0
-     -
-   * - SP, SN of a converter, fF
-     - 8.9, 8.3
-     - 8.5, 9.1
-     -
-   * - FIRE1, FIRE8, fF
-     - 38.4, 43.4
-     - 26.4, 37.7
-     -
-   * - each delay line output, fF
-     - 16.7 to 16.8
-     - 14.9 to 16.5
-     -
-   * - first current step after the CLK edge, positive / negative
-     - 1464 / 1501 ps
-     - 1090 / 1123 ps
-     - about 660 ps
-   * - slot 1 to slot 8 step, positive / negative
-     - 709 / 385 ps
-     - 672 / 346 ps
-     - about 260 ps
-   * - step_skew_ps
-     - 288
-     - 293
-     - within 1.5
-   * - pulse bench, vpp_mv positive / negative
-     -
-     - 564 / 415
-     - about 500
-   * - pulse bench, peak_ghz positive / negative
-     - 1.24 to 1.56
-     - 1.32 / 1.65
-     - 3.5 to 3.67
-   * - pulse bench, lobe_error_pct and tail_mv
-     -
-     - 42.2, 11 to 59
-     -
-
-The before column of the pulse figures is from a hand run of the pulse bench on the extracted core. The positive
-pulses read 59 mV of tail, above the 30 mV of release_tail.
-Most of the gain is in the converter. In a trimmed deck (clkbuf, bias, line and converters from the schematic,
-with capacitors added per net) 11 fF on OA and OB delayed FIRE1 by 313 ps, 17 fF on every line output by 23 ps
-and 33 ps a stage, 97 fF on CKP by 75 ps, 9 fF on SP and SN by 18 ps and 8.5 fF on MA and MB by 37 ps.
-
-In the positive pulse, where N branch switches open in slots 6 to 8, the steps of slots 7 and 8 come 256 and
-367 ps after slot 6. In the negative pulse they come 8 and 16 ps after it. This is what step_skew reads. It was
-there before this change and is left open.
-
 Open
 ----
-
-- The line still runs at about 50 ps a stage, since each output spans one 69.4 um column. The next step is a
-  compact line row, each stage over its converter at the converter's width (about 34 um with a 2.6 um lane
-  margin), with FIRE brought out to the slot columns on a channel of its own. The trimmed deck puts the gain
-  at about 30 ps a stage. FIRE then grows by up to 125 um at the ends of the row, so its length should be
-  equalised, or the output inverter sized up once OA has room for the extra gate.
-- OA still carries 5.2 fF. The largest parts are VSS (1.7 fF), FIRE (0.9 fF, which counts twice as it moves the
-  other way) and BIAS_EN (0.8 fF).
 
 - The decoupling does not sit over the devices yet. The strips use met3 for their upper rows and lanes, which
   the MIM bottom plates need.
@@ -401,4 +309,3 @@ multi-finger devices (``layout/merge_fingers.py``), because Magic writes each of
 transistor and the benches then run about five times slower. The merged netlist keeps every wiring capacitor,
 and ``signoff/kutpulse.toml`` names it as the extraction of pulse_core, so the whole-circuit benches run the
 core as drawn. The schematic no longer carries estimated wiring.
-

@@ -9,7 +9,7 @@ import klayout.db as db
 MCML_LOAD = 3.2
 MCML_PAIR = 2.0
 MCML_TAIL = (6.0, 0.5)
-FOLLOWER_SUPPLY = 5.5  # two fingers, so the load row stays low
+FOLLOWER_SUPPLY = 5.5
 FOLLOWER = 2.0
 CONVERTER_SINK = (2.0, 0.5)
 CONVERTER_PAIR = 2.0
@@ -174,13 +174,6 @@ class Tie:
         self.name, self.net, self.span = f"tie_{net}", net, 650
 
 
-class Gap:
-    """Room left free in a row, so that a device lines up with its partner in the other row."""
-
-    def __init__(self, span):
-        self.name, self.w, self.span = "gap", 0, span
-
-
 def draw_device(cell, device, x0, rail, top, terminals):
     """One device of a row whose channel lies above, with the diffusion from y = 0 to w."""
     w, pitch = device.w, SD + device.l
@@ -250,9 +243,7 @@ def device_row(name, kind, parts, rail, width, raised=False, start=400, base=0):
             f"{part.name} no longer fits row {name}: {part.w / 1000} um a finger against {room / 1000} um"
     terminals, x = [], start
     for part in parts:
-        if isinstance(part, Gap):
-            pass
-        elif isinstance(part, Tie):
+        if isinstance(part, Tie):
             xc = x + 325
             box(cell, MET1, xc - STRIPE // 2, RAIL[0], xc + STRIPE // 2, top)
             terminals.append((xc, part.net))
@@ -338,58 +329,48 @@ def mcml_stage(width=0):
 
 
 # CONVERTER
-# Each amplifier sits at one end with its output inverter, and the level shift lies between them. The nodes that
-# the 40 uA tails slew (OA, OB, MA, MB) then have their terminals within a few microns of each other, and their
-# tracks lie next to the P row that holds most of their terminals.
-def converter(width=0, margin=None):
+def converter(width=0):
     sink, tail = CONVERTER_SINK
     n_parts = [
-        Device("XIA1", "n", INVERTER_A[0], d="FIRE", g="OA", s="VSS"),
-        Device("XA2", "n", CONVERTER_PAIR, d="OA", g="SP", s="TA", flavour="lvt", source_first=False),
-        Device("XA1", "n", CONVERTER_PAIR, d="MA", g="SN", s="TA", flavour="lvt"),
-        Device("XAT", "n", sink, tail, d="TA", g="VBN", s="VSS"),
         Device("XPS1", "n", IDLE, d="SP", g="BIAS_ENB", s="VSS"),
         Device("XFS1", "n", sink, tail, d="SP", g="VBN", s="VSS"),
-        Device("XF1", "n", FOLLOWER, d="SP", g="INP", s="FD", flavour="lvt", source_first=False),
+        Device("XF1", "n", FOLLOWER, d="SP", g="INP", s="FD", flavour="lvt"),
         Device("XF2", "n", FOLLOWER, d="SN", g="INN", s="FD", flavour="lvt"),
         Device("XFS2", "n", sink, tail, d="SN", g="VBN", s="VSS"),
         Device("XPS2", "n", IDLE, d="SN", g="BIAS_ENB", s="VSS"),
+        Device("XAT", "n", sink, tail, d="TA", g="VBN", s="VSS"),
+        Device("XA1", "n", CONVERTER_PAIR, d="MA", g="SN", s="TA", flavour="lvt"),
+        Device("XA2", "n", CONVERTER_PAIR, d="OA", g="SP", s="TA", flavour="lvt"),
+        Device("XIA1", "n", INVERTER_A[0], d="FIRE", g="OA", s="VSS"),
         Device("XBT", "n", sink, tail, d="TB", g="VBN", s="VSS"),
-        Device("XB1", "n", CONVERTER_PAIR, d="MB", g="SP", s="TB", flavour="lvt", source_first=False),
+        Device("XB1", "n", CONVERTER_PAIR, d="MB", g="SP", s="TB", flavour="lvt"),
         Device("XB2", "n", CONVERTER_PAIR, d="OB", g="SN", s="TB", flavour="lvt"),
         Device("XPB", "n", IDLE, d="OB", g="BIAS_ENB", s="VSS"),
         Device("XIB1", "n", INVERTER_B[0], d="FIREB", g="OB", s="VSS"),
     ]
     p_parts = [
-        Device("XIA2", "p", INVERTER_A[1], d="FIRE", g="OA", s="VDD"),
-        Device("XPA", "p", IDLE, d="OA", g="BIAS_EN", s="VDD", source_first=False),
-        Device("XA4", "p", CONVERTER_MIRROR, d="OA", g="MA", s="VDD", source_first=False),
+        Device("XFD", "p", FOLLOWER_SUPPLY, d="FD", g="BIAS_ENB", s="VDD", flavour="hvt"),
         Device("XA3", "p", CONVERTER_MIRROR, d="MA", g="MA", s="VDD"),
-        Gap(CONVERTER_GAPS[0]),
-        Device("XFD", "p", FOLLOWER_SUPPLY / 2, fingers=2, d="FD", g="BIAS_ENB", s="VDD", flavour="hvt"),
-        Gap(CONVERTER_GAPS[1]),
+        Device("XA4", "p", CONVERTER_MIRROR, d="OA", g="MA", s="VDD"),
+        Device("XPA", "p", IDLE, d="OA", g="BIAS_EN", s="VDD"),
+        Device("XIA2", "p", INVERTER_A[1], d="FIRE", g="OA", s="VDD"),
         Device("XB3", "p", CONVERTER_MIRROR, d="MB", g="MB", s="VDD"),
         Device("XB4", "p", CONVERTER_MIRROR, d="OB", g="MB", s="VDD"),
         Device("XIB2", "p", INVERTER_B[1], d="FIREB", g="OB", s="VDD"),
     ]
-    tracks = ["FIRE", "TA", "TB", "FD", "SP", "SN", "INP", "INN", "VBN", "BIAS_EN", "BIAS_ENB", "FIREB", "MA", "MB",
-              "OB", "OA"]
+    tracks = ["INP", "INN", "FD", "SP", "SN", "TA", "TB", "MA", "MB", "OA", "OB", "FIRE", "FIREB", "VBN", "BIAS_EN", "BIAS_ENB"]
     ports = ["INP", "INN", "FIRE", "FIREB", "VBN", "BIAS_EN", "BIAS_ENB", "VDD", "VSS"]
     return strip("converter", n_parts, p_parts, tracks, ports=ports, left=["VBN", "BIAS_EN", "BIAS_ENB"],
-                 right=["VBN", "BIAS_EN", "BIAS_ENB"], width=width, margin=MARGIN if margin is None else margin,
-                 bases=BASES["converter"])
+                 right=["VBN", "BIAS_EN", "BIAS_ENB"], width=width, margin=MARGIN, bases=BASES["converter"])
 
 
-CONVERTER_GAPS = (4800, 6900)  # XFD over the followers, amplifier B's mirror over its pair
-DELAY_LANES = {"P": 9500, "N": 17000}  # from the left of a column, clear of the converter's load row terminals
-FIRE_LANE = 23500  # past the P devices of every chain row
+DELAY_LANES = {"P": 4550, "N": 2600}  # from the left of a column, clear of the converter's load row terminals
 
 # DRIVER CHAINS
 LANE = 700
 MARGIN = 6400
-BASES = {"mcml": (6000, 4100), "converter": (2900, 3900), "chains": (9000, 17000), "last": (5000, 7000)}
-SHARED = ["CKL", "EN", "EP", "FIRE"]
-LATCH_CLOCK = ((0.5, 1.0), (1.0, 2.0))  # buffer from CKP to the latch, N and P widths of each inverter
+BASES = {"mcml": (6000, 4100), "converter": (2900, 6400), "chains": (9000, 17000), "last": (5000, 7000)}
+SHARED = ["CKP", "EN", "EP", "FIRE"]
 
 
 FLAVOURS = {"sky130_fd_pr__nfet_01v8": ("n", ""), "sky130_fd_pr__pfet_01v8": ("p", ""),
@@ -436,16 +417,7 @@ def chain_devices(slot, last):
     if not last:
         n.append(Device("XLN", "n", FIRE_LOAD, d="VSS", g="FIRE", s="VSS"))
         p.append(Device("XLP", "p", FIRE_LOAD, d="VDD", g="FIRE", s="VDD"))
-    # Every chain row keeps the buffer's tracks, so that all rows have one height and their rails abut.
-    tracks = SHARED + ["CKP", "CKLB"] + rise_nets + fall_nets
-    if slot > 1:
-        return n, p, tracks
-
-    # latch clock buffer
-    (n1, p1), (n2, p2) = LATCH_CLOCK
-    n = [Device("XCL1", "n", n1, d="CKLB", g="CKP", s="VSS"), Device("XCL3", "n", n2, d="CKL", g="CKLB", s="VSS")] + n
-    p = [Device("XCL2", "p", p1, d="CKLB", g="CKP", s="VDD"), Device("XCL4", "p", p2, d="CKL", g="CKLB", s="VDD")] + p
-    return n, p, tracks
+    return n, p, SHARED + rise_nets + fall_nets
 
 
 def last_devices(slot):
@@ -465,10 +437,9 @@ def links(slot):
 
 def chains(slot, width, last):
     n, p, tracks = chain_devices(slot, last)
-    through = ["CKL", "EN", "EP"] + (["FIRE"] if last else [])
-    left = ["CKP", "EN", "EP"] if slot == 1 else through
+    through = ["CKP", "EN", "EP"] + (["FIRE"] if last else [])
     return strip(f"chains{slot}", n, p, tracks, width=width, margin=MARGIN, bases=BASES["chains"],
-                 left=left, right=through)
+                 left=through, right=through)
 
 
 def last_stages(slot, width, swap=False):
@@ -493,7 +464,7 @@ def enable_latch(width_min=0):
         return Device(name, "p", width, d=d, g=g, s=s_net, flavour=flavour)
 
     n_parts = [
-        n("XO1", 1, "OPEN", "CKL", "VSS"), n("XO2", 0.42, "OPEN", "FIRE", "VSS"), n("XO5", 1, "OPENB", "OPEN", "VSS"),
+        n("XO1", 1, "OPEN", "CKP", "VSS"), n("XO2", 0.42, "OPEN", "FIRE", "VSS"), n("XO5", 1, "OPENB", "OPEN", "VSS"),
         n("XR1", 1, "POLB", "POL_Q", "VSS"),
         n("XPREQB1", 1, "PREQB", "TAP_EN", "PRM"), n("XPREQB2", 1, "PRM", "POL_Q", "VSS"),
         n("XNREQB1", 1, "NREQB", "TAP_EN", "NRM"), n("XNREQB2", 1, "NRM", "POLB", "VSS"),
@@ -504,7 +475,7 @@ def enable_latch(width_min=0):
         n("XEP1", 2, "EP", "EPB", "VSS"), n("XEN1", 2, "EN", "ENB", "VSS"),
     ]
     p_parts = [
-        p("XO3", 0.42, "OPEN", "CKL", "OM"), p("XO4", 0.42, "OM", "FIRE", "VDD"), p("XO6", 2, "OPENB", "OPEN", "VDD", "hvt"),
+        p("XO3", 0.42, "OPEN", "CKP", "OM"), p("XO4", 0.42, "OM", "FIRE", "VDD"), p("XO6", 2, "OPENB", "OPEN", "VDD", "hvt"),
         p("XR2", 2, "POLB", "POL_Q", "VDD"),
         p("XPREQB3", 1, "PREQB", "TAP_EN", "VDD"), p("XPREQB4", 1, "PREQB", "POL_Q", "VDD"),
         p("XNREQB3", 1, "NREQB", "TAP_EN", "VDD"), p("XNREQB4", 1, "NREQB", "POLB", "VDD"),
@@ -1020,7 +991,7 @@ def main(path, plot=None):
             lane(x_a, [(stages[k], f"OUT{side}"), (converters[k], f"IN{side}")], [y])
             lane(drop, [(following, f"IN{side}")], [y])
             box(top, MET4, x_a - 165, y - 165, drop + 165, y + 165)
-        lane(k * column + FIRE_LANE, [(converters[k], "FIRE"), (chain_rows[k], "FIRE")])
+        lane(x_b - 2000, [(converters[k], "FIRE"), (chain_rows[k], "FIRE")])
         for x, net in zip((x_b - 3400, x_b - 4100), links(k + 1)):
             lane(x, [(chain_rows[k], net), (lasts[k], net)])
     lane(-600, [(stages[0], "INP"), (chain_rows[0], "CKP")])

@@ -13,15 +13,7 @@ XLINE CKP CKN D1P D1N D2P D2N D3P D3N D4P D4N D5P D5N D6P D6N D7P D7N D8P D8N VB
 * ENABLES
 XE1 BIAS_ENB BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XE2 BIAS_ENB BIAS_EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* LATCH CLOCK
-* The latch sits beyond slot 8, so it takes its clock from a buffer at stage 1. CKP then carries one small gate
-* instead of the wire across the core, and stays matched to CKN.
-XCL1 CKLB CKP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ about 2 fF on CKP
-XCL2 CKLB CKP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCL3 CKL CKLB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the 100 fF run to the latch
-XCL4 CKL CKLB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLATCH CKL FIRE8 TAP_EN POL_Q EP EPB EN ENB BIAS_EN VDD VSS enable_latch
+XLATCH CKP FIRE8 TAP_EN POL_Q EP EPB EN ENB BIAS_EN VDD VSS enable_latch
 
 * SLOTS
 XC1 D1P D1N FIRE1 FIREB1 VBN BIAS_EN BIAS_ENB VDD VSS converter
