@@ -60,56 +60,47 @@ met, with its cause and fix, and `doc/design_review.rst` the review of the plan 
 
 ## Results
 
-Rows of `signoff/kutpulse.limits.toml` and the project's own rows. Every figure below comes from the schematic of
-the whole circuit (the sequencer in d_cosim, estimated wire loads in pulse_core), one `signoff sim
-signoff/kutpulse.toml BENCH --corner CORNER --samples 0 --schematic` a bench and corner on the circuit as
-committed here. The drawn core is checked by `signoff run signoff/pulse_core.toml` but is not yet in the whole
-circuit. Pending rows give their reason in `signoff/pending`.
+Rows of `signoff/kutpulse.limits.toml` and the project's own rows, from one `signoff run signoff/kutpulse.toml`
+on the circuit as committed in 23b7bc4 (same netlists as 1f47ae4). pulse_core runs from its extraction, clkbuf
+and bias from their schematics, and the sequencer in d_cosim. The schematic column gives the single runs on the
+schematic (`signoff sim`, estimated wire loads) before the extraction replaced them. Pending rows give their
+reason in `signoff/pending`.
 
-| row | limit | at tt | worst corner | status |
+| row | limit | extracted core, range over the corners | schematic, tt | status |
 |---|---|---|---|---|
-| output_swing | at least 300 mV | 548 to 553 mV | 315 mV (ss_cold) | met on the schematic |
-| output_swing_stretch | at least 400 mV (stretch) | 548 mV | 315 mV (ss_cold) | missed, gates nothing |
-| spectral_peak | 3.2 to 4.8 GHz | 3.55 to 3.67 GHz | 2.44 GHz (ss_cold) | pending |
-| spectral_peak_stretch | 3.6 to 4.4 GHz (stretch) | 3.55 GHz | 2.44 GHz (ss_cold) | missed, gates nothing |
-| polarity_mirror | at most 10 % | 13.3 % | 67.8 % (ss_cold) | pending |
-| polarity_mirror_mismatch | at most 10 %, 8 samples | 8.6 to 38.1 %, 7 samples outside | | pending |
-| function_typical | 4 of 4 pulses at tt | 4 | | met on the schematic |
-| function | 4 of 4 pulses | 4 | 2 (ss_cold, ff_hot) | pending |
-| wake_time | at most 400 ns | 350.6 ns | 351.7 ns (ss_cold) | met on the schematic |
-| wake_amplitude | at most 10 % | 0.04 % | 0.36 % (ff_hot) | met on the schematic |
-| wake_idle | at most 30 mV | 3.3 mV | 227 mV (ss_cold) | pending |
-| sleep_idle | at most 30 mV | 9.4 mV | 36.7 mV (ff_hot) | pending |
-| powerdown_current | at most 15 uA at ff_hot | | 8.5 uA | met on the schematic, sequencer not in it |
-| average_power | at most 7 mW at tt | 5.52 mW | | met on the schematic |
-| loop_stability | at least 60 deg | 77.4 deg | 75.3 deg (sf_hot) | met on the schematic |
-| bias_startup | at most 200 ns | 35.6 ns | 49.2 ns (ss_cold) | met on the schematic |
-| model_agreement | at most 5 % | | | pending, model not built |
-| sequencer_bench, sequencer_reset | no failure, no unknown output | | | pending, bench not built |
-| sequencer_setup, sequencer_hold, sequencer_route | no negative slack, no violation | | | pending, flow not built |
-| release_tail (own row) | at most 30 mV | 17.7 to 22.3 mV | 215 mV (ss_cold) | pending |
-| step_skew (own row) | at most 1.5 ps | 37.8 ps | 87.4 ps (ss_cold) | pending |
-| step_skew_mismatch (own row) | at most 1.5 ps, 8 samples | 60.6 ps worst sample | | pending |
-| bias_startup_fast (own row) | at most 50 ns | 35.6 ns | 49.2 ns (ss_cold) | met on the schematic |
-| mask0_mirror (own row) | at most 10 % | 12.1 % | 65.8 % (ss_cold) | pending |
-| mask0_swing (own row) | at least 150 mV | 550 mV | 315 mV (ss_cold) | met on the schematic |
-| wake_time_second (own row) | at most 400 ns | 350.6 ns | 351.7 ns (ss_cold) | met on the schematic |
-| wake_amplitude_second (own row) | at most 10 % | 0.04 % | 0.36 % (ff_hot) | met on the schematic |
-| wake_idle_second (own row) | at most 30 mV | 3.3 mV | 227 mV (ss_cold) | pending |
-| sleep_idle_clock_low (own row) | at most 30 mV | 1.2 mV | 1.6 mV (ss_cold) | met on the schematic |
+| output_swing | at least 300 mV | 153 to 606 mV, worst ss_cold | 548 to 553 mV | pending |
+| spectral_peak | 3.2 to 4.8 GHz | 0.002 to 1.57 GHz | 3.50 to 3.67 GHz | pending |
+| polarity_mirror | at most 10 % | 21.5 to 75.0 % | 15.6 % | pending |
+| polarity_mirror_mismatch | at most 10 %, 8 samples | 11.8 to 77.0 % | | pending |
+| function_typical | 4 of 4 at tt | 4 | 4 | met |
+| function | 4 of 4 | 0 at ss_cold, 4 elsewhere | 4 | pending |
+| wake_time | at most 400 ns | 351.4 to 354.6 ns | 350.6 ns | met |
+| wake_amplitude | at most 10 % | 0.14 % worst | 0.04 % | met |
+| wake_idle | at most 30 mV | 4.0 mV worst | 3.3 mV | met |
+| sleep_idle | at most 30 mV | 270 mV at ss_cold | 9.4 mV | pending |
+| powerdown_current | at most 15 uA at ff_hot | 9.18 uA | 8.5 uA | met, sequencer not in it |
+| average_power | at most 7 mW at tt | 5.60 mW | 5.52 mW | met |
+| loop_stability | at least 60 deg | 76.9 deg worst | 77.4 deg | met |
+| bias_startup | at most 200 ns | 53.3 ns worst | 35.6 ns | met |
+| model_agreement, sequencer rows | | | | pending, not built |
+| release_tail (own) | at most 30 mV | 6.8 to 220.8 mV | 14 to 22 mV | pending |
+| step_skew (own) | at most 1.5 ps | about 288 ps at tt, no value at ss_cold | 37.8 ps | pending |
+| step_skew_mismatch (own) | at most 1.5 ps, 8 samples | 210.8 to 314.9 ps | | pending |
+| bias_startup_fast (own) | at most 50 ns | 53.3 ns at fs_hot | 35.6 ns | pending |
+| mask0_mirror (own) | at most 10 % | 20.4 to 69.7 % | 12.1 % | pending |
+| mask0_swing (own) | at least 150 mV | 152.4 mV worst | 550 mV | met |
+| wake_time_second, wake_amplitude_second, wake_idle_second, sleep_idle_clock_low (own) | | met at every corner | | met |
 
-The mismatch figures, average_power and the run time come from the whole `bash .ci/run` in a fresh clone, which
-gave the same figures as the single runs for every other row. It took 42 minutes on 8 cores with both
-configurations side by side, against the 30 minutes aimed at. Its spec check took 41 minutes for kutpulse and
-18 minutes for pulse_core, and single runs of the pulse bench and of the steps bench on the extracted core took
-more than 11 minutes each under that load.
+The drawn core is far slower than its schematic: each MCML output carries about 17 fF of wire, and the line runs
+at about 66 ps a stage against 25 ps (design failure notes). The whole circuit simulates the extraction with its
+fingers merged back into multi-finger devices (`layout/merge_fingers.py`), which keeps every wiring capacitor
+and runs about five times faster than Magic's netlist.
 
-The drawn pulse_core is DRC clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in
-LVS and covers 0.176 mm2 (`signoff run signoff/pulse_core.toml --only drc,lvs,pex`). Its
-extraction carries far more wiring than the estimates of the schematic, so it is not yet in the whole circuit.
-
-`doc/pulse.png` shows the pulse pair at tt and the spectrum of each pulse, and `doc/pulse_ss_cold.png` the same at
-ss_cold, the worst corner, both from the pulse bench on the schematic. `doc/pulse_core.png` is the layout.
+pulse_core, clkbuf and bias are drawn, DRC clean in the kit's KLayout deck and in Magic's full rules, and match
+their schematics in LVS (`signoff run signoff/pulse_core.toml`). `doc/pulse.png` and `doc/pulse_ss_cold.png` show
+the pulse pair and its spectrum on the schematic before the extraction, and `doc/pulse_core.png`,
+`doc/clkbuf.png` and `doc/bias.png` the layouts. `make crossings` and `make package` run outside CI; their
+results are in `doc/crossings.rst` and `doc/package.rst`.
 
 ## Use
 
@@ -156,5 +147,5 @@ fault, a patch in `tests/faults/` that signoff applies to a copy of the project.
 | benches/ | plain ngspice decks run by `signoff` |
 | kutpulse/ | measurement code for the benches' post scripts, the plotting script and the runners of `make crossings` and `make package` |
 | tests/ | unit tests of the measurement code and of the netlists' junction areas; planted faults in tests/faults/ |
-| layout/ | the klayout.db script that draws pulse_core |
+| layout/ | the klayout.db scripts that draw pulse_core, clkbuf and bias, and the finger merge of the extraction |
 | doc/ | design review, design failures, layout notes, notes on the crossings and the package, and plots |
