@@ -9,7 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 include rtl/rtl.mk
 
-.PHONY: all layout layout-plot pulse test unit signoff crossings package clean
+.PHONY: all layout drawings layout-plot pulse test unit signoff crossings package clean
 
 all: rtl
 
@@ -18,7 +18,10 @@ $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-layout: build/layout/pulse_core.gds build/layout/clkbuf.gds build/layout/bias.gds build/extracted/pulse_core.merged.spice
+layout: drawings build/extracted/pulse_core.merged.spice
+
+# The planted layout fault builds the drawings alone, because the extraction refuses a layout that LVS rejects.
+drawings: build/layout/pulse_core.gds build/layout/clkbuf.gds build/layout/bias.gds
 
 build/layout/pulse_core.gds: layout/pulse_core.py spice/tap_driver.spice spice/decap.spice $(STAMP)
 	@mkdir -p $(@D)
