@@ -387,8 +387,9 @@ the merged extraction) peaked at 1.24 to 1.56 GHz against 3.50 to 3.67 GHz on th
 error and a 66 mV tail. The delay line ran at 66 ps a stage instead of 25 ps, and the first current step came
 1.46 ns after the CLK edge instead of 0.66 ns. Each MCML output carries about 17 fF of wire across its 69 um slot
 column, against the 3 fF that the schematic estimated and the few fF of gates that the stage drives, and CKP
-carries 97 fF to the enable latch right of slot 8, which delays stage 1. The floor plan is being reworked so
-that each converter sits beside its stage and only CMOS signals cross the columns.
+carries 97 fF to the enable latch right of slot 8, which delays stage 1. The two notes below give the first part
+of a repair, which is on branch fastcore and not in the circuit, because it had no whole run yet. The compact
+line row, with each converter beside its stage and only CMOS signals across the columns, is not drawn.
 
 Extraction too slow to simulate
 -------------------------------
@@ -399,3 +400,21 @@ parallel fingers back into 466 devices with nf fingers and summed junction areas
 capacitors, and the same bench took 2.1 minutes. Fifteen of the sixteen 50 % points of the two netlists agree within 5 ps. The
 sixteenth (slot 4 of the negative pulse) lands on another crossing of a ringing step, 1,603 against 1,739 ps.
 The merged netlist is the one that the whole circuit simulates.
+
+Extracted converter slow on its own wiring
+------------------------------------------
+
+With the extracted core, FIRE1 crossed 1240 ps after the CLK edge against 513 ps on the schematic. A trimmed
+deck of clkbuf, bias, the line and three converters from the schematic, with capacitors added per net, gave
+most of the difference to OA and OB. They carried 11.5 fF of wiring, and each femtofarad costs about 20 ps there
+because only the 40 uA tail slews them. On branch fastcore each amplifier sits at one end of the converter with
+its output inverter, OA drops to 5.2 fF, and with a buffer for the latch clock the first step comes at 1.09 ns
+instead of 1.46 ns (steps bench, extracted core, tt). That branch is not merged.
+
+Chain rows of unequal height
+----------------------------
+
+The first layout with the latch clock buffer (branch fastcore) passed netgen but failed the sign-off LVS, which
+found a device in slot 7's chain row that reached VDD only through the well. The buffer gave slot 1's chain row
+two more tracks, so its VDD rail sat 1.2 um higher than in the other rows and the rails of slots 2 to 8 no longer
+abutted the one that reaches the strap. Every chain row on that branch now keeps the two tracks, used or not.
