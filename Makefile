@@ -18,7 +18,7 @@ $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-layout: drawings build/extracted/pulse_core.merged.spice
+layout: drawings build/extracted/pulse_core.merged.spice build/extracted/clkbuf.spice build/extracted/bias.spice
 
 # The planted layout fault builds the drawings alone, because the extraction refuses a layout that LVS rejects.
 drawings: build/layout/pulse_core.gds build/layout/clkbuf.gds build/layout/bias.gds
@@ -50,6 +50,13 @@ build/extracted/pulse_core.spice: build/layout/pulse_core.gds
 
 build/extracted/pulse_core.merged.spice: build/extracted/pulse_core.spice layout/merge_fingers.py $(STAMP)
 	$(PYTHON) layout/merge_fingers.py $< $@
+
+# clkbuf and bias are small enough to simulate finger by finger.
+build/extracted/clkbuf.spice: build/layout/clkbuf.gds
+	signoff extract signoff/pulse_core.toml clkbuf
+
+build/extracted/bias.spice: build/layout/bias.gds
+	signoff extract signoff/pulse_core.toml bias
 
 # A missed row makes signoff sim exit non-zero, so the plot is drawn all the same; a run that left no record
 # fails in the plotting script.
