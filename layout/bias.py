@@ -21,21 +21,27 @@ def analog_groups():
     return {
         "mirror": Group(
             "mirror",
-            [n_reference, "Xref", "Xpgsink", *numbered("Xgpf", 3), *numbered("Xgpk", 9), n_reference],
-            [p_unit, "Xpgdio", "Xbnf1", "Xbnf2", *numbered("Xgnf", 11), *numbered("Xmbf", 3), *numbered("Xsbf", 4),
-             *numbered("Xnbf", 6), "Xtu", "Xeu", "Xwtp", p_unit]),
+            [n_reference, "Xref", "Xpgsink1", "Xpgsink2", *numbered("Xgpf", 3), *numbered("Xgpk", 9), n_reference,
+             "Xwtn", "Xwtw", "Xwin", "Xpgsw"],
+            [p_unit, "Xpgdio1", "Xpgdio2", "Xbnf1", "Xbnf2", *numbered("Xgnf", 11), *numbered("Xmbf", 3),
+             *numbered("Xsbf", 4), *numbered("Xnbf", 6), "Xtu", "Xeu", p_unit, "Xwts", "Xwtp", "Xwtu", "Xwip",
+             "Xpgoff"]),
         "tails": Group(
             "tails",
-            [n_tail, "Xbnd1", "Xbnd2", "Xswt", "Xotat", "Xcmt", "Xcsn", "Xwtn", *numbered("Xdtk", 9),
+            [n_tail, "Xbnd1", "Xbnd2", "Xswt", "Xotat", *numbered("Xdtk", 9),
              *numbered("Xnbd", 6), n_tail, "Xrt1", "Xsbd", "Xgpk", "Xsbr"],
-            [ota_load, "Xlda", "Xldb", "Xmra", "Xmrb", ota_load, "Xcml1", "Xcml2", "Xcsp", "Xrload", "Xhup", "Xoffa",
+            [ota_load, "Xlda", "Xldb", "Xmra", "Xmrb", ota_load, "Xrload", "Xhup", "Xoffa",
              "Xoffb", "Xsbs"]),
         "ota": Group(
             "ota",
-            [ota_pair, "Xinr", "Xins", ota_pair, "Xmnc", "Xmno", "Xrpair", "Xcma", "Xcmb", "Xcmw", "Xcsw", "Xbpoff",
-             "Xbnoff", "Xpgsw", "Xenn", "Xgpfol", "Xgpfsw", "Xgpsw0", "Xgcd", "Xgcn", "Xdtw", "Xdtr", "Xdtb", "Xgpa",
-             "Xgpb"],
-            ["Xenp", "Xpgoff", "Xgpgs", "Xgpsw", "Xgpdev", "Xdgs", "Xdbs", "Xdtd", "Xgcf", "Xgcp"]),
+            [ota_pair, "Xinr", "Xins", ota_pair, "Xmnc", "Xmno", "Xrpair", "Xbpoff",
+             "Xbnoff", "Xenn", "Xgpfol", "Xgpfsw", "Xgpsw0", "Xgcd", "Xgcn", "Xdtw", "Xdtr", "Xdtb", "Xgpa",
+             "Xgpb", "Xl1n1", "Xl1n2"],
+            ["Xenp", "Xgpgs", "Xgpsw", "Xgpdev", "Xdgs", "Xdbs", "Xdtd", "Xgcf", "Xgcp", "Xl1p1", "Xl1p2"]),
+        "compare": Group(
+            "compare",
+            ["Xcmt", "Xcmw", "Xcma", "Xcmb", "Xcsn", "Xcsw", "Xcdn1", "Xcdn2"],
+            ["Xcml1", "Xcml2", "Xcsp", "Xcdp1", "Xcdp2"]),
         "vgn": Group(
             "vgn",
             ["Xgndev", "Xgnsw", "Xgngs"] + [f"{prefix}{k}" for k in range(1, 7) for prefix in ("Xgbd", "Xgbw", "Xgbg")],
@@ -91,7 +97,7 @@ def main(path, plot=None):
     devices = read_cell("bias")
     analog = analog_groups()
     placed = {name for group in analog.values() for name in group.n_names + group.p_names if isinstance(name, str)}
-    groups = [analog["mirror"], analog["tails"], analog["ota"], analog["vgn"],
+    groups = [analog["mirror"], analog["tails"], analog["ota"], analog["compare"], analog["vgn"],
               joined("window", logic(devices, placed, "window", True), analog["master"]),
               logic(devices, placed, "control", False), analog["tap_rails"]]
     names = [name for group in groups for name in group.n_names + group.p_names if isinstance(name, str)]

@@ -73,9 +73,13 @@ Xenn enb BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2
 Xref IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low density for headroom under VGP
 
 * PMOS MIRROR
-Xpgsw pg_d BIAS_EN pg_s VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ enable switch, few mV at 20 uA
-Xpgsink pg_s IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA, one reference unit
-Xpgdio pg_d pg_d VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PMOS unit, 20 uA
+* The diode takes two units at twice the current, so its gate, which carries some 30 units and their wiring,
+* falls twice as fast after BIAS_EN rises.
+Xpgsw pg_d BIAS_EN pg_s VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ enable switch, about 10 mV at 40 uA
+Xpgsink1 pg_s IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two reference units, 40 uA
+Xpgsink2 pg_s IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xpgdio1 pg_d pg_d VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two PMOS units, 20 uA each
+Xpgdio2 pg_d pg_d VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xpgoff pg_d BIAS_EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror off in power-down
 
 * VBN
