@@ -418,3 +418,42 @@ The first layout with the latch clock buffer (branch fastcore) passed netgen but
 found a device in slot 7's chain row that reached VDD only through the well. The buffer gave slot 1's chain row
 two more tracks, so its VDD rail sat 1.2 um higher than in the other rows and the rails of slots 2 to 8 no longer
 abutted the one that reaches the strap. Every chain row on that branch now keeps the two tracks, used or not.
+
+Drawn bias slower than its schematic
+------------------------------------
+
+With clkbuf and bias run from their extractions as well, the startup bench read 71.4 ns at tt, 75.9 ns at
+ss_cold and 83.2 ns at fs_hot, against 33.1 ns at tt with the schematic bias (signoff sim, extracted core in
+both). Saving the boost nodes showed every stage of the boost starting late, and removing the extracted
+capacitors from a copy of the deck located the cause. With all 1,752 wiring capacitors of bias removed the bench
+read 35.6 ns at tt, with only those between inner nets removed 47.9 ns. The largest single nets were these.
+
+- PG, the gate of the PMOS mirror, carried 114 fF. The 20 uA diode pulls it down from VDD, where the 30 units
+  add little gate capacitance, so the wiring set the first few ns, and every ramp and every boost current started
+  about 5 ns late. Without it the bench read 58.7 ns.
+- The node of the arming comparator carried 79 fF. It weighs a tail finger against 0.9 of a PMOS unit, so only
+  about 2 uA moves it, and it fell about 15 ns after VBN had settled. The VBP help waits for it. Without it the
+  bench read 62.8 ns.
+- The two nodes of the VBP help comparator carried 42 and 69 fF. With the first two nets repaired it still never
+  flipped at tt and fs_hot, and LONG ended the help with VBP 10 % and 5 % above its final value.
+
+Each of these nets ran a track across two or three strips and a lane between them. The arming comparator and the
+enable devices of the mirror now sit at the end of the mirror strip, the VBP help comparator has a strip of its
+own, and the input devices of the pull-down latch sit beside the VGP detector. PG dropped to 73 fF, the arming
+node to 15 fF, the help comparator to 5 and 7 fF and the detector to 26 fF. The mirror diode also takes two
+units at 40 uA, so PG falls twice as fast. The startup bench then read 48.9 ns at tt, 62.1 ns at ss_cold,
+49.8 ns at ff_hot, 50.8 ns at sf_hot and 39.5 ns at fs_hot (signoff sim, clkbuf, bias and core extracted), so
+``bias_startup_fast`` stays open.
+
+What is left is the timing of the boost itself. The ramps carry 100 and 82 fF of wiring, so BOOST and LONG end
+about 6 ns later than on the schematic, and VGN at ss_cold settles only after BOOST, at 62 ns. Smaller ramp
+capacitors (12 um and 8 um squares) brought tt to 46.0 ns but cut the VBP help off by LONG at fs_hot, which then
+read 67 ns. VBP is the last net at tt, ff_hot and sf_hot. Its help ends when a comparator with a 1:2 pair flips,
+and that point moved from about 80 % of the final VBP at fs_hot to 100 % at tt, because the offset of the pair and
+the gain from VBP to the replica node both follow the corner. After the help the OTA settles VBP with a time
+constant of about 6 to 15 ns. We tried a second variant, in which the help comparator compares the replica node
+with a tap of the swing resistor (18.1 and 2.0 kohm) on a plain pair, a series PMOS on its output cuts the help
+before the latch does, and the help current is doubled. On the schematic it read 23.9 ns at tt and 25.3 to 46.5 ns
+over the other corners. Drawn, it read 47.8 ns at tt, 61.1 ns at ss_cold, 49.1 ns at sf_hot and 47.2 ns at fs_hot,
+so it was not kept. In both drawn variants VBN also dips by about 1.6 % when LONG ends, which moves the swing
+reference and the replica node together and leaves the last VBN crossing near 37 ns at tt.

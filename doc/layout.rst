@@ -193,7 +193,7 @@ The results come from ``signoff run signoff/pulse_core.toml --only drc,lvs,pex``
 Bias
 ----
 
-``layout/bias.py`` draws bias as seven strips stacked from the bottom up, each an NMOS row under a PMOS row with
+``layout/bias.py`` draws bias as eight strips stacked from the bottom up, each an NMOS row under a PMOS row with
 its own channel, the same rows as in clkbuf. The devices and their sizes come from ``spice/bias.spice`` at build
 time, with bias_core flattened into bias, and the script names the strip of each device. Devices wider than
 6 um are split into equal fingers, so the large followers and switches share their diffusion. A device that is
@@ -206,14 +206,17 @@ placed twice or not at all stops the build.
      - NMOS row
      - PMOS row
    * - mirror
-     - the 14 reference units on IBIAS (8/1, two fingers each)
-     - the 29 PMOS mirror units on PG and the 0.9 unit of the detector arming
+     - the 15 reference units on IBIAS (8/1, two fingers each), then the arming comparator and the mirror enable
+     - the 30 PMOS mirror units on PG, then the 0.9 unit of the arming comparator and the mirror power-down pull
    * - tails
-     - the 22 tail fingers on VBN, the MCML replica tail and the sink of the VGP pull-down
-     - OTA loads, the VBP helper comparator, replica load and power-down pulls
+     - the 19 tail fingers on VBN, the MCML replica tail and the sink of the VGP pull-down
+     - OTA loads, replica load, VBP help and power-down pulls
    * - ota
-     - OTA pair and current mirror, replica pair, follower, drain preset, detector, VGP pull-down
-     - P tap replica beside the detector copy, preset switches, enable inverter
+     - OTA pair and current mirror, replica pair, follower, drain preset, detector, VGP pull-down, latch inputs
+     - P tap replica beside the detector copy, preset switches, enable inverter, latch inputs
+   * - compare
+     - the VBP help comparator with its two tail fingers and the gate that ends the help
+     - its loads and second stage
    * - vgn
      - N tap replica beside its six boost copies
      - the six boost output switches and mirror outputs
@@ -240,8 +243,10 @@ Wiring
 ~~~~~~
 
 Each net has one met2 track in every strip that uses it. A net that leaves its strip reaches the others on a
-met3 lane in a margin right of the strips. Lanes that do not overlap share a column, so 49 lanes take 33 columns
-and the margin is 23.9 um wide. The script draws the strips once to find where the lanes run and then again at
+met3 lane in a margin right of the strips. Lanes that do not overlap share a column, so 41 lanes take 26 columns
+and the margin is 19.0 um wide. A track and its lane add some 50 to 100 fF to a net, which the start-up boost
+cannot afford on its slow comparator nodes, so each of them lies within one strip (failure notes, "Drawn bias
+slower than its schematic"). The script draws the strips once to find where the lanes run and then again at
 their final width. VDD and VSS leave every strip on met1 to two met2 straps on the left side.
 
 Passives
@@ -277,17 +282,19 @@ Xgnoff has its body on VSSTX and Xgpoff on VDDTX. Their strip runs on the tap ra
    * - item
      - result
    * - size
-     - 143.6 um by 196.7 um, 28,251 um2
+     - 143.2 um by 207.3 um, 29,680 um2
    * - drc
      - no violation, KLayout deck and Magic full rules
    * - lvs
-     - match, 261 devices and 10 ports
+     - match, 263 devices and 10 ports
    * - extracted wiring (``bias.wiring_fF``)
-     - 2,988 fF
+     - 2,928 fF
    * - VBN, VBP
-     - 144 fF, 149 fF
+     - 150 fF, 147 fF
    * - VGN, VGP
-     - 174 fF, 111 fF
+     - 177 fF, 105 fF
+   * - PG, arming node, help comparator output
+     - 73 fF, 15 fF, 5 fF
 
 The results come from ``signoff run signoff/pulse_core.toml --only drc,lvs,pex`` after ``make layout``. The
 net capacitances are the sums of Magic's coupling capacitors in
@@ -296,7 +303,7 @@ net capacitances are the sums of Magic's coupling capacitors in
 Open items of the leaf cells:
 
 - The units of a mirror are grouped by output, not interleaved, so a gradient across the row reaches the
-  outputs unequally. The mirror row is 75 um long.
+  outputs unequally. The mirror row is 85 um long.
 - The resistors have no dummy bars.
 - About half the height of the stack is channel. The strips could share tracks between nets that do not
   overlap, as the lanes do.

@@ -14,7 +14,9 @@ def numbered(prefix, count):
 
 
 # GROUPS
-# Mirror and replica units share a row in one orientation, with a dummy at each end.
+# Mirror and replica units share a row in one orientation, with a dummy at each end. The slow comparators of the
+# boost (arming, VBP help, VGP detector) each keep their high-impedance node inside one strip, because a track that
+# runs to a lane adds tens of fF there and delayed the start-up by some 20 ns.
 def analog_groups():
     p_unit, n_reference, n_tail = dummy("p", 4, 0.5, "VDD"), dummy("n", 8, 1, "VSS"), dummy("n", 1, 0.5, "VSS")
     ota_load, ota_pair = dummy("p", 4, 1, "VDD", "lvt"), dummy("n", 4, 0.5, "VSS", "lvt")
@@ -28,15 +30,13 @@ def analog_groups():
              "Xpgoff"]),
         "tails": Group(
             "tails",
-            [n_tail, "Xbnd1", "Xbnd2", "Xswt", "Xotat", *numbered("Xdtk", 9),
-             *numbered("Xnbd", 6), n_tail, "Xrt1", "Xsbd", "Xgpk", "Xsbr"],
-            [ota_load, "Xlda", "Xldb", "Xmra", "Xmrb", ota_load, "Xrload", "Xhup", "Xoffa",
-             "Xoffb", "Xsbs"]),
+            [n_tail, "Xbnd1", "Xbnd2", "Xswt", "Xotat", *numbered("Xdtk", 9), *numbered("Xnbd", 6), n_tail, "Xrt1",
+             "Xsbd", "Xgpk", "Xsbr"],
+            [ota_load, "Xlda", "Xldb", "Xmra", "Xmrb", ota_load, "Xrload", "Xhup", "Xoffa", "Xoffb", "Xsbs"]),
         "ota": Group(
             "ota",
-            [ota_pair, "Xinr", "Xins", ota_pair, "Xmnc", "Xmno", "Xrpair", "Xbpoff",
-             "Xbnoff", "Xenn", "Xgpfol", "Xgpfsw", "Xgpsw0", "Xgcd", "Xgcn", "Xdtw", "Xdtr", "Xdtb", "Xgpa",
-             "Xgpb", "Xl1n1", "Xl1n2"],
+            [ota_pair, "Xinr", "Xins", ota_pair, "Xmnc", "Xmno", "Xrpair", "Xbpoff", "Xbnoff", "Xenn", "Xgpfol",
+             "Xgpfsw", "Xgpsw0", "Xgcd", "Xgcn", "Xdtw", "Xdtr", "Xdtb", "Xgpa", "Xgpb", "Xl1n1", "Xl1n2"],
             ["Xenp", "Xgpgs", "Xgpsw", "Xgpdev", "Xdgs", "Xdbs", "Xdtd", "Xgcf", "Xgcp", "Xl1p1", "Xl1p2"]),
         "compare": Group(
             "compare",

@@ -2,10 +2,11 @@
 Xcore IBIAS BIAS_EN BOOST BOOSTB LONG LONGB PG VBN VBP VBP VGN VGP VGP VDD VSS VDDTX VSSTX bias_core
 
 * BOOST WINDOW
-* A PMOS mirror unit charges 0.42 pF, so BOOST ends 23 to 34 ns after BIAS_EN rises and LONG at 30 to 35 ns, set by
-* the bench current rather than by a resistor. Both are timed from BIAS_EN alone, so charge that the taps put on
-* VGN or VGP never re-arms them, and the ramp draws nothing once it has reached VDD. The unit hangs on the PMOS
-* mirror and not on IBIAS, because a few fC on IBIAS move VGP by several mV.
+* A PMOS mirror unit charges 0.42 pF and about 0.1 pF of wiring, so in the drawn cell BOOST ends 24 to 39 ns after
+* BIAS_EN rises and LONG at 35 to 43 ns, set by the bench current rather than by a resistor. Both are timed from
+* BIAS_EN alone, so charge that the taps put on VGN or VGP never re-arms them, and the ramp draws nothing once it
+* has reached VDD. The unit hangs on the PMOS mirror and not on IBIAS, because a few fC on IBIAS move VGP by
+* several mV.
 Xtu ramp PG VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one PMOS unit, 20 uA
 Xtc ramp VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ 0.42 pF
 Xtep off BIAS_EN VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -29,9 +30,9 @@ Xlip LONG LONGB VDD VDD sky130_fd_pr__pfet_01v8_hvt W=2.5 L=0.15 ad=0.725 as=0.7
 Xlin LONG LONGB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VBN BOOST
-* Six more PMOS units into six more tail fingers until a unit has charged 0.2 pF (15 to 23 ns), so VBN settles
-* within about 15 ns. It ends this early because its switches kick the PMOS mirror, which has then long
-* recovered when the rest of the boost closes.
+* Six more PMOS units into six more tail fingers until a unit has charged 0.2 pF and 0.08 pF of wiring (16 to
+* 26 ns drawn), so VBN settles within about 15 ns. It ends this early because its switches kick the PMOS mirror,
+* which has then long recovered when the rest of the boost closes.
 Xeu early_ramp PG VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one PMOS unit
 Xec early_ramp VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 0.2 pF
 Xer early_ramp off VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
