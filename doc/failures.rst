@@ -368,6 +368,12 @@ at ss_cold, 45 ns at ff_hot, 83 ns at sf_hot and 50 ns at fs_hot (hand runs of t
 trips about 20 mV above the final value and leaves the rest to the replica loop, which is slower with the larger
 capacitor. vgp keeps 10 units (18 pF).
 
+A third attempt ran after the drawn bias had been repaired (see "Drawn bias slower than its schematic"), with six
+more 1.8 pF units between VGP and VDDTX added to a copy of the startup deck only, everything else drawn and
+extracted. It read 47.5 ns at tt, 208 ns at ss_cold, 49.5 ns at ff_hot, 103 ns at sf_hot and 44.0 ns at fs_hot,
+and VGP was the last net at ss_cold, sf_hot and fs_hot. Where the P replica has no headroom left the VGP loop has
+little gain, and the larger capacitor then settles far too slowly, so vgp still keeps 18 pF.
+
 Re-arm kick at ff_hot
 ---------------------
 
