@@ -1,4 +1,4 @@
-kutpulse power bench: 16 edges of fixed pseudo-random polarity after a wake with MASK = 4
+kutpulse power bench: 16 edges of fixed pseudo-random polarity after a wake with MASK = 1
 
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/sequencer_cosim.spice
@@ -6,18 +6,18 @@ kutpulse power bench: 16 edges of fixed pseudo-random polarity after a wake with
 .include outside.spice
 
 * STIMULUS
-* Pulses at 460 ns + k 50 ns, k = 0 to 15. POL carries 1011 0010 1110 0010, changing 5 ns after a rising edge.
+* Pulses at 310 ns + k 50 ns, k = 0 to 15. POL carries 1011 0010 1110 0010, changing 5 ns after a rising edge.
 VCLK CLK_S 0 pulse(0 {vdd} 10n 100p 100p 24.9n 50n)
 VPD PD_S 0 pwl(0 {vdd} 110.1n {vdd} 110.2n 0)
-VPOL POL_S 0 pwl(0 {vdd} 465n {vdd} 465.1n 0 515n 0 515.1n {vdd} 615n {vdd} 615.1n 0 715n 0 715.1n {vdd}
-+ 765n {vdd} 765.1n 0 815n 0 815.1n {vdd} 965n {vdd} 965.1n 0 1115n 0 1115.1n {vdd} 1165n {vdd} 1165.1n 0)
-VMASK2 MASK2_S 0 {vdd}
+VPOL POL_S 0 pwl(0 {vdd} 315n {vdd} 315.1n 0 365n 0 365.1n {vdd} 465n {vdd} 465.1n 0 565n 0 565.1n {vdd}
++ 615n {vdd} 615.1n 0 665n 0 665.1n {vdd} 815n {vdd} 815.1n 0 965n 0 965.1n {vdd} 1015n {vdd} 1015.1n 0)
+VMASK2 MASK2_S 0 0
 VMASK1 MASK1_S 0 0
-VMASK0 MASK0_S 0 0
+VMASK0 MASK0_S 0 {vdd}
 
 .options klu trtol=1
 .save v(clk) v(vdd_s) v(vddtx_s) i(vvdd) i(vvddtx)
-.tran 1p 1259.9n 0 10p
+.tran 1p 1109.9n 0 10p
 
 .control
 run

@@ -1,4 +1,4 @@
-kutpulse pulse bench: wake with MASK = 4, then POL = 1, 0, 0, 1 on four edges
+kutpulse pulse bench: wake with MASK = 1, then POL = 1, 0, 0, 1 on four edges
 
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/sequencer_cosim.spice
@@ -6,18 +6,19 @@ kutpulse pulse bench: wake with MASK = 4, then POL = 1, 0, 0, 1 on four edges
 .include outside.spice
 
 * STIMULUS
-* Rising CLK edges at 10 ns + k 50 ns. PD falls 0.1 ns after the third edge, so pulses come at 460 to 610 ns.
-* POL moves 5 ns after a rising edge and is sampled at the falling edge that follows.
+* Rising CLK edges at 10 ns + k 50 ns. PD falls 0.1 ns after the third edge, so pulses come at 310 to 460 ns.
+* POL moves 5 ns after a rising edge and is sampled at the falling edge that follows. The wake benches cover
+* MASK = 4, so this one masks a single edge to keep the run short.
 VCLK CLK_S 0 pulse(0 {vdd} 10n 100p 100p 24.9n 50n)
 VPD PD_S 0 pwl(0 {vdd} 110.1n {vdd} 110.2n 0)
-VPOL POL_S 0 pwl(0 {vdd} 465n {vdd} 465.1n 0 565n 0 565.1n {vdd})
-VMASK2 MASK2_S 0 {vdd}
+VPOL POL_S 0 pwl(0 {vdd} 315n {vdd} 315.1n 0 415n 0 415.1n {vdd})
+VMASK2 MASK2_S 0 0
 VMASK1 MASK1_S 0 0
-VMASK0 MASK0_S 0 0
+VMASK0 MASK0_S 0 {vdd}
 
 .options klu trtol=1
 .save v(ant) v(clk) v(pol) v(pd) v(vdd_s) i(vvdd) i(vvddtx) i(vout)
-.tran 1p 659.9n 0 10p
+.tran 1p 509.9n 0 10p
 
 .control
 run

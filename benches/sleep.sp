@@ -7,9 +7,9 @@ kutpulse sleep bench: wake with MASK = 4, then sleep with CLK low
 
 * STIMULUS
 * Rising CLK edges at 10 ns + k 50 ns (crossing 50 ps later). PD is released 0.1 ns after the edge at 110 ns and
-* raised 1 ns before the edge at 660 ns, so that edge must send nothing. The run ends 200 ns later.
+* raised 1 ns before the edge at 560 ns, so that edge must send nothing. The run ends 200 ns later.
 VCLK CLK_S 0 pulse(0 {vdd} 10n 100p 100p 24.9n 50n)
-VPD PD_S 0 pwl(0 {vdd} 110.1n {vdd} 110.2n 0 658.95n 0 659.05n {vdd})
+VPD PD_S 0 pwl(0 {vdd} 110.1n {vdd} 110.2n 0 558.95n 0 559.05n {vdd})
 VPOL POL_S 0 {vdd}
 VMASK2 MASK2_S 0 {vdd}
 VMASK1 MASK1_S 0 0
@@ -17,7 +17,7 @@ VMASK0 MASK0_S 0 0
 
 .options klu trtol=1
 .save v(ant) v(clk) v(pol) v(pd) v(vdd_s)
-.tran 1p 860n 0 10p
+.tran 1p 760n 0 10p
 
 .control
 run

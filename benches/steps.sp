@@ -23,12 +23,12 @@ VOUT OUT 0 {vdd/2}
 
 * CONTROLS
 * The sequencer's outputs come through the kit buffers that it drives. TAP_EN rises 0.3 ns after the falling
-* edge at 135 ns and POL_Q falls 0.3 ns after the one at 185 ns, as the registers on the falling edge would.
+* edge at 85 ns and POL_Q falls 0.3 ns after the one at 135 ns, as the registers on the falling edge would.
 VCLK CLK_S 0 pulse(0 {vdd} 10n 100p 100p 24.9n 50n)
 RCLK CLK_S CLK 50
 VEN EN_S 0 pwl(0 0 1n 0 1.1n {vdd})
-VTAP TAP_S 0 pwl(0 0 135.35n 0 135.45n {vdd})
-VPOL POL_S 0 pwl(0 {vdd} 185.35n {vdd} 185.45n 0)
+VTAP TAP_S 0 pwl(0 0 85.35n 0 85.45n {vdd})
+VPOL POL_S 0 pwl(0 {vdd} 135.35n {vdd} 135.45n 0)
 XBEN EN_S VSS VSS VDD VDD BIAS_EN sky130_fd_sc_hd__buf_4
 XBTAP TAP_S VSS VSS VDD VDD TAP_EN sky130_fd_sc_hd__buf_4
 XBPOL POL_S VSS VSS VDD VDD POL_Q sky130_fd_sc_hd__buf_4
@@ -40,7 +40,7 @@ XCORE CKP CKN TAP_EN POL_Q BIAS_EN VBN VBP VGN VGP OUT VDD VSS VDDTX VSSTX pulse
 
 .options klu method=gear
 .save v(clk) v(vdd_s) i(vout) i(vvddtx)
-.tran 1p 239.9n 0 10p
+.tran 1p 189.9n 0 10p
 
 .control
 run

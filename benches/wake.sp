@@ -7,9 +7,10 @@ kutpulse wake bench: wake with MASK = 4, then sleep with a pulse in flight
 
 * STIMULUS
 * Rising CLK edges at 10 ns + k 50 ns (crossing 50 ps later). PD is released 0.1 ns after the edge at 110 ns and
-* raised 0.3 ns after the edge at 660 ns, so that edge's pulse is in flight. The run ends 200 ns later.
+* raised 0.3 ns after the edge at 560 ns, the one after the steady pulse at 510 ns, so that edge's pulse is in
+* flight. The run ends 200 ns later.
 VCLK CLK_S 0 pulse(0 {vdd} 10n 100p 100p 24.9n 50n)
-VPD PD_S 0 pwl(0 {vdd} 110.1n {vdd} 110.2n 0 660.3n 0 660.4n {vdd})
+VPD PD_S 0 pwl(0 {vdd} 110.1n {vdd} 110.2n 0 560.3n 0 560.4n {vdd})
 VPOL POL_S 0 {vdd}
 VMASK2 MASK2_S 0 {vdd}
 VMASK1 MASK1_S 0 0
@@ -17,7 +18,7 @@ VMASK0 MASK0_S 0 0
 
 .options klu trtol=1
 .save v(ant) v(clk) v(pol) v(pd) v(vdd_s)
-.tran 1p 861n 0 10p
+.tran 1p 761n 0 10p
 
 .control
 run
