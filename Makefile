@@ -46,7 +46,7 @@ layout-plot: layout/pulse_core.py layout/clkbuf.py layout/bias.py layout/rows.py
 # Magic writes each finger as a transistor of its own, which makes the benches several times slower. The
 # whole circuit simulates the same extraction with its parallel fingers merged back into nf devices.
 build/extracted/pulse_core.spice: build/layout/pulse_core.gds
-	signoff extract signoff/pulse_core.toml pulse_core
+	signoff extract signoff/pulse_core.toml -D merged= pulse_core
 
 build/extracted/pulse_core.merged.spice: build/extracted/pulse_core.spice layout/merge_fingers.py $(STAMP)
 	$(PYTHON) layout/merge_fingers.py $< $@
