@@ -1,5 +1,6 @@
 import math
 import pathlib
+import re
 import sys
 
 import klayout.db as db
@@ -24,37 +25,47 @@ ENABLE_INVERTER = (1.0, 2.0)
 # that no diffusion lies far from a tap.
 MAX_FINGER = 6.0
 FIRE_LOAD = 0.42  # on every slot but the eighth, as the latch opener loads FIRE8
-SLOTS = [  # rising chain, its enable and gate, falling chain, its enable and gate
-    ("n_close_branch", "EN", "GN1", "p_close_branch", "EP", "GP1"),
-    ("n_close_branch", "EN", "GN2", "p_close_branch", "EP", "GP2"),
-    ("n_close_branch", "EN", "GN3", "p_close_branch", "EP", "GP3"),
-    ("p_open_group", "EP", "GP4", "n_open_group", "EN", "GN4"),
-    ("n_close_group", "EP", "GN5", "p_close_group", "EN", "GP5"),
-    ("p_open_branch", "EN", "GP6", "n_open_branch", "EP", "GN6"),
-    ("p_open_branch", "EN", "GP7", "n_open_branch", "EP", "GN7"),
-    ("p_open_branch", "EN", "GP8", "n_open_branch", "EP", "GN8"),
-]
 
 
 def read_chains(path):
-    """Devices of every driver chain in the schematic, by subcircuit: name, drain, gate, source, model, w, l, nf."""
-    chains, current = {}, None
+    """Ports and devices of every driver chain in the schematic, by subcircuit."""
+    chains, ports, current = {}, {}, None
     for line in open(path):
         words = line.split("$")[0].split()
         if not words:
             continue
         if words[0].lower() == ".subckt":
             current = chains.setdefault(words[1], [])
+            ports[words[1]] = words[2:]
         elif words[0].lower() == ".ends":
             current = None
         elif current is not None and words[0][0].upper() == "X":
             values = dict(word.split("=") for word in words[6:] if "=" in word)
             current.append({"name": words[0], "d": words[1], "g": words[2], "s": words[3], "model": words[5],
                             "w": float(values["w"]), "l": float(values["l"]), "nf": int(values.get("nf", 1))})
-    return chains
+    return chains, ports
 
 
-CHAINS = read_chains(pathlib.Path(__file__).resolve().parent.parent / "spice" / "tap_driver.spice")
+def read_slots(path, ports):
+    """The rising (XR) and falling (XF) chain of each slot in the core schematic, with their port nets."""
+    slots = {}
+    for line in open(path):
+        words = line.split("$")[0].split()
+        match = re.fullmatch(r"X([RF])(\d)", words[0]) if words else None
+        if not match:
+            continue
+        variant = words[-1]
+        assert variant in ports, f"{words[0]}: no subcircuit {variant} in the driver schematic"
+        # a converter output keeps no slot number inside its column
+        nets = [net[:-1] if re.fullmatch(r"FIREB?\d", net) else net for net in words[1:-1]]
+        slots[int(match.group(2)), match.group(1)] = (variant, dict(zip(ports[variant], nets)))
+    assert len(slots) == 16, f"{len(slots)} driver chains in the core schematic, 16 expected"
+    return slots
+
+
+SPICE = pathlib.Path(__file__).resolve().parent.parent / "spice"
+CHAINS, CHAIN_PORTS = read_chains(SPICE / "tap_driver.spice")
+SLOTS = read_slots(SPICE / "pulse_core.spice", CHAIN_PORTS)
 
 TAP_FINGER = {"n": (3.0, 3.0), "p": (9.0, 8.0)}  # switch and current device
 TAP_BRANCHES = {"A": (8, 16, 6), "B": (6, 16, 8)}
@@ -370,12 +381,12 @@ DELAY_LANES = {"P": 4550, "N": 2600}  # from the left of a column, clear of the 
 LANE = 700
 MARGIN = 6400
 BASES = {"mcml": (6000, 4100), "converter": (2900, 6400), "chains": (9000, 17000), "last": (5000, 7000)}
-SHARED = ["CKP", "EN", "EP", "FIRE"]
+ENABLES = ["CKP", "EN", "EP", "ENB", "EPB"]  # across every chain row to the latch
+SHARED = ENABLES + ["FIRE", "FIREB"]
 
 
 FLAVOURS = {"sky130_fd_pr__nfet_01v8": ("n", ""), "sky130_fd_pr__pfet_01v8": ("p", ""),
             "sky130_fd_pr__pfet_01v8_hvt": ("p", "hvt"), "sky130_fd_pr__nfet_01v8_lvt": ("n", "lvt")}
-CHAIN_PORTS = {"FIRE", "EN", "GATE", "VDD", "VSS", "VDDTX", "VSSTX"}
 
 
 def chain_part(prefix, entry, nets):
@@ -383,15 +394,14 @@ def chain_part(prefix, entry, nets):
     assert entry["model"] in FLAVOURS, f"{prefix}{entry['name']}: no row for model {entry['model']}"
     kind, flavour = FLAVOURS[entry["model"]]
     fingers = max(entry["nf"], math.ceil(entry["w"] / MAX_FINGER - 1e-9))
-    d, g, s = (nets.get(entry[t], entry[t] if entry[t] in CHAIN_PORTS else prefix + entry[t]) for t in "dgs")
+    d, g, s = (nets.get(entry[t], prefix + entry[t]) for t in "dgs")
     return Device(f"{prefix}{entry['name']}", kind, entry["w"] / fingers, entry["l"], fingers, d=d, g=g, s=s,
                   flavour=flavour)
 
 
-def chain_parts(prefix, variant, enable, gate):
+def chain_parts(prefix, slot):
     """Devices of one chain on the core rails and of its last stage on the tap rails, and their internal nets."""
-    assert variant in CHAINS, f"no subcircuit {variant} in the driver schematic"
-    nets = {"EN": enable, "GATE": gate}
+    variant, nets = SLOTS[slot, prefix]
     core, last = [], []
     for entry in CHAINS[variant]:
         part = chain_part(prefix, entry, nets)
@@ -400,17 +410,16 @@ def chain_parts(prefix, variant, enable, gate):
     for entry in CHAINS[variant]:
         for terminal in "dgs":
             net = prefix + entry[terminal]
-            if entry[terminal] not in CHAIN_PORTS and net not in internal:
+            if entry[terminal] not in nets and net not in internal:
                 internal.append(net)
     link = sorted({part.g for part in last})
     assert len(link) == 1 and link[0] in internal, f"{variant}: the last stage must have one input from the chain"
-    return core, last, internal, link[0]
+    return core, last, internal, link[0], nets["GATE"]
 
 
 def chain_devices(slot, last):
-    rise, rise_enable, rise_gate, fall, fall_enable, fall_gate = SLOTS[slot - 1]
-    rise_core, _, rise_nets, _ = chain_parts("R", rise, rise_enable, rise_gate)
-    fall_core, _, fall_nets, _ = chain_parts("F", fall, fall_enable, fall_gate)
+    rise_core, _, rise_nets, _, _ = chain_parts("R", slot)
+    fall_core, _, fall_nets, _, _ = chain_parts("F", slot)
     parts = rise_core + fall_core
     n = [part for part in parts if part.kind == "n"]
     p = [part for part in parts if part.kind == "p"]
@@ -421,9 +430,8 @@ def chain_devices(slot, last):
 
 
 def last_devices(slot):
-    rise, rise_enable, rise_gate, fall, fall_enable, fall_gate = SLOTS[slot - 1]
-    _, rise_last, _, rise_link = chain_parts("R", rise, rise_enable, rise_gate)
-    _, fall_last, _, fall_link = chain_parts("F", fall, fall_enable, fall_gate)
+    _, rise_last, _, rise_link, rise_gate = chain_parts("R", slot)
+    _, fall_last, _, fall_link, fall_gate = chain_parts("F", slot)
     parts = rise_last + fall_last
     n = [part for part in parts if part.kind == "n"]
     p = [part for part in parts if part.kind == "p"]
@@ -437,7 +445,7 @@ def links(slot):
 
 def chains(slot, width, last):
     n, p, tracks = chain_devices(slot, last)
-    through = ["CKP", "EN", "EP"] + (["FIRE"] if last else [])
+    through = ENABLES + (["FIRE"] if last else [])
     return strip(f"chains{slot}", n, p, tracks, width=width, margin=MARGIN, bases=BASES["chains"],
                  left=through, right=through)
 
@@ -485,10 +493,10 @@ def enable_latch(width_min=0):
         p("XNX9", 0.42, "NX", "ENB", "NXP2", "hvt"), p("XNX10", 0.42, "NXP2", "OPEN", "VDD", "hvt"),
         p("XEP2", 4, "EP", "EPB", "VDD", "hvt"), p("XEN2", 4, "EN", "ENB", "VDD", "hvt"),
     ]
-    tracks = SHARED + ["ENB", "EPB", "OPENB", "OPEN", "OM", "POLB", "PREQB", "PRM", "NREQB", "NRM", "PX", "PXN1", "PXP1",
+    tracks = SHARED + ["OPENB", "OPEN", "OM", "POLB", "PREQB", "PRM", "NREQB", "NRM", "PX", "PXN1", "PXP1",
                        "PXN2", "PXP2", "NX", "NXN1", "NXP1", "NXN2", "NXP2", "TAP_EN", "POL_Q"]
     return strip("enable_latch", n_parts, p_parts, tracks, width=width_min, bases=BASES["chains"],
-                 left=SHARED, right=["TAP_EN", "POL_Q"], ports=["TAP_EN", "POL_Q"])
+                 left=ENABLES + ["FIRE"], right=["TAP_EN", "POL_Q"], ports=["TAP_EN", "POL_Q"])
 
 
 def termination():
@@ -992,6 +1000,8 @@ def main(path, plot=None):
             lane(drop, [(following, f"IN{side}")], [y])
             box(top, MET4, x_a - 165, y - 165, drop + 165, y + 165)
         lane(x_b - 2000, [(converters[k], "FIRE"), (chain_rows[k], "FIRE")])
+        if "FIREB" in chain_rows[k].strip.ends:
+            lane(x_b - 2700, [(converters[k], "FIREB"), (chain_rows[k], "FIREB")])
         for x, net in zip((x_b - 3400, x_b - 4100), links(k + 1)):
             lane(x, [(chain_rows[k], net), (lasts[k], net)])
     lane(-600, [(stages[0], "INP"), (chain_rows[0], "CKP")])
