@@ -1,3 +1,4 @@
+import itertools
 import math
 import pathlib
 import sys
@@ -174,14 +175,14 @@ class Tie:
         self.name, self.net, self.span = f"tie_{net}", net, 650
 
 
-def draw_device(cell, device, x0, rail, top, terminals):
-    """One device of a row whose channel lies above, with the diffusion from y = 0 to w."""
+def draw_device(cell, device, x0, rail, top, terminals, lift=0):
+    """One device of a row whose channel lies above, with the diffusion from y = lift to lift + w."""
     w, pitch = device.w, SD + device.l
     right = x0 + (device.nf + 1) * SD + device.nf * device.l
-    box(cell, DIFF, x0, 0, right, w)
+    box(cell, DIFF, x0, lift, right, lift + w)
     for index, net in enumerate(device.nets):
         x = x0 + index * pitch + SD // 2
-        low, high = cuts(cell, LICON, x, 60, w - 60, 340)
+        low, high = cuts(cell, LICON, x, lift + 60, lift + w - 60, 340)
         box(cell, LI, x - 85, low - 80, x + 85, high + 80)
         mlow, mhigh = cuts(cell, MCON, x, low, high, 360)
         if net == rail:
@@ -189,18 +190,18 @@ def draw_device(cell, device, x0, rail, top, terminals):
         else:
             box(cell, MET1, x - STRIPE // 2, mlow - 60, x + STRIPE // 2, top)
             terminals.append((x, net))
-    bar = w + GATE_GAP
+    bar = lift + w + GATE_GAP
     xg = right - SD // 2 + HEAD
     for index in range(device.nf):
         x = x0 + SD + index * pitch
-        box(cell, POLY, x, -130, x + device.l, bar + BAR)
+        box(cell, POLY, x, lift - 130, x + device.l, bar + BAR)
     box(cell, POLY, x0 + SD, bar, xg + 165, bar + BAR)
     yc = bar + BAR // 2
     gate_contact(cell, xg, yc, top)
     terminals.append((xg, device.g))
     mark = {"lvt": LVTN, "hvt": HVTP}.get(device.flavour)
     if mark:
-        box(cell, mark, x0 - 180, -180, right + 180, w + 180)
+        box(cell, mark, x0 - 180, lift - 180, right + 180, lift + w + 180)
     return right
 
 
@@ -232,8 +233,12 @@ def well_and_tap(cell, kind, width, low, high, rail_base=0, implant=True):
         box(cell, NWELL, 0, rail_base + ROW_BOTTOM - 100, width, high + 300)
 
 
-def device_row(name, kind, parts, rail, width, raised=False, start=400, base=0):
-    """Devices in one row, channel side up, rail and well tap below. Raised rows bring every terminal up to met3."""
+def device_row(name, kind, parts, rail, width, raised=False, start=400, base=0, lifted=False):
+    """Devices in one row, channel side up, rail and well tap below. Raised rows bring every terminal up to met3.
+
+    In a lifted row every device sits against the channel, so that a short device beside a tall one keeps short
+    terminals.
+    """
     cell = layout.create_cell(name)
     tall = max([part.w for part in parts if isinstance(part, Device)] + [0])
     top = max(tall + GATE_GAP + BAR + 300, base)
@@ -248,9 +253,9 @@ def device_row(name, kind, parts, rail, width, raised=False, start=400, base=0):
             box(cell, MET1, xc - STRIPE // 2, RAIL[0], xc + STRIPE // 2, top)
             terminals.append((xc, part.net))
         else:
-            draw_device(cell, part, x, rail, top, terminals)
+            draw_device(cell, part, x, rail, top, terminals, top - GATE_GAP - BAR - 300 - part.w if lifted else 0)
         x += part.span
-    well_and_tap(cell, kind, width, 0, tall)
+    well_and_tap(cell, kind, width, 0, top - GATE_GAP - BAR - 300 if lifted else tall)
     if raised:
         for xt, _ in terminals:
             up_to_met3(cell, xt, top - 200)
@@ -312,36 +317,59 @@ def strip(name, n_parts, p_parts, tracks, rails=("VSS", "VDD"), width=0, margin=
     return Strip(name, lower, upper, tracks, width, rails=rails, **options)
 
 
-# MCML STAGE
-def mcml_stage(width=0):
+# DELAY LINE SLICES
+# Each slot is a slice of three strips of one width: amplifier B on top, the MCML stage with the converter's
+# followers in the middle, amplifier A below. The slices abut, so a stage output reaches the next stage's pair
+# within one slice, and only FIRE leaves the slice.
+LINE_TRACKS = ["INP", "OUTP", "INN", "OUTN", "TAIL", "SP", "SN", "FD", "BIAS_ENB", "VBN", "VBP", "VDD"]
+AMPLIFIER_A_TRACKS = ["FIRE", "VBN", "OA", "MA", "TA", "BIAS_ENB", "BIAS_EN", "SN", "SP"]
+AMPLIFIER_B_TRACKS = ["SP", "SN", "FD", "VBN", "BIAS_ENB", "TB", "MB", "OB", "FIREB"]
+THROUGH = ["VBN", "VBP", "BIAS_EN", "BIAS_ENB"]
+LOAD_START = 5400  # PMOS rows start right of the slice lanes
+SLICE_LANES = {"SP": 900, "FD": 2550, "SN": 4200}  # FD, which stays still, between the two
+FIRE_EXIT = 12150  # under the drain of XIA2, where FIRE leaves amplifier A
+
+
+def line_parts():
+    sink, tail = CONVERTER_SINK
     n_parts = [
         Device("XMD1", "n", MCML_PAIR, d="OUTN", g="INP", s="TAIL"),
         Device("XMD2", "n", MCML_PAIR, d="OUTP", g="INN", s="TAIL"),
-        Device("XMT", "n", MCML_TAIL[0] / 2, MCML_TAIL[1], 2, d="TAIL", g="VBN", s="VSS"),  # two fingers fit the row
+        Device("XMT", "n", MCML_TAIL[0], MCML_TAIL[1], d="TAIL", g="VBN", s="VSS"),
+        Device("XF1", "n", FOLLOWER, d="SP", g="OUTP", s="FD", flavour="lvt"),
+        Device("XF2", "n", FOLLOWER, d="SN", g="OUTN", s="FD", flavour="lvt"),
+        Device("XPS2", "n", IDLE, d="SN", g="BIAS_ENB", s="VSS"),
     ]
     p_parts = [
         Device("XML1", "p", MCML_LOAD, d="OUTN", g="VBP", s="VDD"),
         Device("XML2", "p", MCML_LOAD, d="OUTP", g="VBP", s="VDD"),
     ]
-    tracks = ["INP", "INN", "TAIL", "OUTN", "OUTP", "VBN", "VBP", "VDD"]
-    return strip("mcml_stage", n_parts, p_parts, tracks, ports=["INP", "INN", "OUTP", "OUTN", "VBN", "VBP", "VDD", "VSS"],
-                 left=["INP", "INN", "VBN", "VBP"], right=["VBN", "VBP"], width=width, margin=MARGIN, bases=BASES["mcml"])
+    return n_parts, p_parts
 
 
-# CONVERTER
-def converter(width=0):
+def amplifier_a_parts():
     sink, tail = CONVERTER_SINK
     n_parts = [
-        Device("XPS1", "n", IDLE, d="SP", g="BIAS_ENB", s="VSS"),
         Device("XFS1", "n", sink, tail, d="SP", g="VBN", s="VSS"),
-        Device("XF1", "n", FOLLOWER, d="SP", g="INP", s="FD", flavour="lvt"),
-        Device("XF2", "n", FOLLOWER, d="SN", g="INN", s="FD", flavour="lvt"),
-        Device("XFS2", "n", sink, tail, d="SN", g="VBN", s="VSS"),
-        Device("XPS2", "n", IDLE, d="SN", g="BIAS_ENB", s="VSS"),
+        Device("XPS1", "n", IDLE, d="SP", g="BIAS_ENB", s="VSS"),
         Device("XAT", "n", sink, tail, d="TA", g="VBN", s="VSS"),
         Device("XA1", "n", CONVERTER_PAIR, d="MA", g="SN", s="TA", flavour="lvt"),
         Device("XA2", "n", CONVERTER_PAIR, d="OA", g="SP", s="TA", flavour="lvt"),
         Device("XIA1", "n", INVERTER_A[0], d="FIRE", g="OA", s="VSS"),
+    ]
+    p_parts = [
+        Device("XA3", "p", CONVERTER_MIRROR, d="MA", g="MA", s="VDD"),
+        Device("XA4", "p", CONVERTER_MIRROR, d="OA", g="MA", s="VDD"),
+        Device("XPA", "p", IDLE, d="OA", g="BIAS_EN", s="VDD"),
+        Device("XIA2", "p", INVERTER_A[1], d="FIRE", g="OA", s="VDD"),
+    ]
+    return n_parts, p_parts
+
+
+def amplifier_b_parts():
+    sink, tail = CONVERTER_SINK
+    n_parts = [
+        Device("XFS2", "n", sink, tail, d="SN", g="VBN", s="VSS"),
         Device("XBT", "n", sink, tail, d="TB", g="VBN", s="VSS"),
         Device("XB1", "n", CONVERTER_PAIR, d="MB", g="SP", s="TB", flavour="lvt"),
         Device("XB2", "n", CONVERTER_PAIR, d="OB", g="SN", s="TB", flavour="lvt"),
@@ -349,28 +377,40 @@ def converter(width=0):
         Device("XIB1", "n", INVERTER_B[0], d="FIREB", g="OB", s="VSS"),
     ]
     p_parts = [
-        Device("XFD", "p", FOLLOWER_SUPPLY, d="FD", g="BIAS_ENB", s="VDD", flavour="hvt"),
-        Device("XA3", "p", CONVERTER_MIRROR, d="MA", g="MA", s="VDD"),
-        Device("XA4", "p", CONVERTER_MIRROR, d="OA", g="MA", s="VDD"),
-        Device("XPA", "p", IDLE, d="OA", g="BIAS_EN", s="VDD"),
-        Device("XIA2", "p", INVERTER_A[1], d="FIRE", g="OA", s="VDD"),
         Device("XB3", "p", CONVERTER_MIRROR, d="MB", g="MB", s="VDD"),
         Device("XB4", "p", CONVERTER_MIRROR, d="OB", g="MB", s="VDD"),
         Device("XIB2", "p", INVERTER_B[1], d="FIREB", g="OB", s="VDD"),
+        Device("XFD", "p", FOLLOWER_SUPPLY, d="FD", g="BIAS_ENB", s="VDD", flavour="hvt"),
     ]
-    tracks = ["INP", "INN", "FD", "SP", "SN", "TA", "TB", "MA", "MB", "OA", "OB", "FIRE", "FIREB", "VBN", "BIAS_EN", "BIAS_ENB"]
-    ports = ["INP", "INN", "FIRE", "FIREB", "VBN", "BIAS_EN", "BIAS_ENB", "VDD", "VSS"]
-    return strip("converter", n_parts, p_parts, tracks, ports=ports, left=["VBN", "BIAS_EN", "BIAS_ENB"],
-                 right=["VBN", "BIAS_EN", "BIAS_ENB"], width=width, margin=MARGIN, bases=BASES["converter"])
+    return n_parts, p_parts
 
 
-DELAY_LANES = {"P": 4550, "N": 2600}  # from the left of a column, clear of the converter's load row terminals
+SLICE_PARTS = {"line": (line_parts, LINE_TRACKS), "amplifier_a": (amplifier_a_parts, AMPLIFIER_A_TRACKS),
+               "amplifier_b": (amplifier_b_parts, AMPLIFIER_B_TRACKS)}
+
+
+def slice_strip(name, n_parts, p_parts, tracks, width, bases=(0, 0), ports=(), start=LOAD_START):
+    through = [net for net in THROUGH if net in tracks]
+    lower = device_row(f"{name}_n", "n", n_parts, "VSS", width, base=bases[0], lifted=True)
+    upper = device_row(f"{name}_p", "p", p_parts, "VDD", width, raised=True, start=start, base=bases[1], lifted=True)
+    strip_cell = Strip(name, lower, upper, tracks, width, left=through, right=through, ports=ports)
+    strip_cell.rows = (lower.top, upper.top)
+    return strip_cell
+
+
+def slice_strips():
+    """The three strips of a slice, at the width of the widest row."""
+    parts = {name: make() for name, (make, _) in SLICE_PARTS.items()}
+    width = max(max(row_width(n), row_width(p, LOAD_START)) for n, p in parts.values())
+    width = (width + 99) // 100 * 100
+    return {name: slice_strip(name, *parts[name], SLICE_PARTS[name][1], width) for name in parts}
+
 
 # DRIVER CHAINS
 LANE = 700
 MARGIN = 6400
 BASES = {"mcml": (6000, 4100), "converter": (2900, 6400), "chains": (9000, 17000), "last": (5000, 7000)}
-SHARED = ["CKP", "EN", "EP", "FIRE"]
+SHARED = ["EN", "EP", "FIRE"]
 
 
 FLAVOURS = {"sky130_fd_pr__nfet_01v8": ("n", ""), "sky130_fd_pr__pfet_01v8": ("p", ""),
@@ -437,7 +477,7 @@ def links(slot):
 
 def chains(slot, width, last):
     n, p, tracks = chain_devices(slot, last)
-    through = ["CKP", "EN", "EP"] + (["FIRE"] if last else [])
+    through = ["EN", "EP"] + (["FIRE"] if last else [])
     return strip(f"chains{slot}", n, p, tracks, width=width, margin=MARGIN, bases=BASES["chains"],
                  left=through, right=through)
 
@@ -485,25 +525,25 @@ def enable_latch(width_min=0):
         p("XNX9", 0.42, "NX", "ENB", "NXP2", "hvt"), p("XNX10", 0.42, "NXP2", "OPEN", "VDD", "hvt"),
         p("XEP2", 4, "EP", "EPB", "VDD", "hvt"), p("XEN2", 4, "EN", "ENB", "VDD", "hvt"),
     ]
-    tracks = SHARED + ["ENB", "EPB", "OPENB", "OPEN", "OM", "POLB", "PREQB", "PRM", "NREQB", "NRM", "PX", "PXN1", "PXP1",
+    tracks = SHARED + ["ENB", "EPB", "CKP", "OPENB", "OPEN", "OM", "POLB", "PREQB", "PRM", "NREQB", "NRM", "PX", "PXN1", "PXP1",
                        "PXN2", "PXP2", "NX", "NXN1", "NXP1", "NXN2", "NXP2", "TAP_EN", "POL_Q"]
     return strip("enable_latch", n_parts, p_parts, tracks, width=width_min, bases=BASES["chains"],
-                 left=SHARED, right=["TAP_EN", "POL_Q"], ports=["TAP_EN", "POL_Q"])
+                 left=SHARED + ["CKP"], right=["TAP_EN", "POL_Q"], ports=["TAP_EN", "POL_Q"])
 
 
-def termination():
+def termination(line):
+    """The load of a stage's pair on the eighth output, drawn where a stage has its pair."""
     n_parts = [Device("XT1", "n", TERMINATION, d="VDD", g="INP", s="VDD"),
                Device("XT2", "n", TERMINATION, d="VDD", g="INN", s="VDD")]
-    tracks = ["INP", "INN", "TAIL", "OUTN", "OUTP", "VBN", "VBP", "VDD"]
-    return strip("termination", n_parts, [Tie("VDD")], tracks, bases=BASES["mcml"], left=["INP", "INN", "VBN", "VBP"],
-                 right=["VBN", "VBP"], ports=["VBN", "VBP"], width=6000)
+    return slice_strip("termination", n_parts, [Tie("VDD")], LINE_TRACKS, 6000, bases=line.rows, ports=["VBN", "VBP"],
+                        start=400)
 
 
-def bias_enable(tracks):
+def bias_enable(amplifier):
     n_parts = [Device("XE1", "n", ENABLE_INVERTER[0], d="BIAS_ENB", g="BIAS_EN", s="VSS")]
     p_parts = [Device("XE2", "p", ENABLE_INVERTER[1], d="BIAS_ENB", g="BIAS_EN", s="VDD")]
-    return strip("bias_enable", n_parts, p_parts, tracks, bases=BASES["converter"], left=["VBN", "BIAS_EN", "BIAS_ENB"],
-                 right=["VBN", "BIAS_EN"], ports=["BIAS_EN", "VBN"], width=6000)
+    return slice_strip("bias_enable", n_parts, p_parts, AMPLIFIER_A_TRACKS, 6000, bases=amplifier.rows,
+                       ports=["BIAS_EN"], start=400)
 
 
 # TAP ARRAY
@@ -831,7 +871,35 @@ GATE_PITCH = 1600
 PAIR_GAP = 1000
 SOURCES = [(-6100, -4800), (-2700, -600)]  # free of the lanes in a slot column, from its right edge
 
+FIRE_PITCH = 2800
+FIRE_ORDERS = 20000  # orders of the FIRE levels tried before the build gives up
+
 top = None
+
+
+def fire_levels(exits, turns, targets, clock):
+    """A level for each horizontal run of each FIRE, so that no two vertical runs meet.
+
+    Levels count up from the chain rows. Every FIRE first runs on its upper level, and a FIRE that turns back comes
+    down at its turn to its lower level; the lower levels lie under all upper ones.
+    """
+    turned = [k for k in range(8) if turns[k] is not None]
+    for order in itertools.islice(itertools.permutations(range(8)), FIRE_ORDERS):
+        lower = [k for k in order if k in turned]
+        levels = {(k, "b"): index for index, k in enumerate(lower)}
+        levels.update({(k, "a"): len(lower) + index for index, k in enumerate(order)})
+        levels.update({(k, "b"): levels[k, "a"] for k in range(8) if k not in turned})
+        ceiling = len(lower) + 8
+        runs = [(clock, -1, ceiling, None)]
+        for k in range(8):
+            runs.append((exits[k], levels[k, "a"], ceiling + 1, k))
+            runs.append((targets[k], -1, levels[k, "b"], k))
+            if k in turned:
+                runs.append((turns[k], levels[k, "b"], levels[k, "a"], k))
+        if all(first[3] == second[3] or abs(first[0] - second[0]) >= 800 or first[1] > second[2] or second[1] > first[2]
+               for first, second in itertools.combinations(runs, 2)):
+            return levels
+    raise AssertionError("no order of the FIRE levels keeps their vertical runs apart")
 
 
 class Placed:
@@ -942,10 +1010,9 @@ def main(path, plot=None):
 
     # CELLS
     column = column_width()
-    slot_converter = converter(column)
-    column = slot_converter.width
-    stage = mcml_stage(column)
     chain_strips = [chains(slot, column, slot == 8) for slot in range(1, 9)]
+    strips = slice_strips()
+    pitch = strips["line"].width
 
     # Each pair is an N group and a mirrored P group whose gate ends face each other, left of the slots it serves.
     groups = {(kind, group): tap_group(kind, group, 5000) for group in "AB" for kind in "np"}
@@ -962,54 +1029,95 @@ def main(path, plot=None):
         for net, (x_l, y_l) in one.landings.items():
             landing[net] = (x + (one.width - x_l if mirror else x_l), y_tap + y_l)
     last_strips = [routed_last_stages(slot, column, landing) for slot in range(1, 9)]
-    assert all(one.width == column for one in [stage] + chain_strips + last_strips)
-    latch, end_stage, enable = enable_latch(), termination(), bias_enable(slot_converter.tracks)
+    assert all(one.width == column for one in chain_strips + last_strips)
+    latch, end_stage, enable = enable_latch(), termination(strips["line"]), bias_enable(strips["amplifier_a"])
 
     # ROWS
     y_last = 0  # the landings above assume it
     y_chains = y_last + last_strips[0].top + GAP - ROW_BOTTOM
-    y_converter = y_chains + max(latch.top, chain_strips[0].top) + GAP - ROW_BOTTOM
-    y_mcml = y_converter + slot_converter.top + GAP - ROW_BOTTOM
-    stages = [Placed(stage, k * column, y_mcml) for k in range(8)]
-    converters = [Placed(slot_converter, k * column, y_converter) for k in range(8)]
     chain_rows = [Placed(chain_strips[k], k * column, y_chains) for k in range(8)]
     lasts = [Placed(last_strips[k], k * column, y_last) for k in range(8)]
     right = 8 * column
-    end = Placed(end_stage, right, y_mcml)
-    enabled = Placed(enable, right, y_converter)
     latched = Placed(latch, right, y_chains)
 
-    # SLOT LANES
-    # A delay line output drops to its converter right beside the stage and reaches the next stage on met4 over the
-    # empty part of its own row, the P output over the load row and the N output over the pair row.
-    levels = {"P": y_mcml + stage.channel[1] + 2500, "N": y_mcml + stage.channel[0] - 1000}
+    # FIRE ROUTES
+    # The line sits above the middle of the slot columns, and every FIRE takes one length from its slice to its
+    # chain row: a slot nearer the middle first runs away from its column and then turns back.
+    targets = [(k + 1) * column - 2000 for k in range(8)]
+    x_line = (sum(targets) // 8 - 7 * pitch // 2 - FIRE_EXIT) // 10 * 10
+    exits = [x_line + k * pitch + FIRE_EXIT for k in range(8)]
+    longest = max(abs(target - start) for start, target in zip(exits, targets))
+    turns = []
+    for start, target in zip(exits, targets):
+        extra = (longest - abs(target - start)) // 10 * 5
+        turns.append(start + (extra if target < start else -extra) if extra else None)
+    routes = fire_levels(exits, turns, targets, right - 600)
+    y_channel = y_chains + max([latch.top] + [one.top for one in chain_strips]) + GAP
+    level_y = {index: y_channel + 1000 + index * FIRE_PITCH for index in range(max(routes.values()) + 2)}
+    y_clock = level_y[max(level_y)] + 2 * FIRE_PITCH
+    y_amplifier_a = y_clock + 1000 + GAP - ROW_BOTTOM
+    y_line = y_amplifier_a + strips["amplifier_a"].top + GAP - ROW_BOTTOM
+    y_amplifier_b = y_line + strips["line"].top + GAP - ROW_BOTTOM
+    slices = [{name: Placed(strips[name], x_line + k * pitch, y) for name, y in
+               (("amplifier_a", y_amplifier_a), ("line", y_line), ("amplifier_b", y_amplifier_b))} for k in range(8)]
+    x_end = x_line + 8 * pitch
+    end = Placed(end_stage, x_end, y_line)
+    enabled = Placed(enable, x_end, y_amplifier_a)
+
+    # SLICE LANES
+    # Each output jogs to the input track of the next slice just past its last terminal.
+    for k, one in enumerate(slices):
+        x_k = x_line + k * pitch
+        for net, x in SLICE_LANES.items():
+            lane(x_k + x, [(one[name], net) for name in ("amplifier_a", "line", "amplifier_b") if net in
+                           one[name].strip.tracks])
+        following = slices[k + 1]["line"] if k < 7 else end
+        for output, following_input in (("OUTP", "INP"), ("OUTN", "INN")):
+            lane(x_k + one["line"].strip.ends[output][1] + 450, [(one["line"], output), (following, following_input)])
+    for net, x in (("VBN", 4200), ("BIAS_ENB", 5000)):
+        lane(x_end + x, [(enabled, net), (end, net), (slices[7]["amplifier_b"], net)])
+
+    # FIRE
+    length = {}
+    for k, (start, turn, target) in enumerate(zip(exits, turns, targets)):
+        upper, lower = routes[k, "a"], routes[k, "b"]
+        lane(start, [(slices[k]["amplifier_a"], "FIRE")], [level_y[upper]])
+        corner = start
+        if turn is not None:
+            box(top, MET4, min(start, turn) - 165, level_y[upper] - 165, max(start, turn) + 165, level_y[upper] + 165)
+            box(top, MET3, turn - STUB3 // 2, level_y[lower] - 200, turn + STUB3 // 2, level_y[upper] + 200)
+            via3(top, turn, level_y[upper])
+            via3(top, turn, level_y[lower])
+            corner = turn
+        box(top, MET4, min(corner, target) - 165, level_y[lower] - 165, max(corner, target) + 165, level_y[lower] + 165)
+        lane(target, [(chain_rows[k], "FIRE")], [level_y[lower]])
+        length[k] = abs(start - corner) + abs(corner - target)
+    assert max(length.values()) - min(length.values()) <= 10, length
     for k in range(8):
-        x_b = (k + 1) * column
-        following = stages[k + 1] if k < 7 else end
-        for side, drop in (("P", x_b - 600), ("N", x_b - 1300)):
-            x_a, y = k * column + DELAY_LANES[side], levels[side]
-            lane(x_a, [(stages[k], f"OUT{side}"), (converters[k], f"IN{side}")], [y])
-            lane(drop, [(following, f"IN{side}")], [y])
-            box(top, MET4, x_a - 165, y - 165, drop + 165, y + 165)
-        lane(x_b - 2000, [(converters[k], "FIRE"), (chain_rows[k], "FIRE")])
-        for x, net in zip((x_b - 3400, x_b - 4100), links(k + 1)):
+        for x, net in zip(((k + 1) * column - 3400, (k + 1) * column - 4100), links(k + 1)):
             lane(x, [(chain_rows[k], net), (lasts[k], net)])
-    lane(-600, [(stages[0], "INP"), (chain_rows[0], "CKP")])
-    lane(right + 5400, [(end, "VBN"), (enabled, "VBN")])
+
+    # CLOCK
+    # CKP runs from the first stage above the FIRE routes to the enable latch, clear of the chain rows.
+    clock_x = (x_line - 1000, right - 600)
+    lane(clock_x[0], [(slices[0]["line"], "INP")], [y_clock])
+    box(top, MET4, clock_x[0] - 165, y_clock - 165, clock_x[1] + 165, y_clock + 165)
+    lane(clock_x[1], [(latched, "CKP")], [y_clock])
+    y, low, _ = slices[0]["line"].track("INN")
+    box(top, MET2, x_line - 1250, y - TRACK // 2, low + 10, y + TRACK // 2)
 
     # CORE RAILS
     box(top, MET1, right - 400, chain_rows[7].rail("VDD") - 245, right, latched.rail("VDD") + 245)
-    for placed in (stages[0], converters[0], chain_rows[0]):
-        rail_to_strap("VDD", placed.rail("VDD"), 0)
-        rail_to_strap("VSS", placed.rail("VSS"), 0)
+    for placed in (chain_rows[0], *slices[0].values()):
+        rail_to_strap("VDD", placed.rail("VDD"), placed.x)
+        rail_to_strap("VSS", placed.rail("VSS"), placed.x)
     rail_to_strap("VDDTX", lasts[0].rail("VDDTX"), 0)
     rail_to_strap("VSSTX", lasts[0].rail("VSSTX"), 0)
 
     # PORTS
-    y, low, _ = stages[0].track("INP")
-    pin(MET2, "CKP", low + 300, y)
-    y, low, _ = stages[0].track("INN")
-    pin(MET2, "CKN", low + 300, y)
+    for net in ("INP", "INN"):
+        y, _, _ = slices[0]["line"].track(net)
+        pin(MET2, {"INP": "CKP", "INN": "CKN"}[net], x_line - 1100, y)
     for placed, net in ((end, "VBN"), (end, "VBP"), (enabled, "BIAS_EN"), (latched, "TAP_EN"), (latched, "POL_Q")):
         y, _, high = placed.track(net)
         pin(MET2, net, high - 300, y)
@@ -1085,8 +1193,8 @@ def main(path, plot=None):
     for strap_net in ("VDD", "VSS"):
         strap = STRAPS[strap_net]
         box(top, MET4, strap - STRAP_WIDTH // 2, chain_rows[0].rail(strap_net) - 200, strap + STRAP_WIDTH // 2,
-            stages[0].rail(strap_net) + 200)
-        pin(MET4, strap_net, strap, stages[0].rail(strap_net))
+            slices[0]["amplifier_b"].rail(strap_net) + 200)
+        pin(MET4, strap_net, strap, slices[0]["amplifier_b"].rail(strap_net))
     pin(MET4, "VDDTX", STRAPS["VDDTX"], lasts[0].rail("VDDTX"))
     pin(MET4, "VSSTX", STRAPS["VSSTX"], lasts[0].rail("VSSTX"))
     for placed in taps[1::2]:
