@@ -7,9 +7,9 @@ import klayout.db as db
 
 # SIZES
 # Widths are per finger in um, as in the schematic (w / nf).
-MCML_LOAD = 3.2
-MCML_PAIR = 2.0
-MCML_TAIL = (6.0, 0.5)
+MCML_LOAD = 4.8
+MCML_PAIR = 3.0
+MCML_TAIL = (9.0, 0.5)
 FOLLOWER_SUPPLY = 5.5
 FOLLOWER = 2.0
 CONVERTER_SINK = (2.0, 0.5)
@@ -18,7 +18,7 @@ CONVERTER_MIRROR = 1.0
 IDLE = 0.42
 INVERTER_A = (0.8, 3.0)
 INVERTER_B = (0.5, 1.6)
-TERMINATION = 2.0
+TERMINATION = 3.0
 ENABLE_INVERTER = (1.0, 2.0)
 
 # Driver chains are read from the schematic. A chain device wider than MAX_FINGER a finger is split further so
@@ -325,7 +325,7 @@ LINE_TRACKS = ["INP", "OUTP", "INN", "OUTN", "TAIL", "SP", "SN", "FD", "BIAS_ENB
 AMPLIFIER_A_TRACKS = ["FIRE", "VBN", "OA", "MA", "TA", "BIAS_ENB", "BIAS_EN", "SN", "SP"]
 AMPLIFIER_B_TRACKS = ["SP", "SN", "FD", "VBN", "BIAS_ENB", "TB", "MB", "OB", "FIREB"]
 THROUGH = ["VBN", "VBP", "BIAS_EN", "BIAS_ENB"]
-LOAD_START = 5400  # PMOS rows start right of the slice lanes
+LOAD_START = 4600  # PMOS rows start right of the slice lanes
 SLICE_LANES = {"SP": 900, "FD": 2550, "SN": 4200}  # FD, which stays still, between the two
 FIRE_EXIT = 12150  # under the drain of XIA2, where FIRE leaves amplifier A
 

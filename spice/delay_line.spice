@@ -11,6 +11,6 @@ X8 D7P D7N D8P D8N VBN VBP VDD VSS mcml_stage
 
 * TERMINATION
 * The eighth stage sees the input pair of a stage with no tail, so that it has the load of the others.
-XT1 VDD D8P VDD VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT2 VDD D8N VDD VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT1 VDD D8P VDD VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XT2 VDD D8N VDD VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends delay_line
