@@ -152,11 +152,13 @@ def gate_contact(cell, x, y, top):
 
 
 class Device:
-    def __init__(self, name, kind, width, length=0.15, fingers=1, d="", g="", s="", flavour="", source_first=True):
+    def __init__(self, name, kind, width, length=0.15, fingers=1, d="", g="", s="", flavour="", source_first=True,
+                 stripe=SD):
         self.name, self.kind, self.flavour = name, kind, flavour
         self.w, self.l, self.nf = int(round(width * 100)) * 10, nm(length), fingers
         self.d, self.g, self.s = d, g, s
         self.source_first = source_first
+        self.sd = stripe
 
     @property
     def nets(self):
@@ -165,7 +167,7 @@ class Device:
 
     @property
     def span(self):
-        return (self.nf + 1) * SD + self.nf * self.l - SD // 2 + HEAD + DEVICE_GAP
+        return (self.nf + 1) * self.sd + self.nf * self.l - self.sd // 2 + HEAD + DEVICE_GAP
 
 
 class Tie:
@@ -177,11 +179,12 @@ class Tie:
 
 def draw_device(cell, device, x0, rail, top, terminals, lift=0):
     """One device of a row whose channel lies above, with the diffusion from y = lift to lift + w."""
-    w, pitch = device.w, SD + device.l
-    right = x0 + (device.nf + 1) * SD + device.nf * device.l
+    w, sd = device.w, device.sd
+    pitch = sd + device.l
+    right = x0 + (device.nf + 1) * sd + device.nf * device.l
     box(cell, DIFF, x0, lift, right, lift + w)
     for index, net in enumerate(device.nets):
-        x = x0 + index * pitch + SD // 2
+        x = x0 + index * pitch + sd // 2
         low, high = cuts(cell, LICON, x, lift + 60, lift + w - 60, 340)
         box(cell, LI, x - 85, low - 80, x + 85, high + 80)
         mlow, mhigh = cuts(cell, MCON, x, low, high, 360)
@@ -191,11 +194,11 @@ def draw_device(cell, device, x0, rail, top, terminals, lift=0):
             box(cell, MET1, x - STRIPE // 2, mlow - 60, x + STRIPE // 2, top)
             terminals.append((x, net))
     bar = lift + w + GATE_GAP
-    xg = right - SD // 2 + HEAD
+    xg = right - sd // 2 + HEAD
     for index in range(device.nf):
-        x = x0 + SD + index * pitch
+        x = x0 + sd + index * pitch
         box(cell, POLY, x, lift - 130, x + device.l, bar + BAR)
-    box(cell, POLY, x0 + SD, bar, xg + 165, bar + BAR)
+    box(cell, POLY, x0 + sd, bar, xg + 165, bar + BAR)
     yc = bar + BAR // 2
     gate_contact(cell, xg, yc, top)
     terminals.append((xg, device.g))
@@ -325,9 +328,9 @@ LINE_TRACKS = ["INP", "OUTP", "INN", "OUTN", "TAIL", "SP", "SN", "FD", "BIAS_ENB
 AMPLIFIER_A_TRACKS = ["FIRE", "VBN", "OA", "MA", "TA", "BIAS_ENB", "BIAS_EN", "SN", "SP"]
 AMPLIFIER_B_TRACKS = ["SP", "SN", "FD", "VBN", "BIAS_ENB", "TB", "MB", "OB", "FIREB"]
 THROUGH = ["VBN", "VBP", "BIAS_EN", "BIAS_ENB"]
-LOAD_START = 4600  # PMOS rows start right of the slice lanes
-SLICE_LANES = {"SP": 900, "FD": 2550, "SN": 4200}  # FD, which stays still, between the two
-FIRE_EXIT = 12150  # under the drain of XIA2, where FIRE leaves amplifier A
+LOAD_START = 3700  # PMOS rows start right of the slice lanes
+SLICE_LANES = {"SP": 700, "FD": 2000, "SN": 3300}  # FD, which stays still, between the two
+NARROW = 300  # source and drain stripes of the slices, as narrow as a contact allows, so the junctions are the schematic's
 
 
 def line_parts():
@@ -385,6 +388,13 @@ def amplifier_b_parts():
     return n_parts, p_parts
 
 
+def narrowed(parts):
+    for part in parts:
+        if isinstance(part, Device):
+            part.sd = NARROW
+    return parts
+
+
 SLICE_PARTS = {"line": (line_parts, LINE_TRACKS), "amplifier_a": (amplifier_a_parts, AMPLIFIER_A_TRACKS),
                "amplifier_b": (amplifier_b_parts, AMPLIFIER_B_TRACKS)}
 
@@ -395,12 +405,13 @@ def slice_strip(name, n_parts, p_parts, tracks, width, bases=(0, 0), ports=(), s
     upper = device_row(f"{name}_p", "p", p_parts, "VDD", width, raised=True, start=start, base=bases[1], lifted=True)
     strip_cell = Strip(name, lower, upper, tracks, width, left=through, right=through, ports=ports)
     strip_cell.rows = (lower.top, upper.top)
+    strip_cell.upper_terminals = upper.terminals
     return strip_cell
 
 
 def slice_strips():
     """The three strips of a slice, at the width of the widest row."""
-    parts = {name: make() for name, (make, _) in SLICE_PARTS.items()}
+    parts = {name: [narrowed(row) for row in make()] for name, (make, _) in SLICE_PARTS.items()}
     width = max(max(row_width(n), row_width(p, LOAD_START)) for n, p in parts.values())
     width = (width + 99) // 100 * 100
     return {name: slice_strip(name, *parts[name], SLICE_PARTS[name][1], width) for name in parts}
@@ -535,14 +546,14 @@ def termination(line):
     """The load of a stage's pair on the eighth output, drawn where a stage has its pair."""
     n_parts = [Device("XT1", "n", TERMINATION, d="VDD", g="INP", s="VDD"),
                Device("XT2", "n", TERMINATION, d="VDD", g="INN", s="VDD")]
-    return slice_strip("termination", n_parts, [Tie("VDD")], LINE_TRACKS, 6000, bases=line.rows, ports=["VBN", "VBP"],
+    return slice_strip("termination", narrowed(n_parts), [Tie("VDD")], LINE_TRACKS, 6000, bases=line.rows, ports=["VBN", "VBP"],
                         start=400)
 
 
 def bias_enable(amplifier):
     n_parts = [Device("XE1", "n", ENABLE_INVERTER[0], d="BIAS_ENB", g="BIAS_EN", s="VSS")]
     p_parts = [Device("XE2", "p", ENABLE_INVERTER[1], d="BIAS_ENB", g="BIAS_EN", s="VDD")]
-    return slice_strip("bias_enable", n_parts, p_parts, AMPLIFIER_A_TRACKS, 6000, bases=amplifier.rows,
+    return slice_strip("bias_enable", narrowed(n_parts), narrowed(p_parts), AMPLIFIER_A_TRACKS, 6000, bases=amplifier.rows,
                        ports=["BIAS_EN"], start=400)
 
 
@@ -1044,8 +1055,9 @@ def main(path, plot=None):
     # The line sits above the middle of the slot columns, and every FIRE takes one length from its slice to its
     # chain row: a slot nearer the middle first runs away from its column and then turns back.
     targets = [(k + 1) * column - 2000 for k in range(8)]
-    x_line = (sum(targets) // 8 - 7 * pitch // 2 - FIRE_EXIT) // 10 * 10
-    exits = [x_line + k * pitch + FIRE_EXIT for k in range(8)]
+    fire_exit = min(x for x, net in strips["amplifier_a"].upper_terminals if net == "FIRE")
+    x_line = (sum(targets) // 8 - 7 * pitch // 2 - fire_exit) // 10 * 10
+    exits = [x_line + k * pitch + fire_exit for k in range(8)]
     longest = max(abs(target - start) for start, target in zip(exits, targets))
     turns = []
     for start, target in zip(exits, targets):
