@@ -388,8 +388,8 @@ error and a 66 mV tail. The delay line ran at 66 ps a stage instead of 25 ps, an
 1.46 ns after the CLK edge instead of 0.66 ns. Each MCML output carries about 17 fF of wire across its 69 um slot
 column, against the 3 fF that the schematic estimated and the few fF of gates that the stage drives, and CKP
 carries 97 fF to the enable latch right of slot 8, which delays stage 1. The two notes below give the first part
-of a repair, which is on branch fastcore and not in the circuit, because it had no whole run yet. The compact
-line row, with each converter beside its stage and only CMOS signals across the columns, is not drawn.
+of a repair, which stayed on branch fastcore because it had no whole run. The line is now a row of slices above
+the columns (notes below and the layout notes), and only FIRE crosses to the columns.
 
 Extraction too slow to simulate
 -------------------------------
@@ -418,3 +418,82 @@ The first layout with the latch clock buffer (branch fastcore) passed netgen but
 found a device in slot 7's chain row that reached VDD only through the well. The buffer gave slot 1's chain row
 two more tracks, so its VDD rail sat 1.2 um higher than in the other rows and the rails of slots 2 to 8 no longer
 abutted the one that reaches the strap. Every chain row on that branch now keeps the two tracks, used or not.
+
+Drawn tail in two fingers
+-------------------------
+
+The drawn MCML tail was two 3 um fingers at L = 0.5 um, which the merged extraction simulates as one device with
+nf = 2. Alone at tt with VDS = 0.5 V it carried about 10 % less than the single 6 um finger of the schematic and
+of the bias replica at the same gate voltage (105 against 117 uA at 0.9 V, hand run of the two devices), and the
+steps bench on the extracted core read a line swing of 0.39 V against 0.48 V on the schematic (hand copy of the
+signoff deck with the line outputs saved). The tail is now drawn as one finger, and the same copy of the deck
+read 0.50 to 0.54 V on the extracted core.
+
+Delay line as a row of slices
+-----------------------------
+
+The line is now a row of eight slices of 11 um above the middle of the slot columns, each with its stage, the
+converter's followers and both amplifiers, and FIRE runs to the chain rows in one length for every slot. An MCML
+output now carries 7.1 to 8.7 fF of wiring instead of 16.4 to 16.8 fF, OA 7.0 fF instead of 11.5 fF and CKP
+42.5 fF instead of 97.4 fF, while FIRE grew from 38 to 43 fF to 49 to 55 fF. The steps bench at tt (hand copy of
+the signoff deck with the line outputs and FIRE saved) gave these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - build
+     - line, ps a stage
+     - FIRE spacing, ps
+     - first step, ps
+   * - columns, extracted
+     - 62.8
+     - 66.2
+     - 1,464
+   * - slices, extracted
+     - 39.5
+     - 41.2
+     - 1,231
+   * - slices, stage at 1.5 times, extracted
+     - 33.2
+     - 36.0
+     - 1,238
+   * - the same with contact-wide stripes, extracted
+     - 32.0
+     - 34.8
+     - 1,221
+   * - stage at 1.0 times, schematic
+     - 20.7
+     - 19.5
+     - 659
+   * - stage at 1.5 times, schematic
+     - 19.5
+     - 18.4
+     - 658
+
+The line and FIRE columns are the mean spacing from the first to the eighth 50 % point, and the first step is
+that of the positive pulse. The remaining wiring of
+each output is about 30 um of metal: the stage drains, the follower gate, the next pair's gate, and the load's
+drain, which crosses the whole channel of the middle strip on met3. The MCML stage now runs at 1.5 times the
+bias replica (195 uA), which keeps the swing and draws 0.5 mA more. The power bench at tt on the extracted core
+read 6.70 mW against the limit of 7 mW. The extracted line is still 1.6 times slower than the schematic.
+
+Slice drawing
+-------------
+
+The first slice build failed LVS, which read the two NMOS of the termination and of the bias enable as PMOS.
+Their rows were lifted to the height of the slice rows, but the implant and well still covered only the height of
+the tallest device. A lifted row now covers its whole height. The first DRC run found met3 0.12 um apart where an
+output jog and the FIRE drop passed the drain stubs of a load and of the FIRE inverter, and later, with
+contact-wide stripes, where a PMOS gate contact came 0.55 um from its drain stripe. The jogs now sit 0.45 um past
+the last terminal of their track, FIRE leaves under the inverter's own drain stub, and the gate contact keeps
+0.65 um from the last stripe.
+
+Wider FIRE inverter
+-------------------
+
+The FIRE edges on the extracted core rise in 390 to 500 ps (10 to 90 %) and FIRE7 and FIRE8 come 15 and 20 ps
+later than the line, as they are still rising when the taps start to switch and VDD falls to 1.68 V. A FIRE
+inverter of 1.2 and 4.5 um instead of 0.8 and 3 um moved FIRE1 from 937 to 946 ps on the extracted core and
+from 455 to 496 ps on the schematic (steps bench at tt), because OA then carries the larger gates. It was not
+kept. The edge follows the slow fall of OA, not the inverter.
+

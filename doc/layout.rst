@@ -7,9 +7,11 @@ rows has its own met2 track. Lower rows reach their tracks on met1 and upper row
 Floor plan
 ----------
 
-- Eight slot columns of one width. Each holds its MCML stage, its converter, the core part of both driver chains
-  and, at the bottom, the last stages of both chains on the tap rails.
-- The enable latch, the line termination and the bias enable sit right of the eighth column.
+- Eight slot columns of one width. Each holds the core part of both driver chains of its slot and, at the
+  bottom, their last stages on the tap rails. The enable latch sits right of the eighth column.
+- The delay line lies above the columns and is centred on them. It is a row of eight identical slices, one for
+  each slot, followed by the termination and the bias enable. The FIRE routes run between the line and the chain
+  rows.
 - Below the last stages the tap groups form two pairs. Each pair is an N group and a mirrored P group whose gate
   ends face each other, left of the slots that it serves. Pair A lies under slots 1 and 2, pair B under
   slots 5 and 6.
@@ -34,12 +36,37 @@ units, because their met4 plates would otherwise lie under it.
 A branch node carries no current along its stripe, since switch and current device share the diffusion. Its
 stripe is contacted only at the channel end, which keeps it away from the OUT stripes on either side.
 
-Delay line outputs
-------------------
+Delay line
+----------
 
-Each output drops on met3 to its converter right beside the stage, then reaches the next stage on met4 over the
-empty part of the stage row: the P output over the load row, the N output over the pair row. The eighth stage
-drives the termination, whose inputs sit where a stage has them, so all eight outputs are drawn alike.
+Each slice holds one MCML stage and its converter in three strips of one width, 11.0 um:
+
+- amplifier B of the converter and the follower supply switch on top;
+- the MCML stage, both followers of the converter and the SN idle pull in the middle;
+- amplifier A and the two level-shift sinks below.
+
+The rows are lifted, so a short device sits against the channel beside a tall one and keeps short terminals. The
+slice devices have source and drain stripes as wide as a contact (0.3 um), so their junctions are those of the
+schematic and the slice stays narrow. The MCML tail is one 9 um finger, as in the schematic and in the bias
+replica, because two fingers at L = 0.5 um carry about 10 % less at the same VBN.
+
+A stage output runs on its met2 track past the follower gate and jogs on met3 to the input track of the next
+slice, just past its last terminal. The pair of each stage sits at the left of its slice, so an output is about
+one slice long. The eighth stage drives the termination, whose inputs sit where a stage has them, so all eight
+outputs are drawn alike. SP, SN and FD reach the amplifier strips on met3 lanes at the left of the slice, where
+the PMOS rows leave room, with FD between SP and SN. VBN, VBP, BIAS_EN and BIAS_ENB run straight through the
+abutting slices, and VBN and BIAS_ENB join their three strips right of the termination.
+
+FIRE routes
+-----------
+
+Only FIRE leaves a slice. It drops from the drain of the PMOS inverter of amplifier A and runs to the FIRE
+track of its chain row on met4, with its vertical runs on met3. Every FIRE has the same length, with 204.4 um
+of horizontal runs. Slots 1 and 8 run straight to their columns, and a slot nearer the middle first runs away from its
+column and then turns back, each run on a level of its own. The levels lie 2.8 um apart and are ordered so that
+no two vertical runs meet.
+
+CKP runs from the first stage over the FIRE routes to the enable latch and no longer passes the chain rows.
 
 Driver chains
 -------------
@@ -106,21 +133,20 @@ VDDTX inside its tap group, where the switch gate buses run over the well.
 Results
 -------
 
-We check with ``signoff run signoff/pulse_core.toml --only drc,lvs,pex`` after ``make layout``. The capacitances
-below were taken while the schematic still carried estimated wiring capacitors, which LVS read from a copy
-without them. They are the sums
-of Magic's coupling capacitors on each net in the extracted netlist,
-``build/signoff/pulse_core/netlists/pulse_core.spice``. Device junctions are not part of them.
+We check with ``signoff run signoff/pulse_core.toml --only drc,lvs,pex`` after ``make layout``. The
+capacitances are the sums of Magic's coupling capacitors on each net in the extracted netlist, which the merged
+netlist ``build/extracted/pulse_core.merged.spice`` keeps unchanged. Device junctions are not part of them. The
+first column is the layout with one slot column for each stage and converter.
 
 .. list-table::
    :header-rows: 1
 
    * - item
-     - before
-     - now
+     - slot columns
+     - slices
    * - area
-     - 175,590 um2
      - 179,080 um2
+     - 219,630 um2
    * - drc
      - no violation
      - no violation, KLayout deck and Magic full rules
@@ -128,14 +154,32 @@ of Magic's coupling capacitors on each net in the extracted netlist,
      - match, 14 ports
      - match, 14 ports
    * - wiring capacitance in all
-     - 12,491 fF
      - 12,189 fF
+     - 11,345 fF
    * - OUT
-     - 254 fF
+     - 130 fF
      - 130 fF
    * - each delay line output
-     - 28.4 to 31.0 fF
      - 16.4 to 16.8 fF
+     - 7.1 to 8.7 fF
+   * - CKP
+     - 97.4 fF
+     - 42.5 fF
+   * - OA of each converter
+     - 11.5 fF
+     - 7.0 fF
+   * - SP and SN of each converter
+     - 8.3 to 8.9 fF
+     - 13.7 to 14.1 fF
+   * - FIRE
+     - 38.4 to 43.4 fF
+     - 49.2 to 55.2 fF
+
+The steps bench at tt (a copy of the signoff deck that also saves the line outputs and FIRE) gave 32.0 ps a stage
+on the extracted line and 19.5 ps on the schematic, and the first current step of the positive pulse came
+1,221 ps after the CLK edge against 658 ps. Each output still carries about 30 um of metal: the stage drains,
+the follower gate, the next pair's gate, and the load's drain, which crosses the whole channel of the middle
+strip on met3.
 
 Of the 130 fF on OUT, about 21 fF is the met5 link between the pairs and 54 fF lies in each pair. Inside a pair
 the largest parts are the group node stripes next to each OUT stripe (20 fF), the substrate and wells (13 fF)
@@ -151,8 +195,11 @@ Open
 - The gates of a slot have one routed length, not one capacitance.
 - OUT is still above its 40 fF budget. Narrower drain stripes would take off junction and wiring together, and
   moving pair B next to pair A would save most of the link at the cost of longer gate routes for slots 5 to 8.
-- Each delay line output still spans one column, 69.4 um, and carries about 17 fF against the 3 fF of the
-  schematic's estimate.
+- The extracted line runs at 32 ps a stage against 19.5 ps on the schematic.
+- SP and SN carry about 14 fF each, most of it on the lanes across the slice, and the converter takes about
+  0.7 ns at tt from the line output to FIRE on the extracted core.
+- FIRE rises in 390 to 500 ps at tt, and FIRE7 and FIRE8 are still rising when the taps start to switch.
+- The space beside the line, above the FIRE routes, is empty.
 
 Clock buffer
 ------------

@@ -324,9 +324,10 @@ def strip(name, n_parts, p_parts, tracks, rails=("VSS", "VDD"), width=0, margin=
 # Each slot is a slice of three strips of one width: amplifier B on top, the MCML stage with the converter's
 # followers in the middle, amplifier A below. The slices abut, so a stage output reaches the next stage's pair
 # within one slice, and only FIRE leaves the slice.
-LINE_TRACKS = ["INP", "OUTP", "INN", "OUTN", "TAIL", "SP", "SN", "FD", "BIAS_ENB", "VBN", "VBP", "VDD"]
-AMPLIFIER_A_TRACKS = ["FIRE", "VBN", "OA", "MA", "TA", "BIAS_ENB", "BIAS_EN", "SN", "SP"]
-AMPLIFIER_B_TRACKS = ["SP", "SN", "FD", "VBN", "BIAS_ENB", "TB", "MB", "OB", "FIREB"]
+# Nets that swing against each other (SP and SN, OA and MA) have a still track between them.
+LINE_TRACKS = ["INP", "OUTP", "INN", "OUTN", "TAIL", "SP", "FD", "SN", "BIAS_ENB", "VBN", "VBP", "VDD"]
+AMPLIFIER_A_TRACKS = ["FIRE", "VBN", "OA", "BIAS_ENB", "MA", "TA", "SN", "BIAS_EN", "SP"]
+AMPLIFIER_B_TRACKS = ["SP", "FD", "SN", "VBN", "TB", "MB", "BIAS_ENB", "OB", "FIREB"]
 THROUGH = ["VBN", "VBP", "BIAS_EN", "BIAS_ENB"]
 LOAD_START = 3700  # PMOS rows start right of the slice lanes
 SLICE_LANES = {"SP": 700, "FD": 2000, "SN": 3300}  # FD, which stays still, between the two
