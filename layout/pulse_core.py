@@ -326,7 +326,7 @@ def strip(name, n_parts, p_parts, tracks, rails=("VSS", "VDD"), width=0, margin=
 # within one slice, and only FIRE leaves the slice.
 # Nets that swing against each other (SP and SN, OA and MA) have a still track between them.
 LINE_TRACKS = ["INP", "OUTP", "INN", "OUTN", "TAIL", "SP", "FD", "SN", "BIAS_ENB", "VBN", "VBP", "VDD"]
-AMPLIFIER_A_TRACKS = ["FIRE", "VBN", "OA", "BIAS_ENB", "MA", "TA", "SN", "BIAS_EN", "SP"]
+AMPLIFIER_A_TRACKS = ["FIRE", "VBN", "TA", "SN", "BIAS_ENB", "SP", "MA", "BIAS_EN", "OA"]
 AMPLIFIER_B_TRACKS = ["SP", "FD", "SN", "VBN", "TB", "MB", "BIAS_ENB", "OB", "FIREB"]
 THROUGH = ["VBN", "VBP", "BIAS_EN", "BIAS_ENB"]
 LOAD_START = 3700  # PMOS rows start right of the slice lanes
