@@ -434,7 +434,7 @@ Delay line as a row of slices
 
 The line is now a row of eight slices of 11 um above the middle of the slot columns, each with its stage, the
 converter's followers and both amplifiers, and FIRE runs to the chain rows in one length for every slot. An MCML
-output now carries 7.1 to 8.7 fF of wiring instead of 16.4 to 16.8 fF, OA 7.0 fF instead of 11.5 fF and CKP
+output now carries 7.1 to 8.7 fF of wiring instead of 16.4 to 16.8 fF, OA 5.7 fF instead of 11.5 fF and CKP
 42.5 fF instead of 97.4 fF, while FIRE grew from 38 to 43 fF to 49 to 55 fF. The steps bench at tt (hand copy of
 the signoff deck with the line outputs and FIRE saved) gave these figures:
 
@@ -461,6 +461,10 @@ the signoff deck with the line outputs and FIRE saved) gave these figures:
      - 32.0
      - 34.8
      - 1,221
+   * - the same with OA next to its PMOS row, extracted
+     - 32.0
+     - 34.2
+     - 1,145
    * - stage at 1.0 times, schematic
      - 20.7
      - 19.5
@@ -496,4 +500,17 @@ later than the line, as they are still rising when the taps start to switch and 
 inverter of 1.2 and 4.5 um instead of 0.8 and 3 um moved FIRE1 from 937 to 946 ps on the extracted core and
 from 455 to 496 ps on the schematic (steps bench at tt), because OA then carries the larger gates. It was not
 kept. The edge follows the slow fall of OA, not the inverter.
+
+Extracted converter at ss_cold
+------------------------------
+
+At ss_cold the amplifier tails of the converter have little current left, and OA falls at about 0.5 V/ns on the
+extracted core. FIRE1 came 3.03 ns after the CLK edge against 1.33 ns on the schematic, and the FIRE spacing
+ranged from 5 to 109 ps while the line ran at 29 to 32 ps a stage (steps bench at ss_cold, copy of the signoff
+deck with the line outputs, FIRE, SP, SN and OA saved). FIRE trips only when OA is near 0.4 V, because the
+inverter must charge the whole FIRE run. With OA and MA moved next to the PMOS row of amplifier A, OA fell from
+7.0 to 5.7 fF and FIRE1 came at 2.76 ns (862 ps at tt instead of 933 ps), with FIRE spacing of 7 to 97 ps. An
+inverter of 0.6 um NMOS and 4.5 um PMOS, which trips higher on OA, gave 2.77 ns and 11 to 88 ps at ss_cold and
+843 ps at tt. It was not kept, because the change was small and moves the schematic's timing as well. The
+spread at ss_cold comes from the slow OA, whose current the converter's schematic sets.
 

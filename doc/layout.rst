@@ -55,7 +55,9 @@ slice, just past its last terminal. The pair of each stage sits at the left of i
 one slice long. The eighth stage drives the termination, whose inputs sit where a stage has them, so all eight
 outputs are drawn alike. SP, SN and FD reach the amplifier strips on met3 lanes at the left of the slice, where
 the PMOS rows leave room, with FD between SP and SN. VBN, VBP, BIAS_EN and BIAS_ENB run straight through the
-abutting slices, and VBN and BIAS_ENB join their three strips right of the termination.
+abutting slices, and VBN and BIAS_ENB join their three strips right of the termination. Nets that swing against
+each other (SP and SN, OA and MA) have a still track between them, and OA and MA lie next to the PMOS row of
+amplifier A, which holds most of their terminals.
 
 FIRE routes
 -----------
@@ -155,7 +157,7 @@ first column is the layout with one slot column for each stage and converter.
      - match, 14 ports
    * - wiring capacitance in all
      - 12,189 fF
-     - 11,345 fF
+     - 11,302 fF
    * - OUT
      - 130 fF
      - 130 fF
@@ -167,17 +169,18 @@ first column is the layout with one slot column for each stage and converter.
      - 42.5 fF
    * - OA of each converter
      - 11.5 fF
-     - 7.0 fF
+     - 5.7 fF
    * - SP and SN of each converter
      - 8.3 to 8.9 fF
-     - 13.7 to 14.1 fF
+     - 13.4 to 14.4 fF
    * - FIRE
      - 38.4 to 43.4 fF
-     - 49.2 to 55.2 fF
+     - 49.0 to 55.0 fF
 
 The steps bench at tt (a copy of the signoff deck that also saves the line outputs and FIRE) gave 32.0 ps a stage
 on the extracted line and 19.5 ps on the schematic, and the first current step of the positive pulse came
-1,221 ps after the CLK edge against 658 ps. Each output still carries about 30 um of metal: the stage drains,
+1,145 ps after the CLK edge against 658 ps. At ss_cold the extracted line ran at 31.2 ps a stage against
+19.2 ps, but FIRE1 came 2.76 ns after the edge against 1.33 ns. Each output still carries about 30 um of metal: the stage drains,
 the follower gate, the next pair's gate, and the load's drain, which crosses the whole channel of the middle
 strip on met3.
 
@@ -196,8 +199,9 @@ Open
 - OUT is still above its 40 fF budget. Narrower drain stripes would take off junction and wiring together, and
   moving pair B next to pair A would save most of the link at the cost of longer gate routes for slots 5 to 8.
 - The extracted line runs at 32 ps a stage against 19.5 ps on the schematic.
-- SP and SN carry about 14 fF each, most of it on the lanes across the slice, and the converter takes about
-  0.7 ns at tt from the line output to FIRE on the extracted core.
+- SP and SN carry about 14 fF each, most of it on the lanes across the slice. The converter takes about
+  0.64 ns at tt and 2.4 ns at ss_cold from the line output to FIRE on the extracted core, against 0.28 and
+  1.07 ns on the schematic.
 - FIRE rises in 390 to 500 ps at tt, and FIRE7 and FIRE8 are still rising when the taps start to switch.
 - The space beside the line, above the FIRE routes, is empty.
 
