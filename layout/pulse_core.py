@@ -331,11 +331,10 @@ AMPLIFIER_B_TRACKS = ["SP", "FD", "SN", "VBN", "TB", "MB", "BIAS_ENB", "OB", "FI
 THROUGH = ["VBN", "VBP", "BIAS_EN", "BIAS_ENB"]
 LOAD_START = 3700  # PMOS rows start right of the slice lanes
 SLICE_LANES = {"SP": 700, "FD": 2000, "SN": 3300}  # FD, which stays still, between the two
-NARROW = 300  # source and drain stripes of the slices, as narrow as a contact allows, so the junctions are the schematic's
+NARROW = 300  # stripes of the slice devices, as narrow as a contact allows, so the junctions are the schematic's
 
 
 def line_parts():
-    sink, tail = CONVERTER_SINK
     n_parts = [
         Device("XMD1", "n", MCML_PAIR, d="OUTN", g="INP", s="TAIL"),
         Device("XMD2", "n", MCML_PAIR, d="OUTP", g="INN", s="TAIL"),
@@ -421,7 +420,7 @@ def slice_strips():
 # DRIVER CHAINS
 LANE = 700
 MARGIN = 6400
-BASES = {"mcml": (6000, 4100), "converter": (2900, 6400), "chains": (9000, 17000), "last": (5000, 7000)}
+BASES = {"chains": (9000, 17000), "last": (5000, 7000)}
 SHARED = ["EN", "EP", "FIRE"]
 
 
