@@ -514,3 +514,15 @@ inverter of 0.6 um NMOS and 4.5 um PMOS, which trips higher on OA, gave 2.77 ns 
 843 ps at tt. It was not kept, because the change was small and moves the schematic's timing as well. The
 spread at ss_cold comes from the slow OA, whose current the converter's schematic sets.
 
+Faster stage against chains sized for the slower line
+-----------------------------------------------------
+
+With the MCML stage at 1.5 times the replica, the pulse bench on the schematic at tt peaked at 4.21 to 4.28 GHz,
+but the lobe error rose to 31.0 % from the 15.6 % of the earlier stage (signoff sim), because the P and N chains
+were sized against a line of about 21 ps a stage. At ss_cold the schematic read 1.04 to 3.39 GHz, 252 to 372 mV
+and 88.4 % with the faster stage, and 1.03 to 3.28 GHz, 255 to 386 mV and 88.5 % with the earlier one (signoff
+sim, pulse bench), so the negative pulses at ss_cold fail with either stage. The extracted core read 0.78 to
+1.97 GHz at tt (1.97 GHz for the positive pulses, 266 to 544 mV, 86.5 %) and 0.93 to 1.00 GHz at ss_cold (240 to
+457 mV, 2 correct pulses of 4). The faster stage is kept for the extracted line, and the chains need sizing
+again against it.
+
