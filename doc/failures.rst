@@ -418,3 +418,60 @@ The first layout with the latch clock buffer (branch fastcore) passed netgen but
 found a device in slot 7's chain row that reached VDD only through the well. The buffer gave slot 1's chain row
 two more tracks, so its VDD rail sat 1.2 um higher than in the other rows and the rails of slots 2 to 8 no longer
 abutted the one that reaches the strap. Every chain row on that branch now keeps the two tracks, used or not.
+
+Converter outputs apart over the corners
+----------------------------------------
+
+The first chains of equal structure took the NAND2 chains from FIRE and the NOR2 chains from the converter's
+FIREB. FIRE comes through amplifier A, whose output is pulled down by its pair, and FIREB through amplifier B,
+whose output is pulled up through its mirror. With the best sizes we tried (B pair 3.5 um, FIREB inverter
+1.5/1.6 um) FIRE crossed after FIREB by 71 ps at tt, 29 ps at ss_cold, 118 ps at ff_hot, 74 ps at sf_hot and
+12 ps at fs_hot in slot 1 (hand runs of a shortened steps deck on the schematic, bias nets held at the settled
+values of the bias cell). Other B pair widths, mirror ratios and FIREB inverters left a spread of 84 to 195 ps.
+At ff_hot the tail node of amplifier B sits high and OB idles at 0.44 V, so FIREB falls early. At ss_cold the
+mirror turns on slowly and OB stalls near 0.9 V, so FIREB falls late. The NOR2 chains of slots 4 and 5 then
+switched before the P branch of slot 1 at ff_hot, and a positive pulse began with N current. Each NOR2 chain now
+makes its own FIREB from FIRE through an inverter, so both chains of a slot share amplifier A and its output
+inverter. The converter keeps its sizes, and its FIREB stays unconnected.
+
+Starved NOR2 stages
+-------------------
+
+The first balance at tt slowed the N closing chains by narrowing the NOR2 PMOS to about 3 um against an inverter
+of 26 um behind it. The NOR2 output then took about 180 ps to cross, and the NOR2 chains moved by about 100 ps
+against the NAND2 chains between ff_hot and ss_cold (hand runs as above). With the inverter in front, the
+NOR2 PMOS are 7 to 43 um, and the inverter and NOR2 together take about 100 ps at tt. The N opening chains
+still hold their step back with a small high-Vt inverter, whose edge takes 120 ps or more at tt.
+
+Step skew with chains of equal structure
+----------------------------------------
+
+Every timed path now runs from FIRE through two pull-ups and two pull-downs. A chain whose gate falls is a NAND2
+of FIRE and the enable and two inverters, a chain whose gate rises is an inverter, a NOR2 of its output and the
+complementary enable, and two inverters, so it has one more stage. That stage sits on the side of the N closing
+and P opening chains, where the P closing chains carry the slower P branch response. The NOR2 widths were set at
+tt on the skew of each slot, and the NAND2 chains that open N switches on the spacing of the staircase.
+
+With the N opening inverter of slots 6 to 8 at 4.2 um the steps bench gave 23.4 ps at tt, but the second lobe
+of a positive pulse came out at 193 mV against 254 mV for a negative pulse (pulse bench, tt, lobe error 33.6 %).
+At 3.6 um the lobe error was 14.9 % and the skew 26.3 ps, and at 3.2 um, which is kept, 5.6 % and 36.7 ps. The
+runs of the kept chains (``signoff sim`` on the schematic, steps and pulse benches) gave:
+
+========  ==========  ==========  ===========================
+corner    step_skew   lobe error  step_skew before the rework
+========  ==========  ==========  ===========================
+tt        36.7 ps     5.6 %       42.1 ps
+ss_cold   94.9 ps     64.4 %      58.8 ps
+ff_hot    28.1 ps     20.4 %      31.0 ps
+sf_hot    42.0 ps     6.8 %       51.2 ps
+fs_hot    31.9 ps     17.5 %      30.9 ps
+========  ==========  ==========  ===========================
+
+Both rows stay open. Slots 1 to 3 and slots 6 to 8 share their chains, and the three slots of one chain pair
+differ by up to 35 ps at tt, because the 50 % points of 4/30, 16/30 and 27/30 of the peak fall on different
+parts of steps whose P and N shapes differ, so one width cannot bring all three together. The lobes of a pulse
+follow the spacing of slots 5 to 8 more than the skew of one slot. At ss_cold the P group B barely reaches its
+plateau before its branches open, and the second lobe of a negative pulse is 88 to 101 mV against 246 mV. Meeting
+the rows needs a chain pair of its own for each slot and a P branch response that follows the N one over the
+corners, which we have not reached. The small high-Vt inverter also holds slots 7 and 8 of a positive pulse
+back by 77 and 95 ps at ss_cold, where the chains with a 4.2 um one read 44.2 ps at worst.
