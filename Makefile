@@ -23,7 +23,7 @@ layout: drawings build/extracted/pulse_core.merged.spice build/extracted/clkbuf.
 # The planted layout fault builds the drawings alone, because the extraction refuses a layout that LVS rejects.
 drawings: build/layout/pulse_core.gds build/layout/clkbuf.gds build/layout/bias.gds
 
-build/layout/pulse_core.gds: layout/pulse_core.py spice/tap_driver.spice spice/decap.spice $(STAMP)
+build/layout/pulse_core.gds: layout/pulse_core.py spice/pulse_core.spice spice/tap_driver.spice spice/decap.spice $(STAMP)
 	@mkdir -p $(@D)
 	$(PYTHON) layout/pulse_core.py $@
 

@@ -480,12 +480,15 @@ def chain_devices(slot, last):
     return n, p, SHARED + rise_nets + fall_nets
 
 
-def last_devices(slot):
+def last_devices(slot, crossed=False):
+    """The last stages of a slot; crossed puts the falling chain's N devices first, which ends the two gate
+    tracks closer together where one chain's devices are much wider than the other's."""
     _, rise_last, _, rise_link, rise_gate = chain_parts("R", slot)
     _, fall_last, _, fall_link, fall_gate = chain_parts("F", slot)
-    parts = rise_last + fall_last
-    n = [part for part in parts if part.kind == "n"]
-    p = [part for part in parts if part.kind == "p"]
+    n = [part for part in rise_last + fall_last if part.kind == "n"]
+    p = [part for part in rise_last + fall_last if part.kind == "p"]
+    if crossed:
+        n = [part for part in fall_last + rise_last if part.kind == "n"]
     return n, p, [rise_link, fall_link, rise_gate, fall_gate]
 
 
@@ -501,8 +504,8 @@ def chains(slot, width, last):
                  left=through, right=through)
 
 
-def last_stages(slot, width, swap=False):
-    n, p, tracks = last_devices(slot)
+def last_stages(slot, width, swap=False, crossed=False):
+    n, p, tracks = last_devices(slot, crossed)
     if swap:
         tracks = tracks[:2] + tracks[2:][::-1]
     return strip(f"last{slot}", n, p, tracks, rails=("VSSTX", "VDDTX"), width=width, margin=MARGIN,
@@ -998,21 +1001,21 @@ def gate_sources(x_b, tracks, landing):
         return any(x_b + low <= x <= x_b + high for low, high in SOURCES)
 
     first, second = tracks
-    for x_first in range(x_b + SOURCES[-1][1], x_b + SOURCES[0][0] - 1, -50):
-        if not free(x_first):
-            continue
-        # beyond its landing and its track, the second gate grows by twice what it moves
-        x_second = x_first + (length(first, x_first) - length(second, x_first)) // 10 * 5
-        if free(x_second) and abs(x_second - x_first) >= 700 and x_second > landing[second][0]:
-            assert abs(length(first, x_first) - length(second, x_second)) <= 10, (first, second)
-            return {first: x_first, second: x_second}
+    places = [x for x in range(x_b + SOURCES[-1][1], x_b + SOURCES[0][0] - 1, -10) if free(x)]
+    for x_first in places:
+        for x_second in places:
+            if abs(x_second - x_first) >= 700 and abs(length(first, x_first) - length(second, x_second)) <= 10 \
+                    and all(abs(x - x_l) >= 700 for x, net in ((x_first, first), (x_second, second))
+                            for other, (x_l, _) in landing.items() if other != net):
+                return {first: x_first, second: x_second}
     return None
 
 
 def routed_last_stages(slot, column, landing):
-    """The last stages of a slot, with its gate tracks swapped where that lets both gates have one length."""
-    for swap in (False, True):
-        last = last_stages(slot, column, swap)
+    """The last stages of a slot, with its N devices crossed or its gate tracks swapped where that lets both gates
+    have one length."""
+    for crossed, swap in ((False, False), (False, True), (True, False), (True, True)):
+        last = last_stages(slot, column, swap, crossed)
         x0 = (slot - 1) * column
         tracks = {net: (last.track_y[net], x0 + last.ends[net][1] - 250) for net in last.tracks[2:]}
         places = gate_sources(slot * column, tracks, landing)
