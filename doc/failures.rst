@@ -467,6 +467,8 @@ sf_hot    42.0 ps     6.8 %       51.2 ps
 fs_hot    31.9 ps     17.5 %      30.9 ps
 ========  ==========  ==========  ===========================
 
+With 8 fixed-seed mismatch samples at tt the steps bench read 21.4 to 83.3 ps.
+
 Both rows stay open. Slots 1 to 3 and slots 6 to 8 share their chains, and the three slots of one chain pair
 differ by up to 35 ps at tt, because the 50 % points of 4/30, 16/30 and 27/30 of the peak fall on different
 parts of steps whose P and N shapes differ, so one width cannot bring all three together. The lobes of a pulse
