@@ -53,10 +53,10 @@ build/extracted/pulse_core.merged.spice: build/extracted/pulse_core.spice layout
 
 # clkbuf and bias are small enough to simulate finger by finger.
 build/extracted/clkbuf.spice: build/layout/clkbuf.gds
-	signoff extract signoff/pulse_core.toml clkbuf
+	signoff extract signoff/pulse_core.toml -D merged= clkbuf
 
 build/extracted/bias.spice: build/layout/bias.gds
-	signoff extract signoff/pulse_core.toml bias
+	signoff extract signoff/pulse_core.toml -D merged= bias
 
 # A missed row makes signoff sim exit non-zero, so the plot is drawn all the same; a run that left no record
 # fails in the plotting script.
