@@ -632,3 +632,13 @@ plateau before its branches open, and the second lobe of a negative pulse is 88 
 the rows needs a chain pair of its own for each slot and a P branch response that follows the N one over the
 corners, which we have not reached. The small high-Vt inverter also holds slots 7 and 8 of a positive pulse
 back by 77 and 95 ps at ss_cold, where the chains with a 4.2 um one read 44.2 ps at worst.
+
+Gate routes that could not be made equal
+----------------------------------------
+
+With the chains of equal structure the layout build stopped in slot 1, where no two places gave the P and N
+gates one length. The N closing chain's P device had shrunk from 150 to 110 um, so the GN1 track ended 9.8 um
+left of the GP1 track, and with the landings 7 um apart the two sources had to lie 8 um apart in windows that
+allow 5.5 um. The places are now searched over both sources in 10 nm steps, and the N devices of the falling
+chain may be drawn first in the last-stage strip, which brings the two track ends together. Slot 1 then routes,
+and pulse_core passes DRC and LVS (``signoff run signoff/pulse_core.toml --only drawn``).

@@ -73,8 +73,10 @@ CKP runs from the first stage over the FIRE routes to the enable latch and no lo
 Driver chains
 -------------
 
-We read the chain devices (w, l, nf and model) from the tap driver netlist each time the layout is built, so a
-change of size there needs no change of the script. A device that no longer fits its row stops the build with
+We read the chain devices (w, l, nf and model) from the tap driver netlist each time the layout is built, and
+which chains serve a slot, with their FIRE and enable nets, from the core netlist, so a change of size or of
+chain there needs no change of the script. The enables of both polarities (EN, EP, ENB, EPB) run through every
+chain row to the latch. A device that no longer fits its row stops the build with
 its name and the room left. Chain devices wider than 6 um a finger are drawn in more fingers than the netlist
 gives, so that no diffusion lies far from a tap. Their extracted fingers take the model bin of the finger width,
 not of the total. The slot columns are as wide as the widest row of chain devices needs, 69.4 um with the sizes
@@ -86,7 +88,9 @@ Gate routes
 The P and N gate of a slot leave their last stage at places chosen so that both have one length from the last
 drain of the driver's track to the landing on the tap group. The landings of a pair are symmetric about its
 middle. The branch gates land from above on their met3 ties, the group switch gates on their tracks past the
-last tie. Lengths are equal within 10 nm. The horizontal runs lie 1.6 um apart.
+last tie. Lengths are equal within 10 nm. The horizontal runs lie 1.6 um apart. The two places are searched in
+10 nm steps over the free parts of the column. Where the two gate tracks of a slot end far apart, because one
+chain's last devices are much wider than the other's, the N devices of the falling chain are drawn first.
 
 .. list-table::
    :header-rows: 1
