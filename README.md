@@ -33,8 +33,8 @@ another, and the falling CLK edge re-arms every switch while no branch conducts.
 |---|---|---|
 | clkbuf | spice/clkbuf.spice | CLK pin to the complementary pair that starts the delay line, held low while BIAS_EN is low |
 | bias | spice/bias.spice | IBIAS diode and mirrors, a replica half-stage and OTA that set the MCML swing through VBP, the N and P tap replicas (current device under two switches) that set VGN and VGP, and a start-up boost that settles every bias net within 50 ns of BIAS_EN |
-| delay_line | spice/delay_line.spice, spice/mcml_stage.spice | eight MCML buffers of 110 uA, the eighth loaded by a dummy stage input |
-| converter | spice/converter.spice | MCML to CMOS, one per slot; both driver chains of a slot start from its FIRE output, and FIREB is not used |
+| delay_line | spice/delay_line.spice, spice/mcml_stage.spice | eight MCML buffers of 195 uA, 1.5 times the bias replica, the eighth loaded by a dummy stage input. Drawn as a row of slices, each holding a stage and its converter |
+| converter | spice/converter.spice | MCML to CMOS, one per slot; both driver chains of a slot start from its FIRE output. Its second amplifier and FIREB are still drawn and biased but drive nothing |
 | tap_driver | spice/tap_driver.spice | eight chain variants. A chain whose gate falls (P closing, N opening) is a NAND2 of FIRE and the enable and two inverters. A chain whose gate rises (N closing, P opening) is an inverter of FIRE, a NOR2 with the complementary enable and two inverters. Every timed path has two pull-ups and two pull-downs, and the last stage runs on the tap rails. Chains that open a switch re-arm it through a weak last device in a few ns |
 | enable_latch | spice/enable_latch.spice | latches TAP_EN and POL_Q into the P and N enables while CKP and slot 8 are both low, so an enable changes only when every group is armed |
 | tap_array | spice/tap_array.spice | per side group A (8, 16, 6 fingers) and group B (6, 16, 8 fingers), each under a 30-finger group switch. N fingers are 3 um; a P finger is an 8 um current device under 9 um switches. Every switch gate is padded to 30 fingers |
