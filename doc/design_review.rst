@@ -244,14 +244,17 @@ Review of the output-stage amendment
    * - O3
      - Matched gate edges do not give matched current steps, because a P switch conducts |Vtp| below the rail.
      - high
-     - The P and N chains of a slot are sized apart, separately for branch and group switches. Both chains
-       start from the same converter output, so the P against N chain delay tracks over the corners.
+     - Every timed path from FIRE to a switch gate has two pull-ups and two pull-downs (a NAND2 and two
+       inverters where the gate falls, an inverter, a NOR2 and two inverters where it rises), and the P and N
+       chains are sized apart for branch and group switches. The skew is still 21 to 95 ps on the schematic,
+       because three slots share each chain pair (failure notes).
      - steps bench, own rows ``step_skew`` and ``step_skew_mismatch`` (pending); pulse bench
        ``lobe_error_pct``
    * - O4
      - Equal decoupling on vgn and vgp lets the P steps droop more.
      - medium
-     - vgp carries decoupling in proportion to its gate area, 8/3 of the 10.8 pF on vgn.
+     - Not met. vgp carries 18 pF, 5/3 of the 10.8 pF on vgn, where its gate area asks for 8/3. Three tries
+       at 28.8 pF made the start-up miss 50 ns by far (failure notes), and the row stays pending.
      - pulse bench ``lobe_error_pct`` at every corner
    * - O5
      - At MASK = 0 the first pair cannot mirror, because the bias has not settled 50 ns after bias_en.
