@@ -642,3 +642,13 @@ left of the GP1 track, and with the landings 7 um apart the two sources had to l
 allow 5.5 um. The places are now searched over both sources in 10 nm steps, and the N devices of the falling
 chain may be drawn first in the last-stage strip, which brings the two track ends together. Slot 1 then routes,
 and pulse_core passes DRC and LVS (``signoff run signoff/pulse_core.toml --only drawn``).
+
+Sleep glitch at sf_hot with the present core
+--------------------------------------------
+
+The whole run on 0faae0b (every cell extracted, line of slices, chains of equal structure) read 185 mV on the
+port at sf_hot in the sleep bench, where PD rises 1 ns before a rising edge and that edge must send nothing. The
+other corners read 2.4 to 3.0 mV, and every corner passed before the line and the chains changed. The cause is
+not traced yet. The enables of the rising chains now come from the latch's complementary outputs (ENB, EPB), so a
+race between the two enable polarities at the edge after tap_en falls is the first suspect. The row
+sleep_idle_clock_low is pending.

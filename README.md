@@ -60,47 +60,51 @@ met, with its cause and fix, and `doc/design_review.rst` the review of the plan 
 
 ## Results
 
-Rows of `signoff/kutpulse.limits.toml` and the project's own rows, from one `signoff run signoff/kutpulse.toml`
-on the circuit as committed in 23b7bc4 (same netlists as 1f47ae4). pulse_core runs from its extraction, clkbuf
-and bias from their schematics, and the sequencer in d_cosim. The schematic column gives the single runs on the
-schematic (`signoff sim`, estimated wire loads) before the extraction replaced them. Pending rows give their
-reason in `signoff/pending`.
+Rows of `signoff/kutpulse.limits.toml` and the project's own rows, from one `signoff run` of each configuration
+on the circuit as committed in 0faae0b (netlists and layout of that commit, run before its pending rows were
+written). Every cell runs from its extraction (pulse_core with its fingers merged back, clkbuf and bias finger by
+finger), and the sequencer runs in d_cosim. Pending rows give their reason in `signoff/pending`.
 
-| row | limit | extracted core, range over the corners | schematic, tt | status |
+| row | limit | extracted, range over the corners | tt | status |
 |---|---|---|---|---|
-| output_swing | at least 300 mV | 153 to 606 mV, worst ss_cold | 548 to 553 mV | pending |
-| spectral_peak | 3.2 to 4.8 GHz | 0.002 to 1.57 GHz | 3.50 to 3.67 GHz | pending |
-| polarity_mirror | at most 10 % | 21.5 to 75.0 % | 15.6 % | pending |
-| polarity_mirror_mismatch | at most 10 %, 8 samples | 11.8 to 77.0 % | | pending |
-| function_typical | 4 of 4 at tt | 4 | 4 | met |
-| function | 4 of 4 | 0 at ss_cold, 4 elsewhere | 4 | pending |
-| wake_time | at most 400 ns | 351.4 to 354.6 ns | 350.6 ns | met |
-| wake_amplitude | at most 10 % | 0.14 % worst | 0.04 % | met |
-| wake_idle | at most 30 mV | 4.0 mV worst | 3.3 mV | met |
-| sleep_idle | at most 30 mV | 270 mV at ss_cold | 9.4 mV | pending |
-| powerdown_current | at most 15 uA at ff_hot | 9.18 uA | 8.5 uA | met, sequencer not in it |
-| average_power | at most 7 mW at tt | 5.60 mW | 5.52 mW | met |
-| loop_stability | at least 60 deg | 76.9 deg worst | 77.4 deg | met |
-| bias_startup | at most 200 ns | 53.3 ns worst | 35.6 ns | met |
+| output_swing | at least 300 mV | 215 to 530 mV, worst ss_cold | 401 to 530 mV | pending |
+| spectral_peak | 3.2 to 4.8 GHz | 0.84 to 3.15 GHz, worst ss_cold | 2.42 to 3.15 GHz | pending |
+| polarity_mirror | at most 10 % | 40.5 to 89.4 %, worst ss_cold | 45.3 % | pending |
+| polarity_mirror_mismatch | at most 10 %, 8 samples at tt | 16.0 to 71.9 % | | pending |
+| function_typical | 4 of 4 at tt | | 4 | met |
+| function | 4 of 4 | 4 at every corner | 4 | met |
+| wake_time | at most 400 ns | 351.1 to 353.5 ns | 351.3 ns | met |
+| wake_amplitude | at most 10 % | 1.33 % worst, ss_cold | 0.27 % | met |
+| wake_idle | at most 30 mV | 3.2 mV worst | 2.7 mV | met |
+| sleep_idle | at most 30 mV | 11.6 mV worst, ff_hot | 2.7 mV | met |
+| powerdown_current | at most 15 uA at ff_hot | 10.1 uA | | met, sequencer not in it |
+| average_power | at most 7 mW at tt | | 6.75 mW | met |
 | model_agreement, sequencer rows | | | | pending, not built |
-| release_tail (own) | at most 30 mV | 6.8 to 220.8 mV | 14 to 22 mV | pending |
-| step_skew (own) | at most 1.5 ps | about 288 ps at tt, no value at ss_cold | 37.8 ps | pending |
-| step_skew_mismatch (own) | at most 1.5 ps, 8 samples | 210.8 to 314.9 ps | | pending |
-| bias_startup_fast (own) | at most 50 ns | 53.3 ns at fs_hot | 35.6 ns | pending |
-| mask0_mirror (own) | at most 10 % | 20.4 to 69.7 % | 12.1 % | pending |
-| mask0_swing (own) | at least 150 mV | 152.4 mV worst | 550 mV | met |
-| wake_time_second, wake_amplitude_second, wake_idle_second, sleep_idle_clock_low (own) | | met at every corner | | met |
+| release_tail (own) | at most 30 mV | 3.6 to 54.4 mV, worst ss_cold | 19 to 21 mV | pending |
+| step_skew (own) | at most 1.5 ps | 92 to 361 ps, worst ss_cold | 135 ps | pending |
+| step_skew_mismatch (own) | at most 1.5 ps, 8 samples | 71.7 to 163.5 ps | | pending |
+| bias_startup_fast (own) | at most 50 ns | 36.2 to 61.5 ns, worst ss_cold | | pending |
+| mask0_mirror (own) | at most 10 % | 38.4 to 87.5 % | 42.8 % | pending |
+| mask0_swing (own) | at least 150 mV | 224 mV worst, ss_cold | 405 mV | met |
+| sleep_idle_clock_low (own) | at most 30 mV | 185 mV at sf_hot, 3.0 mV elsewhere | 2.7 mV | pending |
+| wake_time_second, wake_amplitude_second, wake_idle_second (own) | | met at every corner | | met |
 
-The drawn core is far slower than its schematic: each MCML output carries about 17 fF of wire, and the line runs
-at about 66 ps a stage against 25 ps (design failure notes). The whole circuit simulates the extraction with its
-fingers merged back into multi-finger devices (`layout/merge_fingers.py`), which keeps every wiring capacitor
-and runs about five times faster than Magic's netlist.
+In the same run loop_stability read 74.8 degrees at worst (sf_hot, at least 60) and bias_startup 61.5 ns at
+worst (ss_cold, at most 200). The run of
+`signoff/kutpulse.toml` took 59.5 minutes on 8 cores, with the power bench at tt the longest single run (about
+25 minutes with every core busy), against the 30 minutes aimed at. The pulse_core configuration took about 10
+minutes beside it.
+
+The drawn line of slices runs at 32 ps a stage against 19.5 ps on its schematic, and the extracted converter is
+slow at ss_cold, so the pulse is still too wide (design failure notes). The driver chains of equal structure met
+polarity_mirror at tt and sf_hot on the schematic (5.6 and 6.8 %) but not on the extraction, where the chains
+still carry sizes set against the slower stage.
 
 pulse_core, clkbuf and bias are drawn, DRC clean in the kit's KLayout deck and in Magic's full rules, and match
 their schematics in LVS (`signoff run signoff/pulse_core.toml`). `doc/pulse.png` and `doc/pulse_ss_cold.png` show
-the pulse pair and its spectrum on the schematic before the extraction, and `doc/pulse_core.png`,
-`doc/clkbuf.png` and `doc/bias.png` the layouts. `make crossings` and `make package` run outside CI; their
-results are in `doc/crossings.rst` and `doc/package.rst`.
+the pulse pair and its spectrum from earlier schematic runs, and `doc/pulse_core.png`, `doc/clkbuf.png` and
+`doc/bias.png` the layouts. `make crossings` and `make package` run outside CI; their results are in
+`doc/crossings.rst` and `doc/package.rst`, from runs on the schematic before the present circuit.
 
 ## Use
 
