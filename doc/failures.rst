@@ -451,7 +451,7 @@ units at 40 uA, so PG falls twice as fast. The startup bench then read 48.9 ns a
 49.8 ns at ff_hot, 50.8 ns at sf_hot and 39.5 ns at fs_hot (signoff sim, clkbuf, bias and core extracted). With
 the core layout that routes the driver chains from the core schematic it read 48.8, 60.7, 49.3, 52.0 and 40.3 ns,
 so ``bias_startup_fast`` stays open. The stability bench kept 79.1 deg at tt and 79.5 deg at ss_cold, and the
-wake bench at tt read 352 ns to the first pulse, a 0.05 % amplitude error and 2.7 mV at wake.
+wake bench at tt read 352 ns to the first pulse, a 0.01 % amplitude error and 2.7 mV at wake.
 
 What is left is the timing of the boost itself. The ramps carry 100 and 82 fF of wiring, so BOOST and LONG end
 about 6 ns later than on the schematic, and VGN at ss_cold settles only after BOOST, at 62 ns. Smaller ramp
