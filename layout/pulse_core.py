@@ -485,10 +485,9 @@ def last_devices(slot, crossed=False):
     tracks closer together where one chain's devices are much wider than the other's."""
     _, rise_last, _, rise_link, rise_gate = chain_parts("R", slot)
     _, fall_last, _, fall_link, fall_gate = chain_parts("F", slot)
-    n = [part for part in rise_last + fall_last if part.kind == "n"]
+    n_order = fall_last + rise_last if crossed else rise_last + fall_last
+    n = [part for part in n_order if part.kind == "n"]
     p = [part for part in rise_last + fall_last if part.kind == "p"]
-    if crossed:
-        n = [part for part in fall_last + rise_last if part.kind == "n"]
     return n, p, [rise_link, fall_link, rise_gate, fall_gate]
 
 
