@@ -18,14 +18,10 @@ $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-layout: drawings build/extracted/pulse_core.merged.spice build/extracted/clkbuf.spice build/extracted/bias.spice
+layout: drawings build/extracted/clkbuf.spice build/extracted/bias.spice
 
-# The planted layout fault builds the drawings alone, because the extraction refuses a layout that LVS rejects.
-drawings: build/layout/pulse_core.gds build/layout/clkbuf.gds build/layout/bias.gds
-
-build/layout/pulse_core.gds: layout/pulse_core.py spice/pulse_core.spice spice/tap_driver.spice spice/decap.spice $(STAMP)
-	@mkdir -p $(@D)
-	$(PYTHON) layout/pulse_core.py $@
+# pulse_core runs from its schematic until layout/pulse_core.py follows the present converter and chains.
+drawings: build/layout/clkbuf.gds build/layout/bias.gds
 
 # The cell scripts take their rows and strips from layout/pulse_core.py.
 build/layout/clkbuf.gds: layout/clkbuf.py layout/rows.py layout/pulse_core.py spice/clkbuf.spice $(STAMP)
@@ -38,25 +34,16 @@ build/layout/bias.gds: layout/bias.py layout/rows.py layout/pulse_core.py spice/
 
 layout-plot: layout/pulse_core.py layout/clkbuf.py layout/bias.py layout/rows.py $(wildcard spice/*.spice) $(STAMP)
 	@mkdir -p build/layout
-	$(PYTHON) layout/pulse_core.py build/layout/pulse_core.gds doc/pulse_core.png
 	$(PYTHON) layout/clkbuf.py build/layout/clkbuf.gds doc/clkbuf.png
 	$(PYTHON) layout/bias.py build/layout/bias.gds doc/bias.png
 
 # EXTRACTION FOR THE WHOLE CIRCUIT
-# Magic writes each finger as a transistor of its own, which makes the benches several times slower. The
-# whole circuit simulates the same extraction with its parallel fingers merged back into nf devices.
-build/extracted/pulse_core.spice: build/layout/pulse_core.gds
-	signoff extract signoff/pulse_core.toml -D merged= pulse_core
-
-build/extracted/pulse_core.merged.spice: build/extracted/pulse_core.spice layout/merge_fingers.py $(STAMP)
-	$(PYTHON) layout/merge_fingers.py $< $@
-
 # clkbuf and bias are small enough to simulate finger by finger.
 build/extracted/clkbuf.spice: build/layout/clkbuf.gds
-	signoff extract signoff/pulse_core.toml -D merged= clkbuf
+	signoff extract signoff/pulse_core.toml clkbuf
 
 build/extracted/bias.spice: build/layout/bias.gds
-	signoff extract signoff/pulse_core.toml -D merged= bias
+	signoff extract signoff/pulse_core.toml bias
 
 # A missed row makes signoff sim exit non-zero, so the plot is drawn all the same; a run that left no record
 # fails in the plotting script.

@@ -1,6 +1,5 @@
 kutpulse mask0 bench: wake with MASK = 0, then POL = 1 and 0 on the first two unmasked edges
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/sequencer_cosim.spice
 .include ../spice/kutpulse.spice
 .include outside.spice

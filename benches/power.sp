@@ -1,6 +1,5 @@
 kutpulse power bench: 16 edges of fixed pseudo-random polarity after a wake with MASK = 1
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/sequencer_cosim.spice
 .include ../spice/kutpulse.spice
 .include outside.spice

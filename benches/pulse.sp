@@ -1,6 +1,5 @@
 kutpulse pulse bench: wake with MASK = 1, then POL = 1, 0, 0, 1 on four edges
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/sequencer_cosim.spice
 .include ../spice/kutpulse.spice
 .include outside.spice

@@ -1,6 +1,5 @@
 kutpulse sleep bench: wake with MASK = 4, then sleep with CLK low
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/sequencer_cosim.spice
 .include ../spice/kutpulse.spice
 .include outside.spice

@@ -1,5 +1,4 @@
 kutpulse bias loop stability, settled and with the start-up boost held on
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/bias.spice
 
 

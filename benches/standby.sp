@@ -1,6 +1,5 @@
 kutpulse standby bench: PD held high, CLK running, then CLK stopped
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/sequencer_cosim.spice
 .include ../spice/kutpulse.spice
 .include outside.spice

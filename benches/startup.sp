@@ -1,5 +1,4 @@
 kutpulse bias start-up from power-down
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 
 * SUPPLIES AND PACKAGE

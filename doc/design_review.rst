@@ -262,3 +262,124 @@ Review of the output-stage amendment
      - A start-up boost in the bias cell brings vbn, vbp, vgn and vgp within 2 % in 50 ns.
      - startup bench (own row ``bias_startup_fast``); mask0 bench (own rows ``mask0_mirror`` and
        ``mask0_swing``)
+
+Review of the drawn core and of the timing-path amendment
+---------------------------------------------------------
+
+A stage-by-stage run of the steps bench on the drawn core located the losses after the delay line (D1 to D6).
+The plan's timing path was then amended and read once against those figures (T1 to T5). The amendment is built
+on the schematic. pulse_core is not drawn again yet, so every figure below that it covers is a schematic figure,
+and ``signoff/pending`` carries the layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - The converter turned line slots into load-dependent FIRE times, 2.4 to 2.6 ns after the line at
+       extracted ss_cold.
+     - high
+     - One amplifier a slot, a PMOS common source referred to VDD, and complementary outputs X and
+       XB, each carrying one NAND2 or NOR2 input of the same size in every slot.
+     - steps bench ``x_edge_ps`` and ``spacing_error_ps`` at every corner
+   * - D2
+     - Chains of different structure moved apart over the corners (-185 to +263 ps extracted at ss_cold).
+     - high
+     - P paths from X and N paths from XB, mirror images, with their own sizes in every slot and the pull-down
+       and pull-up halves balanced from the converter's CMOS node. No starved or high-Vt timed stage.
+     - steps bench ``step_skew_ps`` at every corner and with 8 samples; pulse bench ``lobe_error_pct``
+   * - D3
+     - The tap branch is not symmetric with ideal drives (18.5 % of lobe error at sf_hot).
+     - high
+     - Not taken up in this amendment. The tap study comes next.
+     - pulse bench ``lobe_error_pct`` at sf_hot and fs_hot (pending)
+   * - D4
+     - The core supply had no decoupling and fell 120 mV during a pulse.
+     - medium
+     - 43 pF of MIM and 34 pF of thin gate on VDD, damped by 14 pF and 4 ohm, and decoupled gated rails for
+       the timed stages.
+     - steps bench ``vdd_droop_mv``
+   * - D5
+     - The P stack runs out of headroom at ss_cold.
+     - medium
+     - Not taken up. The P finger sizes set the bias replicas, and the drawn bias is kept.
+     - pulse bench ``vpp_mv`` at ss_cold (pending)
+   * - D6
+     - The corner table had the skew corners the wrong way round.
+     - low
+     - The plan's corner table.
+     - nothing to run; both skew corners stay in every configuration
+   * - T1
+     - A skew between X and XB moves the lobe spacing of the two polarities apart by twice that skew.
+     - high
+     - Not met as written. X comes through one more inversion than XB, so their crossing follows the P/N
+       ratio (failure notes). The halves of each whole path are balanced from Y instead, which is what the
+       lobe spacing depends on.
+     - steps bench ``xskew_ps`` and ``step_skew_ps``
+   * - T2
+     - The amplifier input slows the line, and without followers its low level meets the next trip point
+       when hot.
+     - high
+     - The converter input and an estimated 8 fF of wiring load each line output. A PMOS common source
+       referred to VDD follows the amplifier.
+     - steps bench ``x_edge_ps`` at ff_hot, sf_hot and ss_cold; pulse bench ``peak_ghz``
+   * - T3
+     - A weak holding device lets slot 5 bounce the group B branch gates.
+     - high
+     - The holding device of every branch of group B and of both group A switches is a strong pair. Its
+       gate-side half is ramped over nanoseconds at re-arm, its rail-side half follows the chain.
+     - pulse bench ``vpp_mv``, ``tail_mv`` and ``lobe_error_pct`` at ss_cold
+   * - T4
+     - Removing the followers brings back the power-down crowbar.
+     - high
+     - The tail is the only path through the pair and it is off in power-down. OA is held at VDD and the
+       common source sits on the gated rail.
+     - standby bench at ff_hot
+   * - T5
+     - The lobe budget could not close with the tap branch as measured.
+     - high
+     - Open, with D3.
+     - pulse bench ``lobe_error_pct`` (pending)
+
+Review of the rebuilt timing path
+---------------------------------
+
+Building the amendment raised cases that the plan did not foresee. They change the architecture, so they are
+kept here with the same reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - A high-Vt timed PMOS has no NMOS counterpart, so P and N paths balanced at tt part by 30 to 64 ps at
+       ss_cold and ff_hot.
+     - high
+     - Standard-Vt timed PMOS on gated rails behind high-Vt headers.
+     - steps bench ``step_skew_ps`` at every corner; standby bench at ff_hot; planted fault
+       ``header_enable_polarity``
+   * - G2
+     - Two inversions to open cannot drive a 270 um group switch from a 15 fF input with sharp edges.
+     - high
+     - Four inversions to open and five to close.
+     - steps bench ``gate_edge_ps``
+   * - G3
+     - Leakage of the standard-Vt drivers on VDDTX reads as a conducting tap at ff_hot.
+     - medium
+     - The driver rail's header takes its current from VDD.
+     - pulse bench ``pulses_correct`` at ff_hot
+   * - G4
+     - The gated rails droop within a pulse and the later slots come late.
+     - medium
+     - 52 pF on VDDG and 97 pF on VDDTXG, most of it thin-gate capacitance.
+     - steps bench ``spacing_error_ps``

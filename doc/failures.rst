@@ -652,3 +652,98 @@ other corners read 2.4 to 3.0 mV, and every corner passed before the line and th
 not traced yet. The enables of the rising chains now come from the latch's complementary outputs (ENB, EPB), so a
 race between the two enable polarities at the edge after tap_en falls is the first suspect. The row
 sleep_idle_clock_low is pending.
+
+Converter outputs that cross apart over the corners
+---------------------------------------------------
+
+The single-amplifier converter makes X through two inversions of its CMOS node Y and XB through one. With the
+two paths balanced at tt, X crossed XB 16 ps late at ss_cold and 15 ps early at fs_hot (a converter bench of one
+line stage, its converter and the first stages of one chain pair, schematic), and stronger cross-coupling did
+not narrow that. The extra inversion is a PMOS edge on one side only, so the skew follows the P/N ratio. We now
+balance the pull-down and pull-up halves of every path from Y to its switch gate, with the converter's own
+stages counted, instead of asking X and XB to cross together. The steps bench prints the remaining X to XB
+skew as ``xskew_ps``.
+
+High-Vt timed stages in the chains
+----------------------------------
+
+The first rebuilt chains kept the PMOS that is off in power-down at high Vt, timed ones included. Balanced at tt,
+the P and N paths of a slot then moved apart by up to 30 ps at ss_cold and 64 ps at ff_hot (chain bench with the
+converter output stages, sixteen chains and the tap array, schematic), because a high-Vt PMOS has no NMOS
+counterpart and follows temperature and supply differently. Every timed PMOS is now standard Vt and sits on a
+gated rail (VDDG for the core stages, VDDTXG for the last stages) behind a high-Vt header that is off in
+power-down. The closing paths then stayed within 8 ps of each other over the corners.
+
+Two- and three-stage chains too slow at the switch gates
+--------------------------------------------------------
+
+With two inversions to open and three to close, and the X load held near 15 fF, the gate edges were 40 to 110 ps
+(10 to 90 %) at tt, and the pulse bench at tt read 2.9 GHz and 227 to 250 mV (``signoff sim``, schematic). The
+group switch of 270 um cannot be driven in two stages from a 6 um gate with 30 ps edges. The chains now have four
+inversions to open and five to close. The gate edges are 25 to 40 ps at tt except the N closing edges (about
+55 ps), and the same bench read 414 to 475 mV.
+
+Re-arm crowbar of a starved first stage
+---------------------------------------
+
+The first way of closing the group B branches slowly at re-arm starved the pull-up of the first gate, so the last
+stage's input ramped over tens of ns. The last stage then conducted from rail to rail for most of that time, and
+the pulse bench at tt read 1.3 mA from VDDTX 20 ns after the falling edge, so two of four pulses failed the idle
+check. The branch is now held by a pair in series: the rail-side device follows the chain and turns off fast when
+the slot fires, and the device at the gate has its own gate ramped over nanoseconds by a small inverter pair.
+
+Holding pair in the wrong order
+-------------------------------
+
+With the ramped device of the holding pair at the rail, its middle node floated at the rail between pulses and
+shared its charge with the switch gate when the chain device closed, which lifted an N branch gate to 0.45 V
+before its group switch had opened (chain bench, tt). The ramped device now sits next to the gate.
+
+Driver leakage read as a conducting tap
+---------------------------------------
+
+At ff_hot the pulse bench read 61 uA from VDDTX between pulses, so no pulse passed the idle check, although no
+tap conducted. The standard-Vt timed PMOS of the last stages leak about 0.18 uA/um there with the header on. The
+header of the driver rail now takes its current from VDD, so VDDTX carries only the taps and their holding
+devices.
+
+Gated rails drooping within a pulse
+-----------------------------------
+
+With 11 pF on VDDG and 29 pF on VDDTXG the rails fell by 200 and 160 mV during a pulse at tt (steps bench copy
+with the rails saved, schematic), and the later slots came up to 20 ps late. The rails now carry 52 pF and 97 pF,
+most of it thin-gate NMOS capacitance at four times the density of MIM, and stronger headers.
+
+Fingered devices in the 5 to 7 um bin at ff
+-------------------------------------------
+
+A chain device of 6.5 um in two fingers stopped ngspice at ff_hot with a negative Pclm in the bin of 5 to 7 um,
+as the earlier note on model bins found for 6 um. Devices of 5 to 7 um in the chains are now single fingers.
+
+Pulse too wide with the line at 195 uA
+--------------------------------------
+
+With the longer chains and 8 fF of estimated wiring on each line output, the pulse bench read 2.9 to 3.4 GHz at
+tt and 2.4 to 2.8 GHz at sf_hot (``signoff sim``, schematic). The lobes were close to 80 ps apart, but the current
+steps come through 30 to 70 ps edges, so the slot must be shorter than the 29 ps of the plan's linear model.
+The stage now runs at 260 uA, twice the replica, and the same bench read 3.4 to 4.1 GHz at tt.
+
+One 12 um tail stopped the steps bench
+--------------------------------------
+
+The stage tail drawn as one device of 12 um at L = 0.5 um stopped the steps bench at its first time step at tt
+("timestep too small" at the VSS pin), while the pulse bench, which starts in power-down, ran. The tail is now
+two devices of 9 and 3 um, and the steps bench runs.
+
+Re-arm spikes of the branch switches
+------------------------------------
+
+At ff_hot the pulse bench read +60 and -50 mV on the port about 1.3 ns after each falling edge, so no pulse passed
+the idle check. The branches of group A open at full speed at re-arm, and the gate edge kicks their branch nodes
+through the switch, so the current devices pass that charge to OUT in 100 ps. Every switch but the group B
+switches is now held by a ramped pair. A first set of ramps (about 1 ns for the branches of group A, a few ns
+for the group A switches and the branches of group B) left 29 to 35 mV at ff_hot, because a ramped pair only
+delays the edge once its device is wide. The ramps are now slower: on the chain bench at tt the branches of
+group A reach half swing 0.9 to 1.7 ns after the converter output re-arms, the branches of group B 2.5 to 5.0 ns, and
+the group A switches 3.6 and 6.6 ns, always after the switches they must follow (group B switches 0.7 and
+0.9 ns).

@@ -1,6 +1,10 @@
 Layout
 ======
 
+These notes describe the pulse_core that was drawn for the previous converter and chains. The present schematic
+(one amplifier a converter, chains of four and five stages, gated driver rails) is not drawn yet, so the build
+draws only clkbuf and bias, and ``layout/pulse_core.py`` stays as the starting point of the new drawing.
+
 A klayout.db script draws pulse_core at build time. Every device is placed by hand in rows, and each net between
 rows has its own met2 track. Lower rows reach their tracks on met1 and upper rows on met3, so the two never cross.
 

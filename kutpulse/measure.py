@@ -46,6 +46,23 @@ def crossings(time, values, level, direction):
     return start + (level - low) * (stop - start) / (high - low)
 
 
+def first_after(time, values, level, direction, instant):
+    found = crossings(time, values, level, direction)
+    found = found[found > instant]
+    if len(found) == 0:
+        raise MeasureError(f"no {direction} through {level:.4g} after {instant * 1e9:.4f} ns")
+    return float(found[0])
+
+
+def transition(time, values, low, high, direction, instant):
+    """10 to 90 % time of the first edge after instant, between the levels low and high."""
+    if direction == "rise":
+        start = first_after(time, values, low, "rise", instant)
+        return first_after(time, values, high, "rise", start) - start
+    start = first_after(time, values, high, "fall", instant)
+    return first_after(time, values, low, "fall", start) - start
+
+
 def period(edges):
     if len(edges) < 2:
         raise MeasureError("fewer than two edges, no clock period")

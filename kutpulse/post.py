@@ -274,28 +274,75 @@ def standby_figures(wave, running, stopped, vdd):
     return figures
 
 
-# CURRENT STEPS
+# CURRENT STEPS AND TIMING PATH
+
+# Gate that each slot moves in a pulse of either sign, and the direction of its timed edge
+MOVING_GATES = {
+    1: {1: ("gp", "fall"), 2: ("gp", "fall"), 3: ("gp", "fall"), 4: ("gp", "rise"),
+        5: ("gn", "rise"), 6: ("gn", "fall"), 7: ("gn", "fall"), 8: ("gn", "fall")},
+    -1: {1: ("gn", "rise"), 2: ("gn", "rise"), 3: ("gn", "rise"), 4: ("gn", "fall"),
+         5: ("gp", "fall"), 6: ("gp", "rise"), 7: ("gp", "rise"), 8: ("gp", "rise")},
+}
+SLOTS = range(1, 9)
+
+
+def line_times(wave, edge):
+    """Instants at which each stage output of the delay line crosses its complement."""
+    return np.array([measure.first_after(wave.time, wave[f"d{slot}p"] - wave[f"d{slot}n"], 0.0, "rise", edge)
+                     for slot in SLOTS])
+
+
+def converter_figures(wave, edge, vdd):
+    """Worst crossing skew of X against XB and worst 10-90 % edge of either, over the slots."""
+    time, low, high = wave.time, 0.1 * vdd, 0.9 * vdd
+    skew, edges = [], []
+    for slot in SLOTS:
+        rise = measure.first_after(time, wave[f"x{slot}"], vdd / 2, "rise", edge)
+        fall = measure.first_after(time, wave[f"xb{slot}"], vdd / 2, "fall", edge)
+        skew.append(abs(rise - fall))
+        edges.append(measure.transition(time, wave[f"x{slot}"], low, high, "rise", edge))
+        edges.append(measure.transition(time, wave[f"xb{slot}"], low, high, "fall", edge))
+    return max(skew), max(edges)
+
+
+def gate_edge(wave, edge, sign, vdd):
+    return max(measure.transition(wave.time, wave[f"{gate}{slot}"], 0.1 * vdd, 0.9 * vdd, direction, edge)
+               for slot, (gate, direction) in MOVING_GATES[sign].items())
+
 
 def steps_figures(wave, vdd):
-    """Worst skew between the P and N current steps of a slot, from one pulse of each polarity."""
+    """Skew between the P and N current steps of a slot, and the timing-path figures behind it."""
     time, current = wave.time, wave["iout"]
     rising = measure.crossings(time, wave["clk"], vdd / 2, "rise")
     if len(rising) < 2:
         raise MeasureError(f"{wave.path}: {len(rising)} rising CLK edges, needs two pulses")
 
-    staircases = {}
+    staircases, spacing, skews, x_edges, gate_edges, droops = {}, [], [], [], [], []
     for edge in rising[-2:]:
         idle = measure.mean_over(time, current, edge - IDLE_SPAN, edge)
         stop = edge + STEP_WINDOW
         sign = measure.lobes(time, current, edge, stop, idle).sign
         if sign in staircases:
             raise MeasureError(f"{wave.path}: both pulses start with the same sign")
-        staircases[sign] = measure.step_times(time, sign * (current - idle), edge, stop) - edge
+        steps = measure.step_times(time, sign * (current - idle), edge, stop)
+        staircases[sign] = steps - edge
+        spacing.append(np.max(np.abs(np.diff(steps) - np.diff(line_times(wave, edge)))))
+        skew, x_edge = converter_figures(wave, edge, vdd)
+        skews.append(skew)
+        x_edges.append(x_edge)
+        gate_edges.append(gate_edge(wave, edge, sign, vdd))
+        before = measure.mean_over(time, wave["vcore"], edge - IDLE_SPAN, edge)
+        droops.append(before - measure.window(time, wave["vcore"], edge, stop)[1].min())
 
     skew = staircases[1] - staircases[-1]
     for slot, (positive, negative) in enumerate(zip(staircases[1], staircases[-1]), start=1):
         print(f"slot {slot}: positive {positive * 1e12:.2f} ps, negative {negative * 1e12:.2f} ps", file=sys.stderr)
-    return [("step_skew_ps", float(np.max(np.abs(skew))) * 1e12)]
+    return [("step_skew_ps", float(np.max(np.abs(skew))) * 1e12),
+            ("xskew_ps", max(skews) * 1e12),
+            ("x_edge_ps", max(x_edges) * 1e12),
+            ("gate_edge_ps", max(gate_edges) * 1e12),
+            ("spacing_error_ps", float(max(spacing)) * 1e12),
+            ("vdd_droop_mv", max(droops) * 1e3)]
 
 
 # COMMAND LINE

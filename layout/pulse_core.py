@@ -65,8 +65,17 @@ def read_slots(path, ports):
 
 
 SPICE = pathlib.Path(__file__).resolve().parent.parent / "spice"
-CHAINS, CHAIN_PORTS = read_chains(SPICE / "tap_driver.spice")
-SLOTS = read_slots(SPICE / "pulse_core.spice", CHAIN_PORTS)
+CHAINS, SLOTS = {}, {}
+
+
+def read_schematic():
+    """Chains and decoupling of the core schematic. rows.py imports this module for its rules alone, so the
+    schematic is read only when the core itself is drawn."""
+    global DECAP_MAP
+    chains, ports = read_chains(SPICE / "tap_driver.spice")
+    CHAINS.update(chains)
+    SLOTS.update(read_slots(SPICE / "pulse_core.spice", ports))
+    DECAP_MAP = decap_map(read_decap(SPICE / "decap.spice"))
 
 TAP_FINGER = {"n": (3.0, 3.0), "p": (9.0, 8.0)}  # switch and current device
 TAP_BRANCHES = {"A": (8, 16, 6), "B": (6, 16, 8)}
@@ -794,7 +803,7 @@ def decap_map(counts):
     return ["".join(row) for row in cells]
 
 
-DECAP_MAP = decap_map(read_decap(pathlib.Path(__file__).resolve().parent.parent / "spice" / "decap.spice"))
+DECAP_MAP = []
 DAMPING_RESISTOR = (12.0, 1.0)
 
 
@@ -1027,6 +1036,7 @@ def routed_last_stages(slot, column, landing):
 
 def main(path, plot=None):
     global top
+    read_schematic()
     top = layout.create_cell("pulse_core")
 
     # CELLS

@@ -6,8 +6,8 @@
 * group switch. A finger carries about 200 uA, so 8, 16 and 6 fingers give steps of 0.267, 0.533 and 0.2 of the
 * 6 mA peak against the target's 0.261, 0.539 and 0.199. N fingers are 3 um. A P finger is an 8 um current device
 * under 9 um switches, which carries 216 uA at ss, 1.62 V, -40 C with its gate at ground and OUT 0.25 V above
-* mid-supply, so vgp stays above ground there. Every switch gate carries dummy fingers up to 30, so all sixteen
-* drivers see the load of a group switch.
+* mid-supply, so vgp stays above ground there. The switch gates carry no padding, so each
+* slot's drivers are sized to their own switch.
 
 * N GROUP A
 XSN4 NGA GN4 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=30 ad=13.05 as=13.92 pd=98.7 ps=105.3  $ group switch, 200 uA a finger with every branch on
@@ -44,19 +44,5 @@ XSP7 PB7 GP7 PGB VDDTX sky130_fd_pr__pfet_01v8 w=144 l=0.15 nf=16 ad=20.88 as=23
 XCP7 OUT VGP PB7 VDDTX sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
 XSP8 PB8 GP8 PGB VDDTX sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9
 XCP8 OUT VGP PB8 VDDTX sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
-
-* GATE PADDING
-XDN1 VSSTX GN1 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=66 l=0.15 nf=22 ad=9.57 as=10.44 pd=72.38 ps=78.96
-XDN2 VSSTX GN2 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=14 ad=6.09 as=6.96 pd=46.06 ps=52.64
-XDN3 VSSTX GN3 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=24 ad=10.44 as=11.31 pd=78.96 ps=85.54
-XDN6 VSSTX GN6 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=24 ad=10.44 as=11.31 pd=78.96 ps=85.54
-XDN7 VSSTX GN7 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=14 ad=6.09 as=6.96 pd=46.06 ps=52.64
-XDN8 VSSTX GN8 VSSTX VSSTX sky130_fd_pr__nfet_01v8 w=66 l=0.15 nf=22 ad=9.57 as=10.44 pd=72.38 ps=78.96
-XDP1 VDDTX GP1 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=198 l=0.15 nf=22 ad=28.71 as=31.32 pd=204.4 ps=223
-XDP2 VDDTX GP2 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=126 l=0.15 nf=14 ad=18.27 as=20.88 pd=130.1 ps=148.6
-XDP3 VDDTX GP3 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=216 l=0.15 nf=24 ad=31.32 as=33.93 pd=223 ps=241.5
-XDP6 VDDTX GP6 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=216 l=0.15 nf=24 ad=31.32 as=33.93 pd=223 ps=241.5
-XDP7 VDDTX GP7 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=126 l=0.15 nf=14 ad=18.27 as=20.88 pd=130.1 ps=148.6
-XDP8 VDDTX GP8 VDDTX VDDTX sky130_fd_pr__pfet_01v8 w=198 l=0.15 nf=22 ad=28.71 as=31.32 pd=204.4 ps=223
 
 .ends tap_array

@@ -33,16 +33,18 @@ another, and the falling CLK edge re-arms every switch while no branch conducts.
 |---|---|---|
 | clkbuf | spice/clkbuf.spice | CLK pin to the complementary pair that starts the delay line, held low while BIAS_EN is low |
 | bias | spice/bias.spice | IBIAS diode and mirrors, a replica half-stage and OTA that set the MCML swing through VBP, the N and P tap replicas (current device under two switches) that set VGN and VGP, and a start-up boost that settles every bias net within 50 ns of BIAS_EN |
-| delay_line | spice/delay_line.spice, spice/mcml_stage.spice | eight MCML buffers of 195 uA, 1.5 times the bias replica, the eighth loaded by a dummy stage input. Drawn as a row of slices, each holding a stage and its converter |
-| converter | spice/converter.spice | MCML to CMOS, one per slot; both driver chains of a slot start from its FIRE output. Its second amplifier and FIREB are still drawn and biased but drive nothing |
-| tap_driver | spice/tap_driver.spice | eight chain variants. A chain whose gate falls (P closing, N opening) is a NAND2 of FIRE and the enable and two inverters. A chain whose gate rises (N closing, P opening) is an inverter of FIRE, a NOR2 with the complementary enable and two inverters. Every timed path has two pull-ups and two pull-downs, and the last stage runs on the tap rails. Chains that open a switch re-arm it through a weak last device in a few ns |
+| delay_line | spice/delay_line.spice, spice/mcml_stage.spice | eight MCML buffers of 195 uA, 1.5 times the bias replica, each output loaded by the next stage, one converter and an estimated 8 fF of wiring; the eighth drives a dummy stage input |
+| converter | spice/converter.spice | MCML to CMOS, one per slot: an NMOS pair with a PMOS mirror, a PMOS common source referred to VDD, and complementary outputs X and XB aligned by a cross-coupled pair |
+| tap_driver | spice/tap_driver.spice | sixteen chains, one per slot and side. A P chain starts with a NAND2 of X and its enable, an N chain with a NOR2 of XB and its complementary enable, the same stack in both. Chains that close a switch have five inversions and chains that open one have four, sized to their own switch with the pull-down and pull-up halves of the whole path from the converter balanced at tt. The branches of group B and the group A switches are held by a pair whose gate-side device ramps on over nanoseconds at re-arm |
 | enable_latch | spice/enable_latch.spice | latches TAP_EN and POL_Q into the P and N enables while CKP and slot 8 are both low, so an enable changes only when every group is armed |
-| tap_array | spice/tap_array.spice | per side group A (8, 16, 6 fingers) and group B (6, 16, 8 fingers), each under a 30-finger group switch. N fingers are 3 um; a P finger is an 8 um current device under 9 um switches. Every switch gate is padded to 30 fingers |
-| decap | spice/decap.spice | 61 pF on the tap rails with a damping branch of 29 pF and 4 ohm, 10.8 pF from VGN to VSSTX and 18 pF from VGP to VDDTX |
+| tap_array | spice/tap_array.spice | per side group A (8, 16, 6 fingers) and group B (6, 16, 8 fingers), each under a 30-finger group switch. N fingers are 3 um; a P finger is an 8 um current device under 9 um switches. No switch gate is padded |
+| decap | spice/decap.spice | 61 pF on the tap rails with a damping branch of 29 pF and 4 ohm, 10.8 pF from VGN to VSSTX and 18 pF from VGP to VDDTX, 77 pF on VDD with 14 pF and 4 ohm of damping, 52 pF on VDDG and 97 pF on VDDTXG |
 | sequencer | rtl/sequencer.sv | PD synchroniser, mask count, tap_en and pol_q on the falling edge, bias_en up at a rising edge and down one period after the tap register clears, and the latch that stops a pulse after PD rises while CLK is low |
 
-Every PMOS of the logic that is off in power-down is high-Vt, because a standard-Vt PMOS leaks about 0.2 uA/um at
-ff, 1.98 V, 125 C (one device in ngspice with the kit's models). `doc/failures.rst` records each design failure
+A standard-Vt PMOS leaks about 0.2 uA/um at ff, 1.98 V, 125 C (one device in ngspice with the kit's models). Every
+untimed PMOS that is off in power-down is high-Vt. The timed PMOS of the converters and chains are standard Vt, so
+that the P and N halves of a path follow each other over the corners, and they sit on two gated rails (VDDG for
+the core stages, VDDTXG for the last stages) whose high-Vt headers are off in power-down. `doc/failures.rst` records each design failure
 met, with its cause and fix, and `doc/design_review.rst` the review of the plan and of its amendments.
 
 ## Pins
@@ -113,7 +115,7 @@ Two commands set everything up on a fresh machine and run it:
 - `make pulse` builds the sequencer, runs the whole circuit at tt through the pulse bench and writes
   `doc/pulse.png` (the pulse pair and its spectrum).
 - `make test` runs the unit tests and then `signoff run` whole on each configuration in `signoff/`, side by
-  side, after building the sequencer and the layout of pulse_core.
+  side, after building the sequencer and the layouts of clkbuf and bias.
 
 Both create a Python virtual environment in `.venv` from `requirements.txt`. CI runs `bash .ci/run`, which
 calls `make test` and prints `signoff/pending`.
@@ -138,9 +140,10 @@ Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fai
 
 The specification's rows are locked in `signoff/kutpulse.limits.toml`, a copy of the locked file that nobody
 in the project edits. `signoff/kutpulse.toml` adds the cells, the benches and the project's own rows.
-`signoff/pulse_core.toml` checks the drawn core (DRC, LVS against a copy of the schematic without the wiring
-estimates, extraction) and holds the step_skew row on pulse_core alone. Each configuration carries a planted
-fault, a patch in `tests/faults/` that signoff applies to a copy of the project.
+`signoff/pulse_core.toml` checks the drawn cells (DRC, LVS, extraction) and holds the step_skew row on
+pulse_core alone. pulse_core itself is not drawn for its present converter and chains, so it is noted there and
+runs from its schematic everywhere. `signoff/kutpulse.toml` carries a planted fault, a patch in `tests/faults/`
+that signoff applies to a copy of the project. The layout fault returns with the drawn core.
 
 ## Layout of the repository
 
@@ -151,5 +154,5 @@ fault, a patch in `tests/faults/` that signoff applies to a copy of the project.
 | benches/ | plain ngspice decks run by `signoff` |
 | kutpulse/ | measurement code for the benches' post scripts, the plotting script and the runners of `make crossings` and `make package` |
 | tests/ | unit tests of the measurement code and of the netlists' junction areas; planted faults in tests/faults/ |
-| layout/ | the klayout.db scripts that draw pulse_core, clkbuf and bias, and the finger merge of the extraction |
+| layout/ | the klayout.db scripts that draw clkbuf and bias, and the script of the previous pulse_core, which the present schematic has outgrown |
 | doc/ | design review, design failures, layout notes, notes on the crossings and the package, and plots |
