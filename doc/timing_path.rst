@@ -16,7 +16,7 @@ Delays from Y
 -------------
 
 Delay from Y to each switch gate (50 % points, ps) and the difference between the P and N paths of each slot,
-from that chain bench at the five corners. The N closing gates rise through the weaker stacked NOR2 and have the
+from that chain bench at the five corners, with the re-arm ramps before their last change. The N closing gates rise through the weaker stacked NOR2 and have the
 slowest edges (57 ps at tt, 83 ps at ss_cold).
 
 ========  =====  =======  ======  ======  ======
@@ -41,7 +41,8 @@ Steps bench
 -----------
 
 The steps bench runs pulse_core with clkbuf and bias, OUT held at VDD/2, and one pulse of each polarity.
-Figures from ``signoff sim signoff/kutpulse.toml steps --schematic`` at each corner, every cell on its schematic.
+Figures from ``signoff sim signoff/kutpulse.toml steps --schematic`` at each corner, every cell on its schematic,
+on the netlist before its last change (slower re-arm ramps of the holding pairs, nothing at the firing edges).
 ``step_skew_ps`` compares the 50 % points of the current steps, ``spacing_error_ps`` the spacing of the current
 steps with that of the line outputs that start them.
 

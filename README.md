@@ -33,7 +33,7 @@ another, and the falling CLK edge re-arms every switch while no branch conducts.
 |---|---|---|
 | clkbuf | spice/clkbuf.spice | CLK pin to the complementary pair that starts the delay line, held low while BIAS_EN is low |
 | bias | spice/bias.spice | IBIAS diode and mirrors, a replica half-stage and OTA that set the MCML swing through VBP, the N and P tap replicas (current device under two switches) that set VGN and VGP, and a start-up boost that settles every bias net within 50 ns of BIAS_EN |
-| delay_line | spice/delay_line.spice, spice/mcml_stage.spice | eight MCML buffers of 195 uA, 1.5 times the bias replica, each output loaded by the next stage, one converter and an estimated 8 fF of wiring; the eighth drives a dummy stage input |
+| delay_line | spice/delay_line.spice, spice/mcml_stage.spice | eight MCML buffers of 260 uA, twice the bias replica, each output loaded by the next stage, one converter and an estimated 8 fF of wiring; the eighth drives a dummy stage input |
 | converter | spice/converter.spice | MCML to CMOS, one per slot: an NMOS pair with a PMOS mirror, a PMOS common source referred to VDD, and complementary outputs X and XB aligned by a cross-coupled pair |
 | tap_driver | spice/tap_driver.spice | sixteen chains, one per slot and side. A P chain starts with a NAND2 of X and its enable, an N chain with a NOR2 of XB and its complementary enable, the same stack in both. Chains that close a switch have five inversions and chains that open one have four, sized to their own switch with the pull-down and pull-up halves of the whole path from the converter balanced at tt. The branches of group B and the group A switches are held by a pair whose gate-side device ramps on over nanoseconds at re-arm |
 | enable_latch | spice/enable_latch.spice | latches TAP_EN and POL_Q into the P and N enables while CKP and slot 8 are both low, so an enable changes only when every group is armed |
@@ -62,51 +62,35 @@ met, with its cause and fix, and `doc/design_review.rst` the review of the plan 
 
 ## Results
 
-Rows of `signoff/kutpulse.limits.toml` and the project's own rows, from one `signoff run` of each configuration
-on the circuit as committed in 0faae0b (netlists and layout of that commit, run before its pending rows were
-written). Every cell runs from its extraction (pulse_core with its fingers merged back, clkbuf and bias finger by
-finger), and the sequencer runs in d_cosim. Pending rows give their reason in `signoff/pending`.
+pulse_core is not drawn for its rebuilt timing path yet, so every figure below comes from its schematic, with
+clkbuf and bias from their extractions and the sequencer in d_cosim. The figures come from `signoff sim` runs of
+single benches on the committed circuit (`--samples 0`), before the whole CI run. Pending rows give their reason in
+`signoff/pending`.
 
-| row | limit | extracted, range over the corners | tt | status |
+| row | limit | schematic core, range over the corners | tt | status |
 |---|---|---|---|---|
-| output_swing | at least 300 mV | 215 to 530 mV, worst ss_cold | 401 to 530 mV | pending |
-| spectral_peak | 3.2 to 4.8 GHz | 0.84 to 3.15 GHz, worst ss_cold | 2.42 to 3.15 GHz | pending |
-| polarity_mirror | at most 10 % | 40.5 to 89.4 %, worst ss_cold | 45.3 % | pending |
-| polarity_mirror_mismatch | at most 10 %, 8 samples at tt | 16.0 to 71.9 % | | pending |
-| function_typical | 4 of 4 at tt | | 4 | met |
+| output_swing | at least 300 mV | 245.8 to 557.2 mV, worst ss_cold | 433 to 448 mV | pending |
+| spectral_peak | 3.2 to 4.8 GHz | 2.35 to 3.85 GHz, worst ss_cold | 3.27 to 3.85 GHz | pending |
+| polarity_mirror | at most 10 % | 18.3 to 131 %, worst ff_hot | 29.9 % | pending |
 | function | 4 of 4 | 4 at every corner | 4 | met |
-| wake_time | at most 400 ns | 351.1 to 353.5 ns | 351.3 ns | met |
-| wake_amplitude | at most 10 % | 1.33 % worst, ss_cold | 0.27 % | met |
-| wake_idle | at most 30 mV | 3.2 mV worst | 2.7 mV | met |
-| sleep_idle | at most 30 mV | 11.6 mV worst, ff_hot | 2.7 mV | met |
-| powerdown_current | at most 15 uA at ff_hot | 10.1 uA | | met, sequencer not in it |
-| average_power | at most 7 mW at tt | | 6.75 mW | met |
-| model_agreement, sequencer rows | | | | pending, not built |
-| release_tail (own) | at most 30 mV | 3.6 to 54.4 mV, worst ss_cold | 19 to 21 mV | pending |
-| step_skew (own) | at most 1.5 ps | 92 to 361 ps, worst ss_cold | 135 ps | pending |
-| step_skew_mismatch (own) | at most 1.5 ps, 8 samples | 71.7 to 163.5 ps | | pending |
-| bias_startup_fast (own) | at most 50 ns | 36.2 to 61.5 ns, worst ss_cold | | pending |
-| mask0_mirror (own) | at most 10 % | 38.4 to 87.5 % | 42.8 % | pending |
-| mask0_swing (own) | at least 150 mV | 224 mV worst, ss_cold | 405 mV | met |
-| sleep_idle_clock_low (own) | at most 30 mV | 185 mV at sf_hot, 3.0 mV elsewhere | 2.7 mV | pending |
-| wake_time_second, wake_amplitude_second, wake_idle_second (own) | | met at every corner | | met |
+| release_tail (own) | at most 30 mV | 6.3 to 21.5 mV, worst ss_cold | 11.8 to 14.6 mV | met |
+| powerdown_current | at most 15 uA at ff_hot | 2.6 uA (every cell on its schematic, earlier re-arm ramps) | | met, sequencer not in it |
+| step_skew (own) | at most 1.5 ps | 15.8 to 55.9 ps (every cell on its schematic, earlier re-arm ramps) | 15.8 ps | pending |
+| loop_stability | at least 60 deg | 76.7 deg at worst, sf_hot (bias on its schematic) | | met |
+| bias_startup | at most 200 ns | 28.5 to 45.8 ns (bias on its schematic) | | met |
 
-In the same run loop_stability read 74.8 degrees at worst (sf_hot, at least 60) and bias_startup 61.5 ns at
-worst (ss_cold, at most 200). The run of
-`signoff/kutpulse.toml` took 59.5 minutes on 8 cores, with the power bench at tt the longest single run (about
-25 minutes with every core busy), against the 30 minutes aimed at. The pulse_core configuration took about 10
-minutes beside it.
-
-The drawn line of slices runs at 32 ps a stage against 19.5 ps on its schematic, and the extracted converter is
-slow at ss_cold, so the pulse is still too wide (design failure notes). The driver chains of equal structure met
-polarity_mirror at tt and sf_hot on the schematic (5.6 and 6.8 %) but not on the extraction, where the chains
-still carry sizes set against the slower stage.
-
-pulse_core, clkbuf and bias are drawn, DRC clean in the kit's KLayout deck and in Magic's full rules, and match
-their schematics in LVS (`signoff run signoff/pulse_core.toml`). `doc/pulse.png` and `doc/pulse_ss_cold.png` show
-the pulse pair and its spectrum from earlier schematic runs, and `doc/pulse_core.png`, `doc/clkbuf.png` and
-`doc/bias.png` the layouts. `make crossings` and `make package` run outside CI; their results are in
-`doc/crossings.rst` and `doc/package.rst`, from runs on the schematic before the present circuit.
+The runs: the pulse bench at every corner (`signoff sim signoff/kutpulse.toml pulse`) on the committed netlist,
+and the standby bench at ff_hot and the steps, startup and stability benches at every corner with `--schematic`
+on the netlist before its last change, which slowed the re-arm ramps of the holding pairs and moves nothing at
+the firing edges. The wake, sleep, mask0
+and power benches were not run on the final netlist outside CI. The sleep bench at sf_hot, which read 185 mV in the
+last whole run, read 1.3 mV with the rebuilt path before its final re-arm ramps (schematic). `doc/pulse.png` and
+`doc/pulse_ss_cold.png` show the pulse pair and its spectrum from the pulse bench runs above, and
+`doc/timing_path.rst` gives the figures of the timing path at every corner. clkbuf and bias are drawn, DRC clean
+in the kit's KLayout deck and in Magic's full rules, and match their schematics in LVS (`signoff run
+signoff/pulse_core.toml --only drawn`); `doc/clkbuf.png` and `doc/bias.png` show them. `make crossings` and `make
+package` run outside CI; their results in `doc/crossings.rst` and `doc/package.rst` are from runs before the
+present circuit.
 
 ## Use
 
