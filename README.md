@@ -86,7 +86,16 @@ the firing edges. The wake, sleep, mask0
 and power benches were not run on the final netlist outside CI. The sleep bench at sf_hot, which read 185 mV in the
 last whole run, read 1.3 mV with the rebuilt path before its final re-arm ramps (schematic). `doc/pulse.png` and
 `doc/pulse_ss_cold.png` show the pulse pair and its spectrum from the pulse bench runs above, and
-`doc/timing_path.rst` gives the figures of the timing path at every corner. clkbuf and bias are drawn, DRC clean
+`doc/timing_path.rst` gives the figures of the timing path at every corner. The whole CI run (`bash .ci/run` in a fresh clone of d5cbb6d with an empty HOME) was started with about 90 minutes
+of the working session left and had not ended when it stopped. In that run the unit tests passed, the
+pulse_core configuration ended SIGNOFF OPEN (DRC, LVS and extraction of clkbuf and bias passed, step_skew
+pending) after about 14 minutes, and the pulse bench of `signoff/kutpulse.toml` gave the figures of the table
+at every corner. polarity_mirror_mismatch read 17.3 to 33.6 % in the three of its eight samples that had ended.
+The power, wake, sleep, mask0 and standby benches had not ended, so the kutpulse verdict is not known. With
+pulse_core on its schematic a whole-circuit run takes 20 to 25 minutes when every core is busy, so the whole run
+is far over the 30 minutes aimed at.
+
+clkbuf and bias are drawn, DRC clean
 in the kit's KLayout deck and in Magic's full rules, and match their schematics in LVS (`signoff run
 signoff/pulse_core.toml --only drawn`); `doc/clkbuf.png` and `doc/bias.png` show them. `make crossings` and `make
 package` run outside CI; their results in `doc/crossings.rst` and `doc/package.rst` are from runs before the
