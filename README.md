@@ -74,7 +74,7 @@ single benches on the committed circuit (`--samples 0`), before the whole CI run
 | polarity_mirror | at most 10 % | 18.3 to 131 %, worst ff_hot | 29.9 % | pending |
 | function | 4 of 4 | 4 at every corner | 4 | met |
 | release_tail (own) | at most 30 mV | 6.3 to 21.5 mV, worst ss_cold | 11.8 to 14.6 mV | met |
-| powerdown_current | at most 15 uA at ff_hot | 2.6 uA (every cell on its schematic, earlier re-arm ramps) | | met, sequencer not in it |
+| powerdown_current | at most 15 uA at ff_hot | 2.7 uA (CI run below) | | met, sequencer not in it |
 | step_skew (own) | at most 1.5 ps | 15.8 to 55.9 ps (every cell on its schematic, earlier re-arm ramps) | 15.8 ps | pending |
 | loop_stability | at least 60 deg | 76.7 deg at worst, sf_hot (bias on its schematic) | | met |
 | bias_startup | at most 200 ns | 28.5 to 45.8 ns (bias on its schematic) | | met |
@@ -90,8 +90,9 @@ last whole run, read 1.3 mV with the rebuilt path before its final re-arm ramps 
 of the working session left and had not ended when it stopped. In that run the unit tests passed, the
 pulse_core configuration ended SIGNOFF OPEN (DRC, LVS and extraction of clkbuf and bias passed, step_skew
 pending) after about 14 minutes, and the pulse bench of `signoff/kutpulse.toml` gave the figures of the table
-at every corner. polarity_mirror_mismatch read 17.3 to 33.6 % in the three of its eight samples that had ended.
-The power, wake, sleep, mask0 and standby benches had not ended, so the kutpulse verdict is not known. With
+at every corner. polarity_mirror_mismatch read 17.3 to 47.7 % over its eight samples, and the standby bench at ff_hot 2.5 and
+2.7 uA (CLK running and stopped). The power, wake, sleep and mask0 benches had not ended, so the kutpulse verdict
+is not known. With
 pulse_core on its schematic a whole-circuit run takes 20 to 25 minutes when every core is busy, so the whole run
 is far over the 30 minutes aimed at.
 
