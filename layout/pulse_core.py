@@ -71,11 +71,10 @@ CHAINS, SLOTS = {}, {}
 def read_schematic():
     """Chains and decoupling of the core schematic. rows.py imports this module for its rules alone, so the
     schematic is read only when the core itself is drawn."""
-    global DECAP_MAP
     chains, ports = read_chains(SPICE / "tap_driver.spice")
     CHAINS.update(chains)
     SLOTS.update(read_slots(SPICE / "pulse_core.spice", ports))
-    DECAP_MAP = decap_map(read_decap(SPICE / "decap.spice"))
+    DECAP_MAP[:] = decap_map(read_decap(SPICE / "decap.spice"))
 
 TAP_FINGER = {"n": (3.0, 3.0), "p": (9.0, 8.0)}  # switch and current device
 TAP_BRANCHES = {"A": (8, 16, 6), "B": (6, 16, 8)}
