@@ -14,9 +14,12 @@ VMASK2 MASK2_S 0 0
 VMASK1 MASK1_S 0 0
 VMASK0 MASK0_S 0 {vdd}
 
-.options klu trtol=1
+* Time steps follow the truncation error (trtol = 1), down to a few ps at the edges and up to 100 ps where the
+* circuit is quiet. Gear integration, because the trapezoidal rule rings numerically on the port current over
+* long steps (a quiet window's mean port current read 3.2 uA against 0.6 uA with 10 ps steps).
+.options klu trtol=1 method=gear
 .save v(clk) v(vdd_s) v(vddtx_s) i(vvdd) i(vvddtx)
-.tran 1p 1109.9n 0 10p
+.tran 10p 1109.9n 0 100p
 
 .control
 run

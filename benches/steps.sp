@@ -37,11 +37,13 @@ XCLK CLK BIAS_EN CKP CKN VDD VSS clkbuf
 XBIAS IBIAS BIAS_EN VBN VBP VGN VGP VDD VSS VDDTX VSSTX bias
 XCORE CKP CKN TAP_EN POL_Q BIAS_EN VBN VBP VGN VGP OUT VDD VSS VDDTX VSSTX pulse_core
 
-.options klu method=gear
+* Time steps follow the truncation error (trtol = 1), down to a few ps at the edges and up to 100 ps where the
+* circuit is quiet.
+.options klu trtol=1 method=gear
 .save v(clk) v(vdd_s) v(vdd) i(vout) i(vvddtx)
 * line outputs, converter outputs and switch gates of every slot
 .save v(xcore.d1p) v(xcore.d1n) v(xcore.x1) v(xcore.xb1) v(xcore.gp1) v(xcore.gn1) v(xcore.d2p) v(xcore.d2n) v(xcore.x2) v(xcore.xb2) v(xcore.gp2) v(xcore.gn2) v(xcore.d3p) v(xcore.d3n) v(xcore.x3) v(xcore.xb3) v(xcore.gp3) v(xcore.gn3) v(xcore.d4p) v(xcore.d4n) v(xcore.x4) v(xcore.xb4) v(xcore.gp4) v(xcore.gn4) v(xcore.d5p) v(xcore.d5n) v(xcore.x5) v(xcore.xb5) v(xcore.gp5) v(xcore.gn5) v(xcore.d6p) v(xcore.d6n) v(xcore.x6) v(xcore.xb6) v(xcore.gp6) v(xcore.gn6) v(xcore.d7p) v(xcore.d7n) v(xcore.x7) v(xcore.xb7) v(xcore.gp7) v(xcore.gn7) v(xcore.d8p) v(xcore.d8n) v(xcore.x8) v(xcore.xb8) v(xcore.gp8) v(xcore.gn8)
-.tran 1p 189.9n 0 10p
+.tran 10p 189.9n 0 100p
 
 .control
 run

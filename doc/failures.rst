@@ -747,3 +747,21 @@ delays the edge once its device is wide. The ramps are now slower: on the chain 
 group A reach half swing 0.9 to 1.7 ns after the converter output re-arms, the branches of group B 2.5 to 5.0 ns, and
 the group A switches 3.6 and 6.6 ns, always after the switches they must follow (group B switches 0.7 and
 0.9 ns).
+
+Benches without a maximum step
+------------------------------
+
+The first attempt at shorter runs dropped the maximum step of ``.tran 1p T 0 10p`` so that the step would follow
+the truncation error. A 20 ns stretch of the pulse bench then ran several times slower, not faster, because
+ngspice limits the step to the print step (1 ps) when no maximum step is given. The long benches now run
+``.tran 10p T 0 100p``: the step falls to a few ps at every edge and rises to 100 ps where the circuit is quiet.
+The pulse bench at tt took 314 s against 1107 s, with vpp, peak, tail and lobe error within 1.5 mV, 0.02 GHz,
+0.1 mV and 0.9 points of the 10 ps run (``signoff sim``, schematic, both with other runs sharing the cores).
+
+Numerical ringing of the port current over long steps
+-----------------------------------------------------
+
+With the trapezoidal rule and steps up to 100 ps (or 50 ps), the mean port current over the quiet windows of the
+pulse bench rose from 0.58 uA to 3.17 uA in one window at tt, and idle_current_ua from 1.80 to 4.07 uA, although
+the waveform was unchanged to the eye: the rule's point-to-point ringing on the port current. The long benches now
+integrate with Gear's method, which gave 1.80 uA again.
