@@ -9,7 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 include rtl/rtl.mk
 
-.PHONY: all layout drawings layout-plot pulse test unit signoff crossings package clean
+.PHONY: all layout drawings layout-plot pulse test unit signoff crossings package sequencer flow sequencer-cells clean
 
 all: rtl
 
@@ -68,6 +68,19 @@ signoff: rtl layout $(STAMP)
 	done; exit $$status
 
 test: unit signoff
+
+# SEQUENCER
+# The cocotb bench and reset test, and the stock OpenROAD flow; both also run as command benches of the sign-off.
+sequencer: $(STAMP)
+	$(PYTHON) -m kutpulse.sequencer_bench --out build/sequencer
+
+flow: $(STAMP)
+	$(PYTHON) -m kutpulse.flow --out build/flow
+
+# The routed netlist as kit cells, for the standby bench; the result is committed with its generator.
+sequencer-cells: flow
+	$(PYTHON) flow/cells_spice.py build/flow/orfs/results/sky130hd/kutpulse_sequencer/base/6_final.v \
+		spice/sequencer_cells.spice
 
 # CROSSINGS AND PACKAGE
 crossings: rtl $(STAMP)

@@ -1,6 +1,7 @@
 kutpulse standby bench: PD held high, CLK running, then CLK stopped
 
-.include ../spice/sequencer_cosim.spice
+* The sequencer is the routed netlist of kit cells, so the supply current counts its leakage and clock gate.
+.include ../spice/sequencer_cells.spice
 .include ../spice/kutpulse.spice
 .include outside.spice
 

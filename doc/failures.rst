@@ -765,3 +765,37 @@ With the trapezoidal rule and steps up to 100 ps (or 50 ps), the mean port curre
 pulse bench rose from 0.58 uA to 3.17 uA in one window at tt, and idle_current_ua from 1.80 to 4.07 uA, although
 the waveform was unchanged to the eye: the rule's point-to-point ringing on the port current. The long benches now
 integrate with Gear's method, which gave 1.80 uA again.
+
+Faster N closing edges made the negative pulse wider
+----------------------------------------------------
+
+The N closing gates rise through 55 to 61 ps edges at tt, against about 30 ps for the P closing gates. Sizing the
+last stages of the N closing chains for 35 ps edges, with the other stages retimed so that every path still took
+195 ps in equal halves (chain bench), made the pulse bench read 3.04 to 3.82 GHz at tt and 2.21 GHz at worst at
+ss_cold, against 3.27 and 2.35 GHz before, and a lobe error of 33.5 % at tt against 29.8 % (``signoff sim``,
+schematic, 100 ps maximum step with the trapezoidal rule). The sharper edges set the small first steps of the
+negative pulse apart, and its first lobe grew wider. That sizing was not kept. It is the fourth recorded attempt at
+spectral_peak: the current steps of group B (the second lobe of either polarity) reach only -2.7 mA (positive
+pulse) and -3.6 mA (negative pulse) on the port against +6.0 and +5.3 mA for the first lobe, so the second lobe is
+set by the tap branches and their nodes (design review D3 and T5), not by the chains.
+
+Stacked enables that part the closing paths over the corners
+------------------------------------------------------------
+
+With the static enable device of each NAND2 and NOR2 as wide as the device that X or XB drives (6 um), the P and N
+closing paths of a slot parted by up to 10.5 ps at ss_cold and 6.1 ps at ff_hot (chain bench), because a stacked
+PMOS loses more than a stacked NMOS at low supply and cold. The enable devices are now 18 um, so the stack acts
+as one device, and the closing paths agree within 3.6 ps at every corner. The retimed chains gave, in the pulse
+bench (``signoff sim``, schematic), a lobe error of 23.9 % at tt, 75.7 % at ss_cold and 12.6 % at sf_hot
+against 29.0, 80.2 and 18.3 % (the last from the CI run on d5cbb6d, with 10 ps steps), and 261 mV at worst at ss_cold against 246 mV, while the lowest spectral peak
+fell from 3.25 to 3.18 GHz at tt and from 2.35 to 2.26 GHz at ss_cold. They were kept for the symmetry and the
+swing; the peak stays open.
+
+Clock tree of clkbuf_8 for eleven registers
+-------------------------------------------
+
+The first run of the stock flow on the sequencer let the tree builder pick its buffers, and it fed the eleven
+registers through eleven clkbuf_8. With that netlist as kit cells in the standby bench, the supply at ff_hot read
+13.3 uA while CLK ran in power-down (2.8 uA with CLK stopped; ``signoff sim``, schematic core), against the
+architecture's 3 uA for the logic with only the synchroniser clocked. The flow now builds the tree from clkbuf_1
+in one cluster, and the same bench read 5.5 and 2.8 uA.

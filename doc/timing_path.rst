@@ -10,32 +10,39 @@ inversions and chains that open one have four. Every timed PMOS is standard Vt a
 The sizes were set on a chain bench kept outside the project: an ideal 50 ps ramp on Y drives eight copies of
 the converter's output stages, the sixteen chains and the tap array, from ideal supplies, with OUT at VDD/2 and
 VGN and VGP fixed. At tt every path was brought to 195 ps from Y (210 ps for slot 4), with its pull-down and
-pull-up halves within about 3 ps of each other.
+pull-up halves within about 2 ps of each other. The sizes are in spice/tap_driver.json, and spice/tap_driver.py
+writes the netlist from them (a unit test holds the committed netlist to the generator's output).
 
 Delays from Y
 -------------
 
 Delay from Y to each switch gate (50 % points, ps) and the difference between the P and N paths of each slot,
-from that chain bench at the five corners, with the re-arm ramps before their last change. The N closing gates rise through the weaker stacked NOR2 and have the
-slowest edges (57 ps at tt, 83 ps at ss_cold).
+from that chain bench at the five corners, with the present sizes. The static enable device of each first stage
+is 18 um, three times the 6 um device that X or XB drives, so that the stack acts as one device. With 6 um
+enables the closing paths parted by up to 10.5 ps at ss_cold and 6.1 ps at ff_hot (previous table, same bench),
+because the stacked PMOS of a NOR2 slows more than the stacked NMOS of a NAND2 at low supply and cold.
 
 ========  =====  =======  ======  ======  ======
 slot      tt     ss_cold  ff_hot  sf_hot  fs_hot
 ========  =====  =======  ======  ======  ======
-1 P - N   -2.7   -9.1     1.9     -1.6    -0.7
-2 P - N   -1.7   -7.8     6.0     0.4     0.4
-3 P - N   -3.5   -10.5    0.8     -3.1    -1.4
-4 P - N   2.9    -23.9    18.3    5.8     9.1
-5 P - N   -0.4   -6.6     5.2     1.3     2.7
-6 P - N   -0.3   -23.9    16.9    1.4     5.3
-7 P - N   -0.2   -25.8    15.1    1.9     4.6
-8 P - N   -0.7   -25.0    16.9    1.3     4.7
+1 P - N   0.4    1.5      2.1     0.0     1.2
+2 P - N   -0.4   -0.5     3.6     0.1     0.0
+3 P - N   -0.9   -0.7     0.5     -1.6    0.1
+4 P - N   -1.7   -22.5    10.1    -1.6    0.4
+5 P - N   -0.6   -1.1     1.8     -0.5    0.7
+6 P - N   -1.0   -18.2    12.7    -1.2    2.1
+7 P - N   -0.7   -19.3    10.7    -0.4    1.1
+8 P - N   -0.6   -17.7    12.3    -0.9    2.4
 ========  =====  =======  ======  ======  ======
 
-The closing paths track within 10 ps over the corners. The opening paths do not: their N chain is a slow
-stacked NOR2 followed by fast stages, and their P chain has four stages of about equal delay, so the two move
-apart with supply and temperature (ss_cold and ff_hot) although they follow the P/N ratio (sf_hot and fs_hot).
-Making the opening paths alike in their stage delays is the next step for the step_skew row.
+The closing paths now track within 3.6 ps over the corners. The opening paths do not: the P opening paths
+(four stages of about equal delay into a P switch that is turning off) speed up by about 18 ps against their N
+mirrors at ss_cold and slow by about 12 ps at ff_hot, and they follow the supply and temperature, not the P/N
+ratio (sf_hot and fs_hot stay within 2.4 ps). Moving the N opening path's NOR2 delay into its third stage, so that
+its stages are alike, changed this by under 3 ps (chain bench, not kept). The N closing gates still rise
+through 59 to 61 ps edges at tt (85 ps at ss_cold). Sizing their last stages for 35 ps edges (chain bench) made the
+negative pulse wider, not narrower: the pulse bench at tt read 3.04 GHz at worst against 3.18 GHz (design
+failure notes), so that sizing was not kept.
 
 Steps bench
 -----------

@@ -1,0 +1,74 @@
+Sequencer verification and flow
+===============================
+
+Reference model and self-checking bench
+---------------------------------------
+
+``kutpulse/sequencer_model.py`` is an event-driven model of the sequencer written from the Sequencer section of
+the architecture: the two-stage PD synchroniser with its set, the clock gate of the falling-edge registers, the
+mask count loaded at the first gated falling edge after the synchroniser clears, the bias hold that keeps
+bias_en up for one more falling edge after the tap register clears, and the PD latch that is open while CLK is
+low. Its unit tests (``tests/test_sequencer_model.py``) hold it to the table of events in the architecture.
+
+``rtl/bench/test_sequencer.py`` is a cocotb bench on Icarus. Every change of an input goes to the RTL and to the
+model, and 1 ps later every output of the RTL is compared with the model's. Beside that comparison it checks
+three rules on the RTL alone: bias_en rises only at a rising CLK edge and falls only at a falling one, tap_en
+rises only at a falling edge, and bias_en never falls while tap_en is high or within one period of tap_en falling.
+The stimulus is
+
+- the named cases: MASK = 0 to 7, PD released 0.1 ns after a rising edge, PD raised 1 ns before a rising edge
+  (CLK low) and 0.3 ns after one (CLK high), POL moving 0.2 ns after every edge;
+- PD raised again 0.1, 5, 24, 26 and 49 ns after the rising edge at which bias_en comes up, and 2, 20 and 30 ns
+  after its own release (aborted wakes);
+- 400 fixed-seed random sequences (seed 20261224): PD released and raised at any phase, awake for 0 to 13 cycles,
+  MASK and POL changed at random times.
+
+``python3 -m kutpulse.sequencer_bench`` (the command bench ``sequencer`` of ``signoff/kutpulse.toml``, and
+``make sequencer``) runs it and prints ``failures``. On the present RTL it made 15462 comparisons over 4656 CLK
+cycles and found no failure (``signoff sim signoff/kutpulse.toml sequencer``). The aborted-wake cases named in the
+sequencer issue (bias_en must fall only at a falling edge, one period after tap_en, even when PD rises within half
+a cycle of a wake) found no fault in the RTL, so the RTL is unchanged.
+
+The planted fault ``mask_count_off_by_one`` (``tests/faults/mask_count_off_by_one.patch``) loads the count one too
+high at the wake. With it the bench reported 893 failures (run by hand with the patch applied to the working copy
+and removed again); the sign-off applies the same patch to a copy.
+
+Reset
+-----
+
+The second test of the same bench starts Icarus from power-up, with every register unknown, PD high and CLK
+running, and counts the outputs still unknown 1 ns before the fourth rising edge (``unknown_outputs``, row
+sequencer_reset): none. In that run tap_en is low from the start, because the PD latch is open while CLK is low;
+pol_q is known (low) from the first falling edge (35 ns) and bias_en (low) from the second falling edge (85 ns),
+once the synchroniser is set and the bias hold has been clocked twice. Before those edges bias_en and pol_q are
+unknown in the RTL, which is why PD must stay high with CLK running for three cycles from power-up.
+
+Flow
+----
+
+``python3 -m kutpulse.flow`` (the command bench ``flow``, and ``make flow``) runs the kit's stock OpenROAD flow
+(ORFS, sky130_fd_sc_hd) on ``flow/config.mk`` and ``flow/constraint.sdc``: 20 MHz CLK, inputs and outputs at
+20 % of the period, 0.25 ns of clock uncertainty, a 5 % derate, and the corners ss, -40 C, 1.60 V and ff, -40 C,
+1.95 V. It then reads the routed database with both Liberty files and the extracted SPEF in OpenROAD
+(``flow/report.tcl``) and prints the worst setup and hold slack over the two corners, and the routing DRC and
+antenna violations.
+
+Figures of ``python3 -m kutpulse.flow`` (3 minutes) with the present configuration: setup_slack_ns 0,
+hold_slack_ns 0.101 (fast corner; 0.780 at the slow one), violations 0; 67 cells, among them 11 flip-flops and
+latches and 12 clock buffers. The setup figure is 0 because the worst path ends at the clock gate's latch, which
+borrows time from its open phase (1.14 ns in the first run), and OpenSTA reports a borrowing path as met at zero
+slack; the clock-gating check at the gate's output had 22.6 ns of slack at the slow corner in that run (OpenSTA
+report on the routed database, read by hand).
+
+The first run let the tree builder choose its buffers and it built the tree of eleven registers from eleven
+clkbuf_8. The standby bench at ff_hot, with that netlist as kit cells, read 13.3 uA while CLK ran in power-down
+against 2.8 uA with CLK stopped: the tree's switching current, about ten times the logic's budget of 3 uA in the
+architecture. The flow now builds the tree from clkbuf_1 in one cluster.
+
+Kit cells in the standby bench
+------------------------------
+
+``flow/cells_spice.py`` writes the routed netlist as a subcircuit of kit cells, ``spice/sequencer_cells.spice``,
+with the same pins and output buffers as the d_cosim view. It is committed with its generator (``make
+sequencer-cells`` rewrites it after a flow run). The standby bench includes it in place of the d_cosim view, so
+its supply current counts the logic's leakage and the clock gate.
