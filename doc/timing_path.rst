@@ -48,25 +48,38 @@ Steps bench
 -----------
 
 The steps bench runs pulse_core with clkbuf and bias, OUT held at VDD/2, and one pulse of each polarity.
-Figures from ``signoff sim signoff/kutpulse.toml steps --schematic`` at each corner, every cell on its schematic,
-on the netlist before its last change (slower re-arm ramps of the holding pairs, nothing at the firing edges).
-``step_skew_ps`` compares the 50 % points of the current steps, ``spacing_error_ps`` the spacing of the current
-steps with that of the line outputs that start them.
+Figures from the CI run on b3f6d9f (``bash .ci/run`` in a fresh clone; pulse_core on its schematic, clkbuf and
+bias from their extractions). ``step_skew_ps`` compares the 50 % points of the current steps,
+``spacing_error_ps`` the spacing of the current steps with that of the line outputs that start them.
 
 =======  ==========  =========  ==========  ============  ================  ============
 corner   step_skew   xskew      x_edge      gate_edge     spacing_error     vdd_droop
 =======  ==========  =========  ==========  ============  ================  ============
-tt       15.8 ps     10.5 ps    77 ps       68 ps         20.2 ps           81 mV
-ss_cold  35.7 ps     3.3 ps     94 ps       96 ps         29.1 ps           41 mV
-ff_hot   55.9 ps     12.8 ps    69 ps       95 ps         24.4 ps           106 mV
-sf_hot   42.3 ps     10.5 ps    90 ps       114 ps        28.5 ps           60 mV
-fs_hot   37.8 ps     22.0 ps    94 ps       92 ps         29.8 ps           58 mV
+tt       26.1 ps     13.1 ps    79 ps       68 ps         24.4 ps           127 mV
+ss_cold  34.2 ps     4.3 ps     96 ps       92 ps         37.3 ps           80 mV
+ff_hot   49.9 ps     14.2 ps    69 ps       96 ps         25.0 ps           126 mV
+sf_hot   30.1 ps     13.8 ps    96 ps       115 ps        29.5 ps           81 mV
+fs_hot   24.9 ps     24.4 ps    93 ps       72 ps         18.0 ps           76 mV
 =======  ==========  =========  ==========  ============  ================  ============
 
-None of the plan's budgets for these figures is met yet: X and XB within 0.5 ps, their edges within 80 ps at
+None of the plan's budgets for these figures is met: X and XB within 0.5 ps, their edges within 80 ps at
 ss_cold, gate edges within 30 ps at tt, spacing within 3 ps of the line's, droop within 40 mV. The worst gate
-edges are the N closing edges. The current steps are farther apart than the gate edges of the chain bench,
-because the P and N branches answer their gates differently, which is the tap study that comes next. The droop
-figure is the deepest point on VDD inside the package within 5 ns of the edge, most of it a ringing at a few
-GHz while the gated rails draw their charge. pulse_core is not drawn yet, so none of these figures comes from an
-extraction.
+edges are the N closing edges. The droop figure is the deepest point on VDD inside the package within 5 ns of the
+edge, most of it a ringing at a few GHz while the gated rails draw their charge. The earlier table of this note
+(every cell on its schematic, 6 um enables, 10 ps steps) read 15.8 ps of step skew at tt and 81 mV of droop;
+the runs differ in the chains, the view of clkbuf and bias and the time step, and were not taken apart.
+
+Where the negative pulse loses its second lobe
+----------------------------------------------
+
+A copy of the steps bench with the tap nodes saved (``signoff sim`` at ss_cold, schematic, present chains) shows
+why the negative pulse at ss_cold has almost no P group B lobe (0.8 mA against 5 mA for the N group A lobe, with
+OUT held at mid-supply). In that pulse the converter outputs X1 to X8 cross at 716, 773, 805, 834, 862, 890, 919
+and 945 ps after the CLK edge, so the first slot is 28 ps early against the line's 29 ps slot, and the switch
+gates cross at 931, 990, 1018 and 1086 ps (N group A) and 1070, 1091, 1118 and 1144 ps (P group B). The N group
+A switch therefore opens 16 ps after the P group B switch has closed, and the P branches of group B open 20, 47
+and 74 ps after it, against 29, 57 and 83 ps on the line. The two groups conduct against each other at the start
+of the second lobe, and the P branches open before the P group switch is fully on. The slot-4 chain is the slow
+one: its N opening chain takes 305 ps from Y at ss_cold against 270 to 283 ps for the others (chain bench above);
+it is held to 210 ps at tt because its NOR2 stage cannot drive the larger second stage of the 90 um group switch
+faster (retiming it to 195 ps left 207 ps after 16 steps of the chain bench, not kept).

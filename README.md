@@ -35,11 +35,11 @@ another, and the falling CLK edge re-arms every switch while no branch conducts.
 | bias | spice/bias.spice | IBIAS diode and mirrors, a replica half-stage and OTA that set the MCML swing through VBP, the N and P tap replicas (current device under two switches) that set VGN and VGP, and a start-up boost that settles every bias net within 50 ns of BIAS_EN |
 | delay_line | spice/delay_line.spice, spice/mcml_stage.spice | eight MCML buffers of 260 uA, twice the bias replica, each output loaded by the next stage, one converter and an estimated 8 fF of wiring; the eighth drives a dummy stage input |
 | converter | spice/converter.spice | MCML to CMOS, one per slot: an NMOS pair with a PMOS mirror, a PMOS common source referred to VDD, and complementary outputs X and XB aligned by a cross-coupled pair |
-| tap_driver | spice/tap_driver.spice | sixteen chains, one per slot and side. A P chain starts with a NAND2 of X and its enable, an N chain with a NOR2 of XB and its complementary enable, the same stack in both. Chains that close a switch have five inversions and chains that open one have four, sized to their own switch with the pull-down and pull-up halves of the whole path from the converter balanced at tt. The branches of group B and the group A switches are held by a pair whose gate-side device ramps on over nanoseconds at re-arm |
+| tap_driver | spice/tap_driver.spice, written by spice/tap_driver.py from spice/tap_driver.json | sixteen chains, one per slot and side. A P chain starts with a NAND2 of X and its enable, an N chain with a NOR2 of XB and its complementary enable, the same 6 um input device in both and an 18 um static enable device. Chains that close a switch have five inversions and chains that open one have four, sized to their own switch with the pull-down and pull-up halves of the whole path from the converter balanced at tt. The branches of group B and the group A switches are held by a pair whose gate-side device ramps on over nanoseconds at re-arm |
 | enable_latch | spice/enable_latch.spice | latches TAP_EN and POL_Q into the P and N enables while CKP and slot 8 are both low, so an enable changes only when every group is armed |
 | tap_array | spice/tap_array.spice | per side group A (8, 16, 6 fingers) and group B (6, 16, 8 fingers), each under a 30-finger group switch. N fingers are 3 um; a P finger is an 8 um current device under 9 um switches. No switch gate is padded |
 | decap | spice/decap.spice | 61 pF on the tap rails with a damping branch of 29 pF and 4 ohm, 10.8 pF from VGN to VSSTX and 18 pF from VGP to VDDTX, 77 pF on VDD with 14 pF and 4 ohm of damping, 52 pF on VDDG and 97 pF on VDDTXG |
-| sequencer | rtl/sequencer.sv | PD synchroniser, mask count, tap_en and pol_q on the falling edge, bias_en up at a rising edge and down one period after the tap register clears, and the latch that stops a pulse after PD rises while CLK is low |
+| sequencer | rtl/sequencer.sv; spice/sequencer_cells.spice (routed netlist as kit cells, for the standby bench) | PD synchroniser, mask count, tap_en and pol_q on the falling edge, bias_en up at a rising edge and down one period after the tap register clears, and the latch that stops a pulse after PD rises while CLK is low |
 
 A standard-Vt PMOS leaks about 0.2 uA/um at ff, 1.98 V, 125 C (one device in ngspice with the kit's models). Every
 untimed PMOS that is off in power-down is high-Vt. The timed PMOS of the converters and chains are standard Vt, so
@@ -62,45 +62,45 @@ met, with its cause and fix, and `doc/design_review.rst` the review of the plan 
 
 ## Results
 
-pulse_core is not drawn for its rebuilt timing path yet, so every figure below comes from its schematic, with
-clkbuf and bias from their extractions and the sequencer in d_cosim. The figures come from `signoff sim` runs of
-single benches on the committed circuit (`--samples 0`), before the whole CI run. Pending rows give their reason in
-`signoff/pending`.
+pulse_core is not drawn for its rebuilt timing path yet, so every transistor figure below comes from its
+schematic, with clkbuf and bias from their extractions. The table is the whole CI run on b3f6d9f (`bash .ci/run`
+in a fresh clone with an empty HOME, 49.5 minutes on 8 cores that other runs shared at times), with the sequencer
+in d_cosim. The sequencer rows and the standby figure with the sequencer as kit cells come from `signoff sim` runs
+of single benches on c42a39a. Pending rows give their reason in `signoff/pending`.
 
-| row | limit | schematic core, range over the corners | tt | status |
+| row | limit | range over the corners | tt | status |
 |---|---|---|---|---|
-| output_swing | at least 300 mV | 245.8 to 557.2 mV, worst ss_cold | 433 to 448 mV | pending |
-| spectral_peak | 3.2 to 4.8 GHz | 2.35 to 3.85 GHz, worst ss_cold | 3.27 to 3.85 GHz | pending |
-| polarity_mirror | at most 10 % | 18.3 to 131 %, worst ff_hot | 29.9 % | pending |
-| function | 4 of 4 | 4 at every corner | 4 | met |
-| release_tail (own) | at most 30 mV | 6.3 to 21.5 mV, worst ss_cold | 11.8 to 14.6 mV | met |
-| powerdown_current | at most 15 uA at ff_hot | 2.7 uA (CI run below) | | met, sequencer not in it |
-| step_skew (own) | at most 1.5 ps | 15.8 to 55.9 ps (every cell on its schematic, earlier re-arm ramps) | 15.8 ps | pending |
-| loop_stability | at least 60 deg | 76.7 deg at worst, sf_hot (bias on its schematic) | | met |
-| bias_startup | at most 200 ns | 28.5 to 45.8 ns (bias on its schematic) | | met |
+| output_swing | at least 300 mV | 261.4 to 569.0 mV, worst ss_cold | 444 to 458 mV | pending |
+| spectral_peak | 3.2 to 4.8 GHz | 2.26 to 3.82 GHz, worst ss_cold | 3.18 to 3.82 GHz | pending |
+| polarity_mirror | at most 10 % | 12.6 to 102.4 %, worst ff_hot | 23.9 % | pending |
+| polarity_mirror_mismatch | at most 10 % | 17.1 to 44.7 % over 8 samples at tt | | pending |
+| function | 4 of 4 | 4 | 4 | met |
+| release_tail (own) | at most 30 mV | 6.9 to 23.1 mV, worst ss_cold | | met |
+| wake_time, wake_amplitude, wake_idle | 400 ns, 10 %, 30 mV | 350.96 ns, 1.38 %, 2.9 mV at worst | | met |
+| sleep_idle, sleep_idle_clock_low | at most 30 mV | 15.7 mV and 2.7 mV at worst, ff_hot | | met |
+| mask0_swing | at least 150 mV | 260.2 mV at worst, ss_cold | | met |
+| mask0_mirror | at most 10 % | 11.9 to 83.8 % | | pending |
+| powerdown_current | at most 15 uA at ff_hot | 2.68 uA (CI, d_cosim sequencer); 5.5 uA with the routed sequencer as kit cells, CLK running | | met |
+| average_power | at most 7 mW at tt | 6.82 mW | 6.82 mW | met |
+| loop_stability | at least 60 deg | 76.7 deg at worst, sf_hot | | met |
+| bias_startup | at most 200 ns | 46.2 to 60.7 ns | | met |
+| bias_startup_fast | at most 50 ns | 46.2 to 60.7 ns, worst ss_cold | | pending |
+| step_skew (own) | at most 1.5 ps | 24.9 to 49.9 ps; 12.7 to 57.7 ps over 8 samples | 26.1 ps | pending |
+| sequencer_bench | 0 failures | 0 in 15462 comparisons (cocotb on Icarus) | | met |
+| sequencer_reset | 0 unknown outputs | 0 | | met |
+| sequencer_setup, sequencer_hold | at least 0 ns | 0 (a borrowing latch) and 0.101 ns, slow and fast corners | | met |
+| sequencer_route | 0 violations | 0 | | met |
+| model_agreement | at most 5 % | model not built | | pending |
 
-The runs: the pulse bench at every corner (`signoff sim signoff/kutpulse.toml pulse`) on the committed netlist,
-and the standby bench at ff_hot and the steps, startup and stability benches at every corner with `--schematic`
-on the netlist before its last change, which slowed the re-arm ramps of the holding pairs and moves nothing at
-the firing edges. The wake, sleep, mask0
-and power benches were not run on the final netlist outside CI. The sleep bench at sf_hot, which read 185 mV in the
-last whole run, read 1.3 mV with the rebuilt path before its final re-arm ramps (schematic). `doc/pulse.png` and
-`doc/pulse_ss_cold.png` show the pulse pair and its spectrum from the pulse bench runs above, and
-`doc/timing_path.rst` gives the figures of the timing path at every corner. The whole CI run (`bash .ci/run` in a fresh clone of d5cbb6d with an empty HOME) was started with about 90 minutes
-of the working session left and had not ended when it stopped. In that run the unit tests passed, the
-pulse_core configuration ended SIGNOFF OPEN (DRC, LVS and extraction of clkbuf and bias passed, step_skew
-pending) after about 14 minutes, and the pulse bench of `signoff/kutpulse.toml` gave the figures of the table
-at every corner. polarity_mirror_mismatch read 17.3 to 47.7 % over its eight samples, and the standby bench at ff_hot 2.5 and
-2.7 uA (CLK running and stopped). The power, wake, sleep and mask0 benches had not ended, so the kutpulse verdict
-is not known. With
-pulse_core on its schematic a whole-circuit run takes 20 to 25 minutes when every core is busy, so the whole run
-is far over the 30 minutes aimed at.
+`doc/timing_path.rst` gives the figures of the timing path at every corner and traces the weak second lobe of the
+negative pulse at ss_cold, `doc/sequencer.rst` the sequencer's bench, reset test and flow, and `doc/ci.rst` the
+time of each bench in the CI run. `doc/pulse.png` and `doc/pulse_ss_cold.png` show the pulse pair and its spectrum
+at tt and ss_cold from the pulse bench of that CI run.
 
-clkbuf and bias are drawn, DRC clean
-in the kit's KLayout deck and in Magic's full rules, and match their schematics in LVS (`signoff run
-signoff/pulse_core.toml --only drawn`); `doc/clkbuf.png` and `doc/bias.png` show them. `make crossings` and `make
-package` run outside CI; their results in `doc/crossings.rst` and `doc/package.rst` are from runs before the
-present circuit.
+clkbuf and bias are drawn, DRC clean in the kit's KLayout deck and in Magic's full rules, and match their
+schematics in LVS (`signoff run signoff/pulse_core.toml`, in the same CI run); `doc/clkbuf.png` and
+`doc/bias.png` show them. `make crossings` and `make package` run outside CI; their results in
+`doc/crossings.rst` and `doc/package.rst` are from runs before the present circuit.
 
 ## Use
 
@@ -114,7 +114,8 @@ Two commands set everything up on a fresh machine and run it:
 Both create a Python virtual environment in `.venv` from `requirements.txt`. CI runs `bash .ci/run`, which
 calls `make test` and prints `signoff/pending`.
 
-Two more targets are run by hand and are not part of CI:
+`make sequencer` and `make flow` run the sequencer's bench and flow alone, and `make sequencer-cells` rewrites
+`spice/sequencer_cells.spice` from a flow run. Two more targets are run by hand and are not part of CI:
 
 - `make crossings` runs the startup, steps, wake, sleep and mask0 benches once at each of five crossings
   outside the locked corners, declared in `signoff/crossings/kutpulse_crossings.toml`, and prints every figure
@@ -136,17 +137,20 @@ The specification's rows are locked in `signoff/kutpulse.limits.toml`, a copy of
 in the project edits. `signoff/kutpulse.toml` adds the cells, the benches and the project's own rows.
 `signoff/pulse_core.toml` checks the drawn cells (DRC, LVS, extraction) and holds the step_skew row on
 pulse_core alone. pulse_core itself is not drawn for its present converter and chains, so it is noted there and
-runs from its schematic everywhere. `signoff/kutpulse.toml` carries a planted fault, a patch in `tests/faults/`
-that signoff applies to a copy of the project. The layout fault returns with the drawn core.
+runs from its schematic everywhere. `signoff/kutpulse.toml` carries two planted faults, patches in `tests/faults/` that signoff
+applies to a copy of the project: a driver header on the wrong enable (caught by the standby bench) and a mask
+count one too high (caught by the sequencer bench). The layout fault returns with the drawn core, and the circuit
+fault that moves a figure of the model with the model.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | spice/ | one subcircuit a file; `kutpulse.spice` connects the leaf cells clkbuf, bias and pulse_core |
-| rtl/ | the sequencer in SystemVerilog and its d_cosim wrapper |
+| rtl/ | the sequencer in SystemVerilog, its d_cosim wrapper, and its cocotb bench in rtl/bench/ |
+| flow/ | the stock OpenROAD flow's configuration and constraints for the sequencer, its timing report and the script that writes the routed netlist as kit cells |
 | benches/ | plain ngspice decks run by `signoff` |
-| kutpulse/ | measurement code for the benches' post scripts, the plotting script and the runners of `make crossings` and `make package` |
+| kutpulse/ | measurement code for the benches' post scripts, the sequencer's reference model and the runners of its bench and flow, the plotting script and the runners of `make crossings` and `make package` |
 | tests/ | unit tests of the measurement code and of the netlists' junction areas; planted faults in tests/faults/ |
 | layout/ | the klayout.db scripts that draw clkbuf and bias, and the script of the previous pulse_core, which the present schematic has outgrown |
 | doc/ | design review, design failures, layout notes, notes on the crossings and the package, and plots |
