@@ -383,3 +383,27 @@ kept here with the same reading.
      - medium
      - 52 pF on VDDG and 97 pF on VDDTXG, most of it thin-gate capacitance.
      - steps bench ``spacing_error_ps``
+   * - G5
+     - A stacked enable as narrow as the device that X or XB drives lets the NOR2 (stacked PMOS) slow more than
+       the NAND2 (stacked NMOS) at low supply and cold: the closing paths parted by up to 10.5 ps at ss_cold.
+     - medium
+     - Static enable devices of 18 um, three times the input device; the closing paths agree within 3.6 ps at
+       every corner on the chain bench.
+     - steps bench ``step_skew_ps``; chain bench table in the timing path notes
+   * - G6
+     - The slot-4 N opening chain cannot reach 195 ps from its 6 um NOR2, is held at 210 ps at tt and slows 35 ps
+       more than the others at ss_cold, so in the negative pulse N group A is still on when P group B closes and
+       the P branches open before their group switch is fully on.
+     - high
+     - Not fixed. A wider first stack for slot 4 alone (X4 and XB4 keep equal loads) or a chain that tracks its
+       mirror over supply and temperature are the next steps.
+     - pulse bench ``vpp_mv`` and ``peak_ghz`` at ss_cold (pending); the tap-node copy of the steps bench in the
+       timing path notes
+   * - G7
+     - The stock flow built the sequencer's clock tree from clkbuf_8: with CLK running in power-down the standby
+       bench at ff_hot read 13.3 uA for the whole macro, 10.5 uA above the figure with CLK stopped, against the
+       architecture's 3 uA for the logic.
+     - medium
+     - The flow builds the tree from clkbuf_1 in one cluster; the standby bench then read 5.5 uA for the whole
+       macro with CLK running.
+     - standby bench at ff_hot with the routed sequencer as kit cells; flow bench

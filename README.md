@@ -63,10 +63,11 @@ met, with its cause and fix, and `doc/design_review.rst` the review of the plan 
 ## Results
 
 pulse_core is not drawn for its rebuilt timing path yet, so every transistor figure below comes from its
-schematic, with clkbuf and bias from their extractions. The table is the whole CI run on b3f6d9f (`bash .ci/run`
-in a fresh clone with an empty HOME, 49.5 minutes on 8 cores that other runs shared at times), with the sequencer
-in d_cosim. The sequencer rows and the standby figure with the sequencer as kit cells come from `signoff sim` runs
-of single benches on c42a39a. Pending rows give their reason in `signoff/pending`.
+schematic, with clkbuf and bias from their extractions. The table is the whole CI run on 9b9cead (`bash .ci/run`
+in a fresh clone with an empty HOME, 41.7 minutes on 8 cores), which ended SIGNOFF OPEN for both configurations
+with its two planted faults caught. Its transistor figures equal those of the run on b3f6d9f, whose circuit
+differs only in the standby bench's sequencer (d_cosim there, kit cells since). Pending rows give their reason
+in `signoff/pending`.
 
 | row | limit | range over the corners | tt | status |
 |---|---|---|---|---|
@@ -80,7 +81,7 @@ of single benches on c42a39a. Pending rows give their reason in `signoff/pending
 | sleep_idle, sleep_idle_clock_low | at most 30 mV | 15.7 mV and 2.7 mV at worst, ff_hot | | met |
 | mask0_swing | at least 150 mV | 260.2 mV at worst, ss_cold | | met |
 | mask0_mirror | at most 10 % | 11.9 to 83.8 % | | pending |
-| powerdown_current | at most 15 uA at ff_hot | 2.68 uA (CI, d_cosim sequencer); 5.5 uA with the routed sequencer as kit cells, CLK running | | met |
+| powerdown_current | at most 15 uA at ff_hot | 5.54 uA with CLK running and 2.75 uA with CLK stopped, the routed sequencer as kit cells (2.68 uA with the d_cosim sequencer, run on b3f6d9f) | | met |
 | average_power | at most 7 mW at tt | 6.82 mW | 6.82 mW | met |
 | loop_stability | at least 60 deg | 76.7 deg at worst, sf_hot | | met |
 | bias_startup | at most 200 ns | 46.2 to 60.7 ns | | met |
