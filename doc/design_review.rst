@@ -407,3 +407,9 @@ kept here with the same reading.
      - The flow builds the tree from clkbuf_1 in one cluster; the standby bench then read 5.5 uA for the whole
        macro with CLK running.
      - standby bench at ff_hot with the routed sequencer as kit cells; flow bench
+   * - G8
+     - A power-up state with bias_q low closes the falling-edge clock gate, so PD resets nothing else and the
+       first wake can fail.
+     - high
+     - bias_en low clears the wake, tap and polarity registers.
+     - sequencer bench ``wrong_wakes``

@@ -799,3 +799,16 @@ registers through eleven clkbuf_8. With that netlist as kit cells in the standby
 13.3 uA while CLK ran in power-down (2.8 uA with CLK stopped; ``signoff sim``, schematic core), against the
 architecture's 3 uA for the logic with only the synchroniser clocked. The flow now builds the tree from clkbuf_1
 in one cluster, and the same bench read 5.5 and 2.8 uA.
+
+Power-up states that PD did not reset
+-------------------------------------
+
+The wake, tap, count, polarity and bias-hold registers were clocked only by the gated falling-edge clock, whose
+enable is bias_en. A register set that powered up with bias_q low lost bias_en at the first rising edge in PD,
+the clock gate's latch held it low, and PD never reached the other registers. After the release they carried
+on from their power-up values: 112 of the 512 power-up states woke with the wrong number of masked edges with
+MASK = 4, and 8 of them never sent a pulse (``test_powerup`` of the sequencer bench). The Icarus reset test had
+passed because registers that start at X give the gated clock edges that clear them. bias_en low now clears the
+wake, tap, count and polarity registers asynchronously. In every state that the sequencer reaches from a reset,
+those registers are already clear when bias_en falls, so the clear changes nothing in operation, and the bench
+reads no wrong wake.

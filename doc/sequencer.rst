@@ -7,8 +7,8 @@ Reference model and self-checking bench
 ``kutpulse/sequencer_model.py`` is an event-driven model of the sequencer written from the Sequencer section of
 the architecture: the two-stage PD synchroniser with its set, the clock gate of the falling-edge registers, the
 mask count loaded at the first gated falling edge after the synchroniser clears, the bias hold that keeps
-bias_en up for one more falling edge after the tap register clears, and the PD latch that is open while CLK is
-low. Its unit tests (``tests/test_sequencer_model.py``) hold it to the table of events in the architecture.
+bias_en up for one more falling edge after the tap register clears, the clear of the wake, tap and polarity
+registers while bias_en is low, and the PD latch that is open while CLK is low. Its unit tests (``tests/test_sequencer_model.py``) hold it to the table of events in the architecture.
 
 ``rtl/bench/test_sequencer.py`` is a cocotb bench on Icarus. Every change of an input goes to the RTL and to the
 model, and 1 ps later every output of the RTL is compared with the model's. Beside that comparison it checks
@@ -43,6 +43,16 @@ pol_q is known (low) from the first falling edge (35 ns) and bias_en (low) from 
 once the synchroniser is set and the bias hold has been clocked twice. Before those edges bias_en and pol_q are
 unknown in the RTL, which is why PD must stay high with CLK running for three cycles from power-up.
 
+Icarus starts every register at X, which the clock gate turns into falling-edge clocks that clear the
+registers, so the reset test alone cannot show a power-up state that PD fails to reset. The third test of the
+bench, ``test_powerup``, therefore deposits every power-up state as 0 or 1 values into the second synchroniser
+stage, bias_q, awake, tap_q, the three count bits, pol_q and the clock gate's latch (512 states, with CLK low
+and PD high, which sets the first stage). It holds PD for three rising edges, releases it 1 ns after the third
+with MASK = 4 and POL = 1, and counts the wakes that do not mask exactly four rising edges after bias_en rises
+and then send a pulse (``wrong_wakes``, row sequencer_powerup). bias_en low clears the wake, tap and polarity
+registers at once, so a state whose bias_q is low, which closes the clock gate at the first rising edge in PD,
+is cleared all the same. ``make sequencer`` on the present RTL reads no wrong wake.
+
 Flow
 ----
 
@@ -53,12 +63,12 @@ Flow
 (``flow/report.tcl``) and prints the worst setup and hold slack over the two corners, and the routing DRC and
 antenna violations.
 
-Figures of ``python3 -m kutpulse.flow`` (3 minutes) with the present configuration: setup_slack_ns 0,
-hold_slack_ns 0.101 (fast corner; 0.780 at the slow one), violations 0; 67 cells, among them 11 flip-flops and
-latches and 12 clock buffers. The setup figure is 0 because the worst path ends at the clock gate's latch, which
-borrows time from its open phase (1.14 ns in the first run), and OpenSTA reports a borrowing path as met at zero
-slack; the clock-gating check at the gate's output had 22.6 ns of slack at the slow corner in that run (OpenSTA
-report on the routed database, read by hand).
+Figures of ``python3 -m kutpulse.flow`` (under a minute) on the present RTL: setup_slack_ns 0,
+hold_slack_ns 0.096 (fast corner; 0.926 at the slow one), violations 0; 61 cells, among them 9 flip-flops, 2
+latches and 11 clock buffers. The setup figure is 0 because the worst path ends at the clock gate's latch, which
+borrows time from its open phase (1.14 ns in the first flow run on the sequencer), and OpenSTA reports a
+borrowing path as met at zero slack; the clock-gating check at the gate's output had 22.6 ns of slack at the
+slow corner in that run (OpenSTA report on its routed database).
 
 The first run let the tree builder choose its buffers and it built the tree of eleven registers from eleven
 clkbuf_8. The standby bench at ff_hot, with that netlist as kit cells, read 13.3 uA while CLK ran in power-down

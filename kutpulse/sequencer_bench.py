@@ -2,9 +2,10 @@
 
     python3 -m kutpulse.sequencer_bench [--out DIR]
 
-Prints failures (failed checks of the bench against the reference model and the architecture's rules) and
-unknown_outputs (outputs still unknown after PD has been high for three CLK cycles from power-up). A run that
-cannot build, crashes or leaves no result exits non-zero.
+Prints failures (failed checks of the bench against the reference model and the architecture's rules),
+unknown_outputs (outputs still unknown after PD has been high for three CLK cycles from power-up) and wrong_wakes
+(power-up states of the registers after which the first wake with MASK = 4 does not mask exactly four rising
+edges and then send a pulse). A run that cannot build, crashes or leaves no result exits non-zero.
 """
 import argparse
 import json
@@ -44,13 +45,17 @@ def main(argv=None):
                  always=True, log_file=build / "build.log")
     bench = run_case(runner, build, "test_sequences")
     reset = run_case(runner, build, "test_reset")
-    for note in bench["notes"] + reset["notes"]:
+    powerup = run_case(runner, build, "test_powerup")
+    for note in bench["notes"] + reset["notes"] + powerup["notes"]:
         print(f"note: {note}", file=sys.stderr)
     print(f"# {bench['checks']} checks over {bench['cycles']} CLK cycles, seed {bench['seed']}", file=sys.stderr)
     print(f"# known after reset: {reset['values_after_reset']}; first known at (ps): {reset['known_at_ps']}",
           file=sys.stderr)
+    print(f"# {powerup['states']} power-up states; rising edges that sent a pulse while PD was high: "
+          f"{powerup['reset_pulses']}", file=sys.stderr)
     print(f"failures = {bench['failures']}")
     print(f"unknown_outputs = {reset['unknown_outputs']}")
+    print(f"wrong_wakes = {powerup['wrong_wakes']}")
 
 
 if __name__ == "__main__":

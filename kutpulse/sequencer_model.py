@@ -8,7 +8,8 @@ It is event driven: the bench calls edge() for every change of CLK, PD, POL or M
                    and tap_en rises there if MASK = 0, else at the falling edge that brings the count to zero
     sleep          at a gated falling edge with the synchroniser set: tap_en falls, and the bias hold takes the
                    value of tap_en before that edge, so bias_en falls one period after tap_en
-    bias_en        = not second stage  or  bias hold
+    bias_en        = not second stage  or  bias hold; while it is low the wake, tap and polarity registers are held
+                   clear
     tap_en         = registered tap  and not (PD or asleep, seen through a latch that is open while CLK is low),
                    so PD raised while CLK is low stops the next rising edge at once
     pol_q          POL registered on every gated falling edge, low while asleep
@@ -68,6 +69,8 @@ class Sequencer:
         self._latches()
 
     def _latches(self):
+        if not self.bias_en():
+            self.awake, self.tap, self.count, self.pol_q = 0, 0, 0, 0
         if self.clk:
             # the clock gate's latch is open while CLK is high and follows bias_en
             self.gate_open = self.bias_en()

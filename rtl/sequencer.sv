@@ -46,8 +46,15 @@ module sequencer (
     );
 
     // WAKE AND MASK COUNT
-    always_ff @(posedge fall_clk)
-        if (pd_sync) begin
+    // bias_en low clears the falling-edge registers at once. In operation they are clear before bias_en falls,
+    // but a power-up state with bias_q low closes the clock gate at the first rising edge in PD, after which
+    // the falling-edge clock never runs to clear them.
+    always_ff @(posedge fall_clk or negedge bias_en)
+        if (!bias_en) begin
+            awake <= 1'b0;
+            tap_q <= 1'b0;
+            count <= 3'd0;
+        end else if (pd_sync) begin
             awake <= 1'b0;
             tap_q <= 1'b0;
             count <= 3'd0;
@@ -69,8 +76,9 @@ module sequencer (
         bias_q <= ~pd_chain[1] | tap_q;
 
     // POLARITY REGISTER
-    always_ff @(posedge fall_clk)
-        pol_q <= pol & ~pd_sync;
+    always_ff @(posedge fall_clk or negedge bias_en)
+        if (!bias_en) pol_q <= 1'b0;
+        else          pol_q <= pol & ~pd_sync;
 
     // OUTPUTS
     // The latch cuts tap_en as soon as PD rises while CLK is low, and holds

@@ -87,3 +87,19 @@ def test_pol_is_registered_on_the_falling_edge_while_awake():
     assert model.pol_q == 0
     cycle(model, 1)
     assert model.pol_q == 1
+
+
+def test_low_bias_en_clears_a_power_up_state():
+    model = Sequencer()
+    model.awake, model.tap, model.count, model.pol_q, model.hold = 1, 1, 3, 1, 0
+    model.set_inputs(clk=1)
+    assert model.bias_en() == 0
+    assert (model.awake, model.tap, model.count, model.pol_q) == (0, 0, 0, 0)
+
+
+def test_high_bias_en_keeps_the_registers():
+    model = Sequencer()
+    model.second, model.hold = 0, 1
+    model.awake, model.tap, model.count = 1, 1, 0
+    model.set_inputs(pol=1)
+    assert (model.awake, model.tap) == (1, 1)

@@ -6,13 +6,16 @@ bias_en rises only at a rising CLK edge and falls only at a falling one, tap_en 
 bias_en never falls while tap_en is high or within one period of tap_en falling.
 
 test_sequences runs the named cases and then fixed-seed random sequences; test_reset starts from power-up with
-PD high for three CLK cycles and counts unknown outputs. Each writes its counts as JSON to $SEQUENCER_RESULT.
+PD high for three CLK cycles and counts unknown outputs; test_powerup starts from every power-up state of the
+registers as 0 or 1 values and counts the wakes with MASK = 4 that do not mask exactly four rising edges before
+the first pulse. Each writes its counts as JSON to $SEQUENCER_RESULT.
 """
 import json
 import os
 import random
 
 import cocotb
+from cocotb.handle import Immediate
 from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
@@ -23,6 +26,14 @@ FIRST_EDGE = 10_000  # ps, first rising CLK edge, as in the transistor benches
 SEED = 20261224
 RANDOM_EPISODES = 400
 OUTPUTS = ("bias_en", "tap_en", "pol_q")
+
+# POWER-UP STATES
+# Every register that PD must reset, with its width; pd_chain[0] is set by PD itself.
+POWERUP_REGISTERS = (("second", 1), ("bias_q", 1), ("awake", 1), ("tap_q", 1), ("count", 3), ("pol_q", 1),
+                     ("gate", 1))
+POWERUP_MASK = 4
+POWERUP_RELEASE = 1_000   # ps after the third rising edge
+POWERUP_EDGES = 16        # rising edges watched from power-up
 
 
 def rising(k):
@@ -239,3 +250,107 @@ async def test_reset(dut):
     bench.notes = [f"{output} unknown after three cycles" for output, value in got.items() if value is None]
     bench.write(known_at_ps=known_at, values_after_reset=got)
     assert bench.unknown == 0, f"{bench.unknown} unknown outputs after three cycles"
+
+
+# POWER-UP
+
+def powerup_states():
+    """Every combination of the registers' power-up values, as dictionaries of register name to value."""
+    total = sum(width for _, width in POWERUP_REGISTERS)
+    for code in range(2 ** total):
+        state, shift = {}, 0
+        for name, width in POWERUP_REGISTERS:
+            state[name] = (code >> shift) & (2 ** width - 1)
+            shift += width
+        yield state
+
+
+def deposit(dut, state):
+    """Powers the registers up in the given state, CLK low and PD high."""
+    dut.pd_chain.set(Immediate((state["second"] << 1) | 1))
+    dut.bias_q.set(Immediate(state["bias_q"]))
+    dut.awake.set(Immediate(state["awake"]))
+    dut.tap_q.set(Immediate(state["tap_q"]))
+    dut.count.set(Immediate(state["count"]))
+    dut.pol_q.set(Immediate(state["pol_q"]))
+    dut.fall_gate.enable_latched.set(Immediate(state["gate"]))
+
+
+def level(signal):
+    value = signal.value
+    return int(value) if value.is_resolvable else None
+
+
+async def powerup_wake(dut, start, state):
+    """One power-up from `state` at `start` (ps, CLK low): PD high through three rising edges, released
+    POWERUP_RELEASE after the third with MASK = 4 and POL = 1. Returns the problems of the wake, an empty list
+    for a right one, and the number of rising edges that sent a pulse while PD was high."""
+    dut.clk.value = 0
+    dut.pd.value = 1
+    dut.pol.value = 1
+    dut.mask.value = POWERUP_MASK
+    await Timer(1, "ps")
+    deposit(dut, state)
+    await Timer(1, "ps")
+
+    edges = []    # (PD, bias_en before, tap_en before, bias_en after) at each rising edge
+    release = start + FIRST_EDGE + 2 * PERIOD + POWERUP_RELEASE
+    bias_at_release = None
+    for k in range(POWERUP_EDGES):
+        edge = start + FIRST_EDGE + k * PERIOD
+        await Timer(edge - 1 - get_sim_time("ps"), "ps")
+        before = (level(dut.bias_en), level(dut.tap_en))
+        await Timer(1, "ps")
+        dut.clk.value = 1
+        await Timer(1, "ps")
+        edges.append((k < 3, *before, level(dut.bias_en)))
+        if k == 2:
+            await Timer(release - get_sim_time("ps"), "ps")
+            bias_at_release = level(dut.bias_en)
+            dut.pd.value = 0
+        await Timer(edge + PERIOD // 2 - get_sim_time("ps"), "ps")
+        dut.clk.value = 0
+        await Timer(1, "ps")
+
+    problems = []
+    reset_pulses = sum(1 for pd, bias, tap, _ in edges if pd and bias == 1 and tap == 1)
+    awake = edges[3:]
+    if any(None in edge for edge in awake):
+        problems.append("an output is unknown after the release")
+        return problems, reset_pulses
+    if bias_at_release != 0:
+        problems.append("bias_en is not low at the release")
+    risen = [index for index, (_, before, _, after) in enumerate(awake) if before == 0 and after == 1]
+    pulses = [index for index, (_, bias, tap, _) in enumerate(awake) if bias and tap]
+    if not risen:
+        problems.append("bias_en never rises")
+    if not pulses:
+        problems.append("no pulse")
+    if risen and pulses:
+        if pulses[0] <= risen[0]:
+            problems.append(f"a pulse at the {pulses[0] + 4}th rising edge, before bias_en rises")
+        elif pulses[0] - risen[0] - 1 != POWERUP_MASK:
+            problems.append(f"{pulses[0] - risen[0] - 1} masked rising edges")
+    return problems, reset_pulses
+
+
+@cocotb.test()
+async def test_powerup(dut):
+    """From every power-up state of the registers as 0 or 1 values, PD high with CLK running for three rising
+    edges, then a wake with MASK = 4: each wake must mask exactly four rising edges after bias_en rises and then
+    send a pulse."""
+    bench = Bench(dut)
+    wrong, reset_pulses, states = 0, 0, 0
+    start = get_sim_time("ps")
+    for state in powerup_states():
+        problems, pulses = await powerup_wake(dut, start, state)
+        states += 1
+        reset_pulses += pulses
+        if problems:
+            wrong += 1
+            if len(bench.notes) < 20:
+                bench.notes.append(f"power-up state {state}: {'; '.join(problems)}")
+        start = get_sim_time("ps") + PERIOD // 2 - FIRST_EDGE + 5_000
+    bench.failures = wrong
+    bench.write(states=states, wrong_wakes=wrong, reset_pulses=reset_pulses)
+    assert wrong == 0, f"{wrong} of {states} power-up states wake wrongly"

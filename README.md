@@ -39,7 +39,7 @@ another, and the falling CLK edge re-arms every switch while no branch conducts.
 | enable_latch | spice/enable_latch.spice | latches TAP_EN and POL_Q into the P and N enables while CKP and slot 8 are both low, so an enable changes only when every group is armed |
 | tap_array | spice/tap_array.spice | per side group A (8, 16, 6 fingers) and group B (6, 16, 8 fingers), each under a 30-finger group switch. N fingers are 3 um; a P finger is an 8 um current device under 9 um switches. No switch gate is padded |
 | decap | spice/decap.spice | 61 pF on the tap rails with a damping branch of 29 pF and 4 ohm, 10.8 pF from VGN to VSSTX and 18 pF from VGP to VDDTX, 77 pF on VDD with 14 pF and 4 ohm of damping, 52 pF on VDDG and 97 pF on VDDTXG |
-| sequencer | rtl/sequencer.sv; spice/sequencer_cells.spice (routed netlist as kit cells, for the standby bench) | PD synchroniser, mask count, tap_en and pol_q on the falling edge, bias_en up at a rising edge and down one period after the tap register clears, and the latch that stops a pulse after PD rises while CLK is low |
+| sequencer | rtl/sequencer.sv; spice/sequencer_cells.spice (routed netlist as kit cells, for the standby bench) | PD synchroniser, mask count, tap_en and pol_q on the falling edge and cleared while bias_en is low, bias_en up at a rising edge and down one period after the tap register clears, and the latch that stops a pulse after PD rises while CLK is low |
 
 A standard-Vt PMOS leaks about 0.2 uA/um at ff, 1.98 V, 125 C (one device in ngspice with the kit's models). Every
 untimed PMOS that is off in power-down is high-Vt. The timed PMOS of the converters and chains are standard Vt, so
@@ -81,7 +81,7 @@ in `signoff/pending`.
 | sleep_idle, sleep_idle_clock_low | at most 30 mV | 15.7 mV and 2.7 mV at worst, ff_hot | | met |
 | mask0_swing | at least 150 mV | 260.2 mV at worst, ss_cold | | met |
 | mask0_mirror | at most 10 % | 11.9 to 83.8 % | | pending |
-| powerdown_current | at most 15 uA at ff_hot | 5.54 uA with CLK running and 2.75 uA with CLK stopped, the routed sequencer as kit cells (2.68 uA with the d_cosim sequencer, run on b3f6d9f) | | met |
+| powerdown_current | at most 15 uA at ff_hot | 5.32 uA with CLK running and 2.75 uA with CLK stopped, the routed sequencer as kit cells (`signoff sim` of the standby bench on the present sequencer) | | met |
 | average_power | at most 7 mW at tt | 6.82 mW | 6.82 mW | met |
 | loop_stability | at least 60 deg | 76.7 deg at worst, sf_hot | | met |
 | bias_startup | at most 200 ns | 46.2 to 60.7 ns | | met |
@@ -89,7 +89,8 @@ in `signoff/pending`.
 | step_skew (own) | at most 1.5 ps | 24.9 to 49.9 ps; 12.7 to 57.7 ps over 8 samples | 26.1 ps | pending |
 | sequencer_bench | 0 failures | 0 in 15462 comparisons (cocotb on Icarus) | | met |
 | sequencer_reset | 0 unknown outputs | 0 | | met |
-| sequencer_setup, sequencer_hold | at least 0 ns | 0 (a borrowing latch) and 0.101 ns, slow and fast corners | | met |
+| sequencer_powerup (own) | 0 wrong wakes | 0 of 512 power-up states (`make sequencer`) | | met |
+| sequencer_setup, sequencer_hold | at least 0 ns | 0 (a borrowing latch) and 0.096 ns, slow and fast corners (`make flow` on the present sequencer) | | met |
 | sequencer_route | 0 violations | 0 | | met |
 | model_agreement | at most 5 % | model not built | | pending |
 
