@@ -9,7 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 include rtl/rtl.mk
 
-.PHONY: all layout drawings layout-plot pulse test unit signoff crossings package sequencer flow sequencer-cells clean
+.PHONY: all layout drawings layout-plot pulse test unit signoff crossings package pd-sweep sequencer flow sequencer-cells clean
 
 all: rtl
 
@@ -88,6 +88,11 @@ crossings: rtl $(STAMP)
 
 package: rtl $(STAMP)
 	$(PYTHON) -m kutpulse.package --out build/package
+
+# PD LEADS
+# The race bench with PD raised 0.2 to 2.4 ns before a rising edge, at every corner, clkbuf and bias extracted.
+pd-sweep: rtl layout $(STAMP)
+	$(PYTHON) -m kutpulse.pd_sweep --out build/pd_sweep --jobs 7
 
 clean:
 	rm -rf build

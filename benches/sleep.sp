@@ -6,7 +6,8 @@ kutpulse sleep bench: wake with MASK = 4, then sleep with CLK low
 
 * STIMULUS
 * Rising CLK edges at 10 ns + k 50 ns (crossing 50 ps later). PD is released 0.1 ns after the edge at 110 ns and
-* raised 1 ns before the edge at 560 ns, so that edge must send nothing. The run ends 200 ns later.
+* raised 1 ns before the edge at 560 ns, which still sends its pulse; the edges after it must send nothing. The
+* run ends 200 ns later.
 VCLK CLK_S 0 pulse(0 {vdd} 10n 100p 100p 24.9n 50n)
 VPD PD_S 0 pwl(0 {vdd} 110.1n {vdd} 110.2n 0 558.95n 0 559.05n {vdd})
 VPOL POL_S 0 {vdd}

@@ -31,3 +31,6 @@ sequencer                       1      0.1            0.1
 The two planted faults took 260 s of the run. The longest single run is the power bench at 13.3 minutes. The CPU time alone, 266 minutes, needs 33 minutes on 8
 cores, so the 30 minutes that the specification aims at needs shorter runs still; ``signoff/pending`` keeps the
 row ``ci-time`` open.
+
+The race bench came after that run. Its copies in ``make pd-sweep`` took 13 to 17 minutes a run with every core
+busy, so it adds about as much as the wake bench to the CPU time of CI.

@@ -413,3 +413,9 @@ kept here with the same reading.
      - high
      - bias_en low clears the wake, tap and polarity registers.
      - sequencer bench ``wrong_wakes``
+   * - G9
+     - PD raised within a nanosecond before a rising edge moves the core's enables while the slots fire, so half
+       a pulse leaves.
+     - high
+     - tap_en moves only at a falling edge, where PD is sampled.
+     - race bench ``partial_pulses``

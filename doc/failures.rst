@@ -812,3 +812,17 @@ passed because registers that start at X give the gated clock edges that clear t
 wake, tap, count and polarity registers asynchronously. In every state that the sequencer reaches from a reset,
 those registers are already clear when bias_en falls, so the clear changes nothing in operation, and the bench
 reads no wrong wake.
+
+Half a pulse when PD rose shortly before a rising edge
+------------------------------------------------------
+
+The sequencer cut tap_en through a latch that was open while CLK was low, so that PD raised while CLK was low
+stopped the next rising edge. With the routed sequencer as kit cells in the whole circuit, PD raised within about
+a nanosecond of a rising edge dropped TAP_EN a few hundred picoseconds before CKP closed the core's enable latch.
+EP and EPB, which each drive the static enables of four chains, were still swinging when the slots fired, so the
+P chains of the first lobe and the N chains of the second saw different enables and the edge sent its first lobe
+alone (+235/-80 mV against +272/-173 mV at tt with PD 0.8 ns ahead, on the sequencer before the power-up reset
+repair). The race bench at tt on the sequencer of that repair read the same with PD 0.5 ns ahead: a partial
+pulse, and nothing at 0.8 and 1.2 ns. The PD latch is gone, and tap_en is the tap register itself, which moves
+only just after a falling edge. PD is therefore sampled at the falling edge, like POL, and the core's enables
+settle half a period before any slot fires.

@@ -5,8 +5,9 @@ set period 50.0
 create_clock -name clk -period $period [get_ports clk]
 set_clock_uncertainty 0.25 [get_clocks clk]
 
-# POL and MASK change 5 ns after a rising edge and are sampled on the falling edge; PD is asynchronous to CLK and
-# enters through the synchroniser's set and the PD latch, so its paths are timed only to that latch.
+# POL and MASK change 5 ns after a rising edge and are sampled on the falling edge. PD is asynchronous to CLK: its
+# path into the synchroniser's set is not timed, and its paths on to the falling-edge registers are timed as if
+# PD moved with POL.
 set_input_delay 10.0 -clock clk [get_ports {pol mask[*]}]
 set_input_delay 10.0 -clock clk [get_ports pd]
 set_false_path -from [get_ports pd] -to [get_pins -hierarchical */SET_B]

@@ -33,6 +33,10 @@ IN_FLIGHT = 5 * NS  # a pulse in flight has ended this long after its edge
 SLEEP_SPAN = 200 * NS
 POWER_LEAD = 1 * NS
 
+# PD RACE AND SETUP
+WHOLE_TOLERANCE_PCT = 10.0  # each lobe against the pulse of the edge before PD
+SETTLED = 5 * NS  # TAP_EN is read this long after a falling edge
+
 
 class PostError(ValueError):
     pass
@@ -215,34 +219,134 @@ def entry_figures(wave, rising, entry, limit, clock):
     last = measure.last_before(rising, entry)
     idle = measure.mean_over(time, ant, last - IDLE_SPAN, last)
 
-    # CLK still high at the PD rise means the pulse of that edge is in flight and must finish.
-    in_flight = entry - last < clock / 2
-    start = last + IN_FLIGHT if in_flight else entry
+    # PD is sampled at the falling edge, so the last pulse is that of the edge before PD while CLK is high, and
+    # that of the edge after it while CLK is low.
+    sent = last
+    if entry - last >= clock / 2:
+        later = rising[rising > entry]
+        if len(later) == 0 or later[0] + IN_FLIGHT > min(limit, wave.end):
+            raise MeasureError(f"{wave.path}: the record ends or PD is released before the rising edge after the "
+                               f"PD rise at {entry / NS:.4f} ns has sent its pulse")
+        sent = later[0]
+    start = sent + IN_FLIGHT
     stop = min(entry + SLEEP_SPAN, limit, wave.end)
     return [("sleep_excursion_mv", measure.departure(time, ant, start, stop, idle) * 1e3)]
 
 
-def wake_figures(wave, vdd):
+def wake_figures(wave, vdd, releases=True):
+    """Figures of every PD release and PD rise; with releases False, of the PD rises alone."""
     time = wave.time
     rising = measure.crossings(time, wave["clk"], vdd / 2, "rise")
-    releases = measure.crossings(time, wave["pd"], vdd / 2, "fall")
+    released = measure.crossings(time, wave["pd"], vdd / 2, "fall")
     entries = measure.crossings(time, wave["pd"], vdd / 2, "rise")
-    if len(releases) == 0 or len(entries) == 0:
-        raise MeasureError(f"{wave.path}: {len(releases)} PD releases and {len(entries)} PD rises, "
+    if len(released) == 0 or len(entries) == 0:
+        raise MeasureError(f"{wave.path}: {len(released)} PD releases and {len(entries)} PD rises, "
                            f"needs at least one of each")
     clock = measure.period(rising)
 
     figures = []
-    events = sorted([(instant, "release") for instant in releases] + [(instant, "entry") for instant in entries])
+    events = sorted([(instant, "release") for instant in released] + [(instant, "entry") for instant in entries])
     for instant, kind in events:
-        following = entries if kind == "release" else releases
+        following = entries if kind == "release" else released
         later = following[following > instant]
         limit = later[0] if len(later) else wave.end
         if kind == "release":
-            figures += release_figures(wave, rising, instant, limit)
+            if releases:
+                figures += release_figures(wave, rising, instant, limit)
         else:
             figures += entry_figures(wave, rising, instant, limit, clock)
     return figures
+
+
+# PD RACE
+
+def lobe_change_pct(reference, pulse):
+    """Worse lobe of a pulse against the same lobe of a reference pulse of the same sign."""
+    pairs = ((reference.first_value, pulse.first_value), (reference.second_value, pulse.second_value))
+    return max(abs(value - lobe) / abs(lobe) * 100 for lobe, value in pairs)
+
+
+def edge_outcome(wave, edge, reference, idle):
+    """'none', 'whole' or 'partial' for the pulse of one rising edge, against the reference pulse."""
+    time, ant = wave.time, wave["ant"]
+    if measure.departure(time, ant, edge, edge + PULSE_WINDOW, idle) < MAX_IDLE_DEPARTURE:
+        return "none"
+    try:
+        shape = measure.lobes(time, ant, edge, edge + PULSE_WINDOW, idle)
+    except MeasureError:
+        return "partial"
+    if shape.sign == reference.sign and lobe_change_pct(reference, shape) <= WHOLE_TOLERANCE_PCT:
+        return "whole"
+    return "partial"
+
+
+def race_figures(wave, vdd):
+    """Every rising edge from each PD rise to the next release sends a whole pulse or none. The reference is the
+    pulse of the last rising edge before PD, with the same POL."""
+    time, ant = wave.time, wave["ant"]
+    rising = measure.crossings(time, wave["clk"], vdd / 2, "rise")
+    entries = measure.crossings(time, wave["pd"], vdd / 2, "rise")
+    releases = measure.crossings(time, wave["pd"], vdd / 2, "fall")
+    if len(entries) == 0:
+        raise MeasureError(f"{wave.path}: PD never rises")
+
+    partial = 0
+    for entry in entries:
+        later = releases[releases > entry]
+        limit = later[0] if len(later) else wave.end
+        last = measure.last_before(rising, entry)
+        idle = measure.mean_over(time, ant, last - IDLE_SPAN, last)
+        if measure.peak_to_peak(time, ant, last, last + PULSE_WINDOW) < MIN_PULSE_VPP:
+            raise MeasureError(f"{wave.path}: no pulse at the edge at {last / NS:.4f} ns before the PD rise at "
+                               f"{entry / NS:.4f} ns")
+        reference = measure.lobes(time, ant, last, last + PULSE_WINDOW, idle)
+        edges = rising[(rising > entry) & (rising + PULSE_WINDOW <= limit)]
+        if len(edges) < 2:
+            raise MeasureError(f"{wave.path}: {len(edges)} rising edges after the PD rise at {entry / NS:.4f} ns, "
+                               f"needs two")
+        outcomes = [edge_outcome(wave, edge, reference, idle) for edge in edges]
+        partial += outcomes.count("partial")
+        print(f"PD {(edges[0] - entry) / NS:.3f} ns before the edge at {edges[0] / NS:.2f} ns: "
+              f"{', '.join(outcomes)}", file=sys.stderr)
+
+    return [("partial_pulses", partial)] + wake_figures(wave, vdd, releases=False)
+
+
+def pd_setup_figures(wave, vdd):
+    """Smallest lead of PD over a falling edge from which every larger lead clears TAP_EN at that edge."""
+    time, tap = wave.time, wave["tap"]
+    falling = measure.crossings(time, wave["clk"], vdd / 2, "fall")
+    entries = measure.crossings(time, wave["pd"], vdd / 2, "rise")
+    if len(falling) < 2 or len(entries) == 0:
+        raise MeasureError(f"{wave.path}: {len(falling)} falling CLK edges and {len(entries)} PD rises")
+    clock = measure.period(falling)
+
+    trials = []
+    for entry in entries:
+        edge = float(falling[np.argmin(np.abs(falling - entry))])
+        if measure.value_at(time, tap, entry - SETTLED) < vdd / 2:
+            raise MeasureError(f"{wave.path}: TAP_EN is low before the PD rise at {entry / NS:.4f} ns")
+        if edge + clock + SETTLED > wave.end:
+            raise MeasureError(f"{wave.path}: the record ends before the PD rise at {entry / NS:.4f} ns is seen")
+        caught = measure.value_at(time, tap, edge + SETTLED) < vdd / 2
+        if not caught and measure.value_at(time, tap, edge + clock + SETTLED) > vdd / 2:
+            raise MeasureError(f"{wave.path}: TAP_EN is still high a period after the PD rise at "
+                               f"{entry / NS:.4f} ns")
+        trials.append((edge - entry, caught))
+
+    trials.sort()
+    for lead, caught in trials:
+        print(f"PD {lead / NS:.3f} ns before a falling edge: {'cleared at it' if caught else 'cleared a period later'}",
+              file=sys.stderr)
+    if not trials[-1][1]:
+        raise MeasureError(f"{wave.path}: PD {trials[-1][0] / NS:.4g} ns before a falling edge, the longest lead, "
+                           f"does not clear TAP_EN at it")
+    setup = trials[-1][0]
+    for lead, caught in reversed(trials):
+        if not caught:
+            break
+        setup = lead
+    return [("setup_ns", setup / NS)]
 
 
 # SUPPLY
@@ -373,6 +477,8 @@ def parse_arguments(argv):
     benches.add_parser("mask0")
     benches.add_parser("wake")
     benches.add_parser("sleep")
+    benches.add_parser("race")
+    benches.add_parser("pd_setup")
     benches.add_parser("steps")
     power = benches.add_parser("power")
     power.add_argument("--cycles", type=positive_count, default=16)
@@ -391,6 +497,10 @@ def figures_for(arguments):
         return mask0_figures(wave, vdd)
     if arguments.bench in ("wake", "sleep"):
         return wake_figures(wave, vdd)
+    if arguments.bench == "race":
+        return race_figures(wave, vdd)
+    if arguments.bench == "pd_setup":
+        return pd_setup_figures(wave, vdd)
     if arguments.bench == "steps":
         return steps_figures(wave, vdd)
     if arguments.bench == "power":

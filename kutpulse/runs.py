@@ -32,11 +32,13 @@ class Run:
     figures: dict = field(default_factory=dict)
     rows: list = field(default_factory=list)
     fault: str = ""
+    schematic: bool = True  # every cell from its schematic, or clkbuf and bias from their extractions
 
     @property
     def command(self):
-        return ["signoff", "sim", self.config, self.bench, "--corner", self.corner, "--samples", "0",
-                "--schematic", "--out", str(self.out)]
+        view = ["--schematic"] if self.schematic else []
+        return ["signoff", "sim", self.config, self.bench, "--corner", self.corner, "--samples", "0", *view,
+                "--out", str(self.out)]
 
     @property
     def log(self):

@@ -10,8 +10,8 @@ It is event driven: the bench calls edge() for every change of CLK, PD, POL or M
                    value of tap_en before that edge, so bias_en falls one period after tap_en
     bias_en        = not second stage  or  bias hold; while it is low the wake, tap and polarity registers are held
                    clear
-    tap_en         = registered tap  and not (PD or asleep, seen through a latch that is open while CLK is low),
-                   so PD raised while CLK is low stops the next rising edge at once
+    tap_en         = registered tap, so PD acts at the falling edge: raised while CLK is low, it lets the next
+                   rising edge send its pulse and stops the one after
     pol_q          POL registered on every gated falling edge, low while asleep
 """
 
@@ -32,7 +32,6 @@ class Sequencer:
         self.hold = 0
         self.pol_q = 0
         self.gate_open = 0
-        self.pd_held = 1
 
     # DERIVED SIGNALS
 
@@ -43,7 +42,7 @@ class Sequencer:
         return int((not self.second) or self.hold)
 
     def tap_en(self):
-        return int(self.tap and not self.pd_held)
+        return self.tap
 
     def outputs(self):
         return {"bias_en": self.bias_en(), "tap_en": self.tap_en(), "pol_q": self.pol_q}
@@ -74,9 +73,6 @@ class Sequencer:
         if self.clk:
             # the clock gate's latch is open while CLK is high and follows bias_en
             self.gate_open = self.bias_en()
-        else:
-            # the PD latch is open while CLK is low
-            self.pd_held = int(self.pd or self.asleep())
 
     def _rising(self):
         self.second = self.first

@@ -15,7 +15,6 @@ module sequencer (
     logic [1:0] pd_chain;
     logic       pd_sync;
     logic       bias_q;       // holds the bias from falling edge to falling edge
-    logic       pd_held;      // PD seen through a latch open while CLK is low
     logic       clk_n;
     logic       fall_clk;     // gated falling-edge clock
     logic       awake;
@@ -81,15 +80,10 @@ module sequencer (
         else          pol_q <= pol & ~pd_sync;
 
     // OUTPUTS
-    // The latch cuts tap_en as soon as PD rises while CLK is low, and holds
-    // while CLK is high so that a pulse in flight is never cut. PD is ORed
-    // in beside pd_sync to keep the preset delay of the synchroniser out of
-    // the setup. From the kit Liberty, PD must rise about 0.25 ns before CLK at tt
-    // (0.55 ns at ss, -40 C, 1.60 V) for that edge to send no pulse.
-    always_latch
-        if (!clk) pd_held = pd | pd_sync;
-
-    assign tap_en  = tap_q & ~pd_held;
+    // tap_en moves only just after a falling edge, never near a rising one, so the core's enable latch has
+    // settled before any slot fires. PD is therefore sampled at the falling edge, as POL is: raised before a
+    // falling edge it stops the next rising edge, raised after it that edge still sends its whole pulse.
+    assign tap_en  = tap_q;
     assign bias_en = ~pd_chain[1] | bias_q;
 
 endmodule

@@ -110,11 +110,13 @@ def pulse_record(folder, signs=(1, -1, -1, 1), commanded=None, scales=None, glit
 
 
 def wake_record(folder, late_pulse=False):
+    # PD rises while CLK is high after the edge at 550 ns and while CLK is low before the edge at 1300 ns, which
+    # still sends its pulse
     rises = [index * PERIOD for index in range(1, 31)]
     pd = ramps([(100.1 * NS, 0.0), (550.3 * NS, VDD), (850.1 * NS, 0.0), (1299 * NS, VDD)], VDD)
-    amplitudes = {400: 0.95, 450: 1.04, 500: 1.0, 550: 1.0, 1150: 1.08, 1200: 0.97, 1250: 1.0}
+    amplitudes = {400: 0.95, 450: 1.04, 500: 1.0, 550: 1.0, 1150: 1.08, 1200: 0.97, 1250: 1.0, 1300: 1.0}
     if late_pulse:
-        amplitudes[1300] = 1.0
+        amplitudes[1350] = 1.0
 
     # 1280 ns is still awake, before the second PD rise, so only the bump at 1400 ns counts for sleep
     bumps = {250: 0.007, 1000: -0.009, 600: 0.005, 1280: 0.012, 1400: -0.006}
@@ -129,6 +131,57 @@ def wake_record(folder, late_pulse=False):
         "clk": np.interp(time, *clock),
         "pol": np.full_like(time, VDD),
         "pd": np.interp(time, *pd),
+    })
+
+
+RACE_LEAD = 0.8 * NS
+
+
+def race_record(folder, after=((1.0, 1.0), None), second_after=((1.0, 1.0), None), pd=True):
+    # two wakes, POL = 1 then 0: pulses at the two edges before each PD rise, then the given (first, second) lobe
+    # scales, or None for no pulse, at the two edges after it
+    rises = [10 * NS + index * PERIOD for index in range(19)]
+    events = [(1, 360 * NS, after), (-1, 710 * NS, second_after)]
+    changes = [(110.1 * NS, 0.0), (360 * NS - RACE_LEAD, VDD), (460.1 * NS, 0.0), (710 * NS - RACE_LEAD, VDD)]
+    clock = clock_corners(rises)
+    pd_level = ramps(changes, VDD)
+    pulses = []
+    for sign, edge, outcomes in events:
+        pulses += [(sign, edge - 2 * PERIOD, (1.0, 1.0)), (sign, edge - PERIOD, (1.0, 1.0))]
+        pulses += [(sign, edge + index * PERIOD, scales) for index, scales in enumerate(outcomes) if scales]
+    centres = [edge + LATENCY for _, edge, _ in pulses]
+    time = time_grid(800 * NS, 100 * PS, [clock[0], pd_level[0]], centres, seed=16)
+    signal = np.zeros_like(time)
+    for sign, edge, (first, second) in pulses:
+        signal += sign * LOBE * monocycle(time - (edge + LATENCY), first, second)
+    columns = {"ant": IDLE + signal, "clk": np.interp(time, *clock), "pol": np.full_like(time, VDD)}
+    if pd:
+        columns["pd"] = np.interp(time, *pd_level)
+    write_record(folder / "race.txt", time, columns)
+
+
+SETUP_LEADS = [round(-0.2 + 0.1 * index, 1) for index in range(10)]  # ns before a falling edge
+
+
+def pd_setup_record(folder, caught_from=0.3, missed=(), high_before=True):
+    # one block of 300 ns a trial: TAP_EN high from 235 ns into the block, PD rising the given lead before the
+    # falling edge at 285 ns, and TAP_EN falling just after that edge if the lead is caught, else a period later
+    rises = [10 * NS + index * PERIOD for index in range(6 * len(SETUP_LEADS) + 2)]
+    clock = clock_corners(rises)
+    pd_changes, tap_changes = [], []
+    for index, lead in enumerate(SETUP_LEADS):
+        block = index * 300 * NS
+        edge = block + 285 * NS
+        caught = lead >= caught_from and lead not in missed
+        pd_changes += [(block + 120 * NS, 0.0), (edge - lead * NS, VDD)]
+        tap_changes += [(block + 235.5 * NS if high_before else edge - 0.1 * NS, VDD),
+                        (edge + (0.5 * NS if caught else PERIOD + 0.5 * NS), 0.0)]
+    pd_level, tap = ramps(pd_changes, VDD), ramps(tap_changes, 0.0)
+    time = time_grid(len(SETUP_LEADS) * 300 * NS + 100 * NS, 200 * PS, [clock[0], pd_level[0], tap[0]], [], seed=17)
+    write_record(folder / "pd_setup.txt", time, {
+        "clk": np.interp(time, *clock),
+        "pd": np.interp(time, *pd_level),
+        "tap": np.interp(time, *tap),
     })
 
 
@@ -368,7 +421,7 @@ def test_wake_and_sleep(tmp_path, run):
     assert result["sleep_excursion_mv"] == pytest.approx([5.0, 6.0], rel=2e-3)
 
 
-def test_pulse_after_sleep_with_clock_low(tmp_path, run):
+def test_pulse_after_the_last_one_with_clock_low(tmp_path, run):
     wake_record(tmp_path, late_pulse=True)
     result = run("wake")
     assert result["sleep_excursion_mv"] == pytest.approx([5.0, 250.0], rel=2e-3)
@@ -387,6 +440,76 @@ def test_wake_without_a_pd_release_fails(tmp_path, run):
     pulse_record(tmp_path)
     os.rename(tmp_path / "pulse.txt", tmp_path / "wake.txt")
     expect_failure(run("wake"), "no vector 'pd'")
+
+
+# PD RACE
+
+def test_whole_pulse_then_none_after_pd(tmp_path, run):
+    race_record(tmp_path)
+    result = run("race")
+    assert result.code == 0, result.err
+    assert list(result.figures) == ["partial_pulses", "sleep_excursion_mv"]
+    assert result["partial_pulses"] == [0]
+    assert max(result["sleep_excursion_mv"]) < 1.0
+
+
+def test_no_pulse_after_pd_is_not_partial(tmp_path, run):
+    race_record(tmp_path, after=(None, None))
+    assert run("race")["partial_pulses"] == [0]
+
+
+@pytest.mark.parametrize("order", ["first", "second"])
+def test_half_pulse_after_pd_counts_in_either_wake(tmp_path, run, order):
+    half = ((1.0, 0.3), None)
+    race_record(tmp_path, **({"after": half} if order == "first" else {"second_after": half}))
+    result = run("race")
+    assert result["partial_pulses"] == [1]
+    assert max(result["sleep_excursion_mv"]) < 1.0
+
+
+def test_lobe_within_ten_percent_is_whole(tmp_path, run):
+    race_record(tmp_path, after=((0.95, 1.08), None), second_after=((1.12, 1.0), None))
+    assert run("race")["partial_pulses"] == [1]
+
+
+def test_pulse_of_the_wrong_sign_after_pd_is_partial(tmp_path, run):
+    race_record(tmp_path, after=((-1.0, -1.0), None))
+    assert run("race")["partial_pulses"] == [1]
+
+
+def test_pulse_at_the_second_edge_after_pd_sets_the_excursion(tmp_path, run):
+    race_record(tmp_path, second_after=((1.0, 1.0), (1.0, 1.0)))
+    result = run("race")
+    assert result["partial_pulses"] == [0]
+    assert max(result["sleep_excursion_mv"]) == pytest.approx(LOBE * 1e3, rel=0.02)
+
+
+def test_race_record_without_pd_fails(tmp_path, run):
+    race_record(tmp_path, pd=False)
+    expect_failure(run("race"), "no vector 'pd'")
+
+
+@pytest.mark.parametrize("caught_from", [0.3, 0.6])
+def test_pd_setup_is_the_shortest_lead_caught(tmp_path, run, caught_from):
+    pd_setup_record(tmp_path, caught_from=caught_from)
+    result = run("pd_setup")
+    assert result.code == 0, result.err
+    assert result["setup_ns"] == pytest.approx([caught_from], abs=0.01)
+
+
+def test_pd_setup_counts_only_the_leads_above_the_last_miss(tmp_path, run):
+    pd_setup_record(tmp_path, caught_from=0.1, missed=(0.4,))
+    assert run("pd_setup")["setup_ns"] == pytest.approx([0.5], abs=0.01)
+
+
+def test_pd_setup_with_the_longest_lead_missed_fails(tmp_path, run):
+    pd_setup_record(tmp_path, missed=(SETUP_LEADS[-1],))
+    expect_failure(run("pd_setup"), "longest lead")
+
+
+def test_pd_setup_with_tap_en_low_before_pd_fails(tmp_path, run):
+    pd_setup_record(tmp_path, high_before=False)
+    expect_failure(run("pd_setup"), "TAP_EN is low before")
 
 
 # WAKE AT MASK = 0

@@ -51,11 +51,15 @@ def test_mask_counts_the_masked_rising_edges(mask):
     assert masked == mask
 
 
-def test_pd_raised_while_clock_low_stops_tap_en_at_once():
+def test_pd_raised_while_clock_low_acts_at_the_next_falling_edge():
     model = woken(0)
     cycle(model, 3)
     assert model.tap_en() == 1
     model.set_inputs(pd=1)
+    assert model.tap_en() == 1
+    model.set_inputs(clk=1)                 # this edge still sends its pulse
+    assert model.tap_en() == 1
+    model.set_inputs(clk=0)
     assert model.tap_en() == 0
 
 

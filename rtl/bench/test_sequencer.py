@@ -1,9 +1,9 @@
 """Self-checking cocotb bench of the sequencer, against kutpulse.sequencer_model, on Icarus.
 
 Every change of an input is applied to the RTL and to the model, and 1 ps later every output of the RTL is
-compared with the model's. Beside that comparison, three rules of the architecture are checked on the RTL alone:
-bias_en rises only at a rising CLK edge and falls only at a falling one, tap_en rises only at a falling edge, and
-bias_en never falls while tap_en is high or within one period of tap_en falling.
+compared with the model's. Beside that comparison, three rules are checked on the RTL alone: bias_en rises only
+at a rising CLK edge and falls only at a falling one, tap_en moves only at a falling edge, and bias_en never falls
+while tap_en is high or within one period of tap_en falling.
 
 test_sequences runs the named cases and then fixed-seed random sequences; test_reset starts from power-up with
 PD high for three CLK cycles and counts unknown outputs; test_powerup starts from every power-up state of the
@@ -133,8 +133,8 @@ class Bench:
                 self.fail(f"{time} ps: bias_en fell at {name}={value}, not at a falling CLK edge")
             if before["tap_en"] or (self.last_tap_fall is not None and time - self.last_tap_fall < PERIOD - 1):
                 self.fail(f"{time} ps: bias_en fell less than one period after tap_en")
-        if after["tap_en"] > before["tap_en"] and not clock_fall:
-            self.fail(f"{time} ps: tap_en rose at {name}={value}, not at a falling CLK edge")
+        if after["tap_en"] != before["tap_en"] and not clock_fall:
+            self.fail(f"{time} ps: tap_en moved at {name}={value}, not at a falling CLK edge")
         if after["tap_en"] < before["tap_en"]:
             self.last_tap_fall = time
 
@@ -160,9 +160,9 @@ def reset(bench):
 
 
 def named_cases(bench, k):
-    """The cases the sequencer issue names: PD raised 1 ns before a rising edge and 0.3 ns after one, PD released
-    0.1 ns after an edge, MASK = 0 to 7, POL changing at every edge, and PD raised again within half a cycle
-    of a wake."""
+    """PD raised 1 ns before a rising edge and 0.3 ns after one, PD released 0.1 ns after an edge, MASK = 0 to 7,
+    POL changing at every edge, PD raised again within half a cycle of a wake, and PD raised from 0.2 to 2.4 ns
+    before a rising edge."""
     for mask in range(8):
         bench.add(rising(k) - 5_000, mask=mask)
         bench.add(rising(k) + 100, pd=0)                       # released 0.1 ns after an edge
@@ -186,6 +186,12 @@ def named_cases(bench, k):
         bench.add(rising(k) + 100, pd=0)
         bench.add(rising(k) + 100 + offset, pd=1)
         k += 5
+    # PD raised shortly before a rising edge, with the taps enabled (MASK = 0)
+    for lead in range(200, 2_600, 200):
+        bench.add(rising(k) - 5_000, mask=0)
+        bench.add(rising(k) + 100, pd=0)
+        bench.add(rising(k + 5) - lead, pd=1)
+        k += 8
     return k
 
 

@@ -39,7 +39,7 @@ another, and the falling CLK edge re-arms every switch while no branch conducts.
 | enable_latch | spice/enable_latch.spice | latches TAP_EN and POL_Q into the P and N enables while CKP and slot 8 are both low, so an enable changes only when every group is armed |
 | tap_array | spice/tap_array.spice | per side group A (8, 16, 6 fingers) and group B (6, 16, 8 fingers), each under a 30-finger group switch. N fingers are 3 um; a P finger is an 8 um current device under 9 um switches. No switch gate is padded |
 | decap | spice/decap.spice | 61 pF on the tap rails with a damping branch of 29 pF and 4 ohm, 10.8 pF from VGN to VSSTX and 18 pF from VGP to VDDTX, 77 pF on VDD with 14 pF and 4 ohm of damping, 52 pF on VDDG and 97 pF on VDDTXG |
-| sequencer | rtl/sequencer.sv; spice/sequencer_cells.spice (routed netlist as kit cells, for the standby bench) | PD synchroniser, mask count, tap_en and pol_q on the falling edge and cleared while bias_en is low, bias_en up at a rising edge and down one period after the tap register clears, and the latch that stops a pulse after PD rises while CLK is low |
+| sequencer | rtl/sequencer.sv; spice/sequencer_cells.spice (routed netlist as kit cells, for the standby and race benches) | PD synchroniser, mask count, tap_en and pol_q on the falling edge and cleared while bias_en is low, bias_en up at a rising edge and down one period after the tap register clears |
 
 A standard-Vt PMOS leaks about 0.2 uA/um at ff, 1.98 V, 125 C (one device in ngspice with the kit's models). Every
 untimed PMOS that is off in power-down is high-Vt. The timed PMOS of the converters and chains are standard Vt, so
@@ -55,7 +55,7 @@ met, with its cause and fix, and `doc/design_review.rst` the review of the plan 
 | VDDTX, VSSTX | supply | tap array and the drivers' last stages, same voltage |
 | CLK | input | 20 MHz pulse clock, 100 ps edges through 50 ohm. Must run three cycles after PD rises and at power-up |
 | POL | input | 1 gives a positive monocycle. Sampled at the falling CLK edge before the rising edge that sends it |
-| PD | input | power-down, active high, also the sequencer's reset. Raised while CLK is low, it stops the next rising edge from sending a pulse; raised while CLK is high, it lets the pulse in flight finish |
+| PD | input | power-down, active high, also the sequencer's reset. It is sampled at the falling CLK edge, as POL is. Raised at least 0.4 ns before a falling edge (ss_cold, the worst corner), it stops the next rising edge from sending a pulse, a lead of 25.4 ns over that rising edge. Raised later, while CLK is low, it lets that rising edge send its whole pulse and stops the edges after it. Raised while CLK is high, it lets the pulse in flight finish and stops the next edge. At power-up, the first rising edge can send one pulse before the first falling edge clears the tap register |
 | MASK[2:0] | input | number of rising edges masked after the bias comes up. 4 or more gives settled pulses |
 | IBIAS | input | 20 uA into the pin |
 | OUT | output | antenna port, held at VDD/2 by an off-chip 22 nH choke and AC-coupled to 50 ohm |
@@ -66,8 +66,10 @@ pulse_core is not drawn for its rebuilt timing path yet, so every transistor fig
 schematic, with clkbuf and bias from their extractions. The table is the whole CI run on 9b9cead (`bash .ci/run`
 in a fresh clone with an empty HOME, 41.7 minutes on 8 cores), which ended SIGNOFF OPEN for both configurations
 with its two planted faults caught. Its transistor figures equal those of the run on b3f6d9f, whose circuit
-differs only in the standby bench's sequencer (d_cosim there, kit cells since). Pending rows give their reason
-in `signoff/pending`.
+differs only in the standby bench's sequencer (d_cosim there, kit cells since). The sequencer has since been
+changed so that PD resets every power-up state and acts on the taps only at a falling edge. The rows of the
+sequencer, of powerdown_current and of the PD race come from the single runs on the present sequencer named in
+them, and the other rows are those of the CI run. Pending rows give their reason in `signoff/pending`.
 
 | row | limit | range over the corners | tt | status |
 |---|---|---|---|---|
@@ -78,19 +80,21 @@ in `signoff/pending`.
 | function | 4 of 4 | 4 | 4 | met |
 | release_tail (own) | at most 30 mV | 6.9 to 23.1 mV, worst ss_cold | | met |
 | wake_time, wake_amplitude, wake_idle | 400 ns, 10 %, 30 mV | 350.96 ns, 1.38 %, 2.9 mV at worst | | met |
-| sleep_idle, sleep_idle_clock_low | at most 30 mV | 15.7 mV and 2.7 mV at worst, ff_hot | | met |
+| sleep_idle, sleep_idle_clock_low | at most 30 mV | 15.7 mV at worst, ff_hot (sleep_idle_clock_low from `signoff sim` of the sleep bench at ss_cold and ff_hot on the present sequencer, 10.9 and 15.7 mV, now measured after the pulse of the edge that follows PD) | | met |
 | mask0_swing | at least 150 mV | 260.2 mV at worst, ss_cold | | met |
 | mask0_mirror | at most 10 % | 11.9 to 83.8 % | | pending |
-| powerdown_current | at most 15 uA at ff_hot | 5.32 uA with CLK running and 2.75 uA with CLK stopped, the routed sequencer as kit cells (`signoff sim` of the standby bench on the present sequencer) | | met |
+| powerdown_current | at most 15 uA at ff_hot | 5.31 uA with CLK running and 2.75 uA with CLK stopped, the routed sequencer as kit cells (`signoff sim` of the standby bench on the present sequencer) | | met |
+| pd_race_whole (own) | 0 partial pulses | 0 at every corner with PD 0.2 to 2.4 ns ahead of a rising edge (`make pd-sweep`) | 0 with PD 0.5, 0.8 and 1.2 ns ahead (`signoff sim` of the race bench) | met |
+| pd_race_idle (own) | at most 30 mV | 7.9 to 19.6 mV, worst ff_hot (`make pd-sweep`) | 14.8 mV | met |
 | average_power | at most 7 mW at tt | 6.82 mW | 6.82 mW | met |
 | loop_stability | at least 60 deg | 76.7 deg at worst, sf_hot | | met |
 | bias_startup | at most 200 ns | 46.2 to 60.7 ns | | met |
 | bias_startup_fast | at most 50 ns | 46.2 to 60.7 ns, worst ss_cold | | pending |
 | step_skew (own) | at most 1.5 ps | 24.9 to 49.9 ps; 12.7 to 57.7 ps over 8 samples | 26.1 ps | pending |
-| sequencer_bench | 0 failures | 0 in 15462 comparisons (cocotb on Icarus) | | met |
+| sequencer_bench | 0 failures | 0 in 15690 comparisons (cocotb on Icarus, `make sequencer`) | | met |
 | sequencer_reset | 0 unknown outputs | 0 | | met |
 | sequencer_powerup (own) | 0 wrong wakes | 0 of 512 power-up states (`make sequencer`) | | met |
-| sequencer_setup, sequencer_hold | at least 0 ns | 0 (a borrowing latch) and 0.096 ns, slow and fast corners (`make flow` on the present sequencer) | | met |
+| sequencer_setup, sequencer_hold | at least 0 ns | 0 (a borrowing latch) and 0.092 ns, slow and fast corners (`make flow`) | | met |
 | sequencer_route | 0 violations | 0 | | met |
 | model_agreement | at most 5 % | model not built | | pending |
 
@@ -117,7 +121,7 @@ Both create a Python virtual environment in `.venv` from `requirements.txt`. CI 
 calls `make test` and prints `signoff/pending`.
 
 `make sequencer` and `make flow` run the sequencer's bench and flow alone, and `make sequencer-cells` rewrites
-`spice/sequencer_cells.spice` from a flow run. Two more targets are run by hand and are not part of CI:
+`spice/sequencer_cells.spice` from a flow run. Three more targets are run outside CI:
 
 - `make crossings` runs the startup, steps, wake, sleep and mask0 benches once at each of five crossings
   outside the locked corners, declared in `signoff/crossings/kutpulse_crossings.toml`, and prints every figure
@@ -125,8 +129,12 @@ calls `make test` and prints `signoff/pending`.
 - `make package` runs the pulse bench at tt with zero pin inductance and with 50 fF and 200 fF of pad
   capacitance, against the default package, and prints the pulse figures of each case. The note Package and
   pad records its results.
+- `make pd-sweep` runs the race bench with PD raised 0.2 to 2.4 ns before a rising edge, and the PD setup bench
+  (the routed sequencer alone, PD raised 0.2 ns after to 1.6 ns before a falling edge), at every corner, as
+  declared in `signoff/pd_sweep/kutpulse_pd_sweep.toml`. It prints the outcome of every edge after each PD rise
+  and the setup of PD at the falling edge. The sequencer notes record its results.
 
-Both fail when a run crashes, times out or prints no figures.
+All three fail when a run crashes, times out or prints no figures.
 
 ## Sign-off
 
@@ -152,7 +160,7 @@ fault that moves a figure of the model with the model.
 | rtl/ | the sequencer in SystemVerilog, its d_cosim wrapper, and its cocotb bench in rtl/bench/ |
 | flow/ | the stock OpenROAD flow's configuration and constraints for the sequencer, its timing report and the script that writes the routed netlist as kit cells |
 | benches/ | plain ngspice decks run by `signoff` |
-| kutpulse/ | measurement code for the benches' post scripts, the sequencer's reference model and the runners of its bench and flow, the plotting script and the runners of `make crossings` and `make package` |
+| kutpulse/ | measurement code for the benches' post scripts, the sequencer's reference model and the runners of its bench and flow, the plotting script and the runners of `make crossings`, `make package` and `make pd-sweep` |
 | tests/ | unit tests of the measurement code and of the netlists' junction areas; planted faults in tests/faults/ |
 | layout/ | the klayout.db scripts that draw clkbuf and bias, and the script of the previous pulse_core, which the present schematic has outgrown |
 | doc/ | design review, design failures, layout notes, notes on the crossings and the package, and plots |
