@@ -6,6 +6,7 @@ hot end and the low passives. Before the corners are closed, we run the shortest
 crossings that those pairs leave out, as the Corners section of the kutpulse architecture asks, together with
 the wake, sleep and mask0 benches. Every figure here comes from the schematic of the whole circuit, with the
 sequencer in d_cosim and estimated wire loads in pulse_core. The extracted core is not in the whole circuit yet.
+The tables below predate the present circuit, which sends no pulse at ss_cold_low.
 
 Crossings
 ---------

@@ -106,7 +106,8 @@ at tt and ss_cold from the pulse bench of that CI run.
 clkbuf and bias are drawn, DRC clean in the kit's KLayout deck and in Magic's full rules, and match their
 schematics in LVS (`signoff run signoff/pulse_core.toml`, in the same CI run); `doc/clkbuf.png` and
 `doc/bias.png` show them. `make crossings` and `make package` run outside CI; their results in
-`doc/crossings.rst` and `doc/package.rst` are from runs before the present circuit.
+`doc/crossings.rst` and `doc/package.rst` are from runs before the present circuit. At ss_cold_low the present
+circuit fails: it sends no pulse.
 
 ## Use
 
