@@ -26,7 +26,7 @@ SETUP = "pd_setup"
 
 
 def write_deck(name, leads, folder):
-    """Copy of the race bench with its three leads replaced and its includes made relative to the copy."""
+    """Copy of the race bench with its three leads replaced and its includes made absolute."""
     values = dict(zip(PARAMETERS, leads))
     lines, replaced = [], set()
     for line in DECK.read_text().splitlines():
@@ -106,7 +106,7 @@ def main(argv=None):
         if run.bench == SETUP:
             continue
         if not run.recorded:
-            lines += [[run.corner, f"{lead:.1f}", "failed", ""] for lead in DECKS[run.bench]]
+            lines += [[run.corner, f"{lead:.2f}", "failed", ""] for lead in DECKS[run.bench]]
             continue
         for lead, edges in outcomes(run):
             lines.append([run.corner, f"{lead:.2f}", ", ".join(edges), ""])

@@ -80,7 +80,7 @@ them, and the other rows are those of the CI run. Pending rows give their reason
 | function | 4 of 4 | 4 | 4 | met |
 | release_tail (own) | at most 30 mV | 6.9 to 23.1 mV, worst ss_cold | | met |
 | wake_time, wake_amplitude, wake_idle | 400 ns, 10 %, 30 mV | 350.96 ns, 1.38 %, 2.9 mV at worst | | met |
-| sleep_idle, sleep_idle_clock_low | at most 30 mV | 15.7 mV at worst, ff_hot (sleep_idle_clock_low from `signoff sim` of the sleep bench at ss_cold and ff_hot on the present sequencer, 10.9 and 15.7 mV, now measured after the pulse of the edge that follows PD) | | met |
+| sleep_idle, sleep_idle_clock_low | at most 30 mV | 15.7 mV at worst for each, ff_hot. sleep_idle_clock_low is now read after the pulse of the edge that follows PD (`signoff sim` of the sleep bench on the present sequencer, 10.9 mV at ss_cold and 15.7 mV at ff_hot) | | met |
 | mask0_swing | at least 150 mV | 260.2 mV at worst, ss_cold | | met |
 | mask0_mirror | at most 10 % | 11.9 to 83.8 % | | pending |
 | powerdown_current | at most 15 uA at ff_hot | 5.31 uA with CLK running and 2.75 uA with CLK stopped, the routed sequencer as kit cells (`signoff sim` of the standby bench on the present sequencer) | | met |
