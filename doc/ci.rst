@@ -33,4 +33,5 @@ cores, so the 30 minutes that the specification aims at needs shorter runs still
 row ``ci-time`` open.
 
 The race bench came after that run. Its copies in ``make pd-sweep`` took 13 to 17 minutes a run with every core
-busy, so it adds about as much as the wake bench to the CPU time of CI.
+busy. The whole CI run on d128691, with the race bench, took 30.7 minutes on 8 cores with nothing else running
+(``time bash .ci/run``, 177 minutes of user CPU time). Its run folders were not timed bench by bench.

@@ -63,29 +63,26 @@ met, with its cause and fix, and `doc/design_review.rst` the review of the plan 
 ## Results
 
 pulse_core is not drawn for its rebuilt timing path yet, so every transistor figure below comes from its
-schematic, with clkbuf and bias from their extractions. The table is the whole CI run on 9b9cead (`bash .ci/run`
-in a fresh clone with an empty HOME, 41.7 minutes on 8 cores), which ended SIGNOFF OPEN for both configurations
-with its two planted faults caught. Its transistor figures equal those of the run on b3f6d9f, whose circuit
-differs only in the standby bench's sequencer (d_cosim there, kit cells since). The sequencer has since been
-changed so that PD resets every power-up state and acts on the taps only at a falling edge. The rows of the
-sequencer, of powerdown_current and of the PD race come from the single runs on the present sequencer named in
-them, and the other rows are those of the CI run. Pending rows give their reason in `signoff/pending`.
+schematic, with clkbuf and bias from their extractions. The table is the whole CI run on d128691 (`bash .ci/run`
+in a fresh clone with an empty HOME, 30.7 minutes on 8 cores), which ended SIGNOFF OPEN for both configurations
+with its two planted faults caught. Rows marked `make pd-sweep` or `make sequencer` come from those targets, run
+outside CI on the same circuit. Pending rows give their reason in `signoff/pending`.
 
 | row | limit | range over the corners | tt | status |
 |---|---|---|---|---|
-| output_swing | at least 300 mV | 261.4 to 569.0 mV, worst ss_cold | 444 to 458 mV | pending |
-| spectral_peak | 3.2 to 4.8 GHz | 2.26 to 3.82 GHz, worst ss_cold | 3.18 to 3.82 GHz | pending |
-| polarity_mirror | at most 10 % | 12.6 to 102.4 %, worst ff_hot | 23.9 % | pending |
-| polarity_mirror_mismatch | at most 10 % | 17.1 to 44.7 % over 8 samples at tt | | pending |
+| output_swing | at least 300 mV | 262.2 to 569.3 mV, worst ss_cold | 444 to 459 mV | pending |
+| spectral_peak | 3.2 to 4.8 GHz | 2.28 to 3.82 GHz, worst ss_cold | 3.18 to 3.82 GHz | pending |
+| polarity_mirror | at most 10 % | 12.5 to 102.4 %, worst ff_hot | 24.4 % | pending |
+| polarity_mirror_mismatch | at most 10 % | 17.1 to 44.6 % over 8 samples at tt | | pending |
 | function | 4 of 4 | 4 | 4 | met |
-| release_tail (own) | at most 30 mV | 6.9 to 23.1 mV, worst ss_cold | | met |
-| wake_time, wake_amplitude, wake_idle | 400 ns, 10 %, 30 mV | 350.96 ns, 1.38 %, 2.9 mV at worst | | met |
-| sleep_idle, sleep_idle_clock_low | at most 30 mV | 15.7 mV at worst for each, ff_hot. sleep_idle_clock_low is now read after the pulse of the edge that follows PD (`signoff sim` of the sleep bench on the present sequencer, 10.9 mV at ss_cold and 15.7 mV at ff_hot) | | met |
-| mask0_swing | at least 150 mV | 260.2 mV at worst, ss_cold | | met |
-| mask0_mirror | at most 10 % | 11.9 to 83.8 % | | pending |
-| powerdown_current | at most 15 uA at ff_hot | 5.31 uA with CLK running and 2.75 uA with CLK stopped, the routed sequencer as kit cells (`signoff sim` of the standby bench on the present sequencer) | | met |
-| pd_race_whole (own) | 0 partial pulses | 0 at every corner with PD 0.2 to 2.4 ns ahead of a rising edge (`make pd-sweep`) | 0 with PD 0.5, 0.8 and 1.2 ns ahead (`signoff sim` of the race bench) | met |
-| pd_race_idle (own) | at most 30 mV | 7.9 to 19.6 mV, worst ff_hot (`make pd-sweep`) | 14.8 mV | met |
+| release_tail (own) | at most 30 mV | 6.9 to 23.2 mV, worst ss_cold | | met |
+| wake_time, wake_amplitude, wake_idle | 400 ns, 10 %, 30 mV | 350.96 ns, 1.48 %, 2.9 mV at worst | | met |
+| sleep_idle, sleep_idle_clock_low | at most 30 mV | 15.7 mV at worst for each, ff_hot (sleep_idle_clock_low is read after the pulse of the edge that follows PD) | | met |
+| mask0_swing | at least 150 mV | 261.6 mV at worst, ss_cold | | met |
+| mask0_mirror | at most 10 % | 11.2 to 83.4 % | | pending |
+| powerdown_current | at most 15 uA at ff_hot | 5.31 uA with CLK running and 2.75 uA with CLK stopped, the routed sequencer as kit cells | | met |
+| pd_race_whole (own) | 0 partial pulses | 0 at every corner with PD 0.5, 0.8 and 1.2 ns ahead of a rising edge, and 0.2 to 2.4 ns (`make pd-sweep`) | 0 | met |
+| pd_race_idle (own) | at most 30 mV | 7.0 to 19.6 mV, worst ff_hot | 14.8 mV | met |
 | average_power | at most 7 mW at tt | 6.82 mW | 6.82 mW | met |
 | loop_stability | at least 60 deg | 76.7 deg at worst, sf_hot | | met |
 | bias_startup | at most 200 ns | 46.2 to 60.7 ns | | met |
@@ -93,18 +90,19 @@ them, and the other rows are those of the CI run. Pending rows give their reason
 | step_skew (own) | at most 1.5 ps | 24.9 to 49.9 ps; 12.7 to 57.7 ps over 8 samples | 26.1 ps | pending |
 | sequencer_bench | 0 failures | 0 in 15690 comparisons (cocotb on Icarus, `make sequencer`) | | met |
 | sequencer_reset | 0 unknown outputs | 0 | | met |
-| sequencer_powerup (own) | 0 wrong wakes | 0 of 512 power-up states (`make sequencer`) | | met |
-| sequencer_setup, sequencer_hold | at least 0 ns | 0 (a borrowing latch) and 0.092 ns, slow and fast corners (`make flow`) | | met |
+| sequencer_powerup (own) | 0 wrong wakes | 0 of 512 power-up states | | met |
+| sequencer_setup, sequencer_hold | at least 0 ns | 0 (a borrowing latch) and 0.092 ns, slow and fast corners | | met |
 | sequencer_route | 0 violations | 0 | | met |
 | model_agreement | at most 5 % | model not built | | pending |
 
 `doc/timing_path.rst` gives the figures of the timing path at every corner and traces the weak second lobe of the
-negative pulse at ss_cold, `doc/sequencer.rst` the sequencer's bench, reset test and flow, and `doc/ci.rst` the
-time of each bench in the CI run. `doc/pulse.png` and `doc/pulse_ss_cold.png` show the pulse pair and its spectrum
-at tt and ss_cold from the pulse bench of that CI run.
+negative pulse at ss_cold, `doc/sequencer.rst` the sequencer's bench, reset test, PD timing and flow, and
+`doc/ci.rst` the time of the CI runs. `doc/pulse.png` and `doc/pulse_ss_cold.png` show the pulse pair and its
+spectrum at tt and ss_cold from the pulse bench of the CI run on 9b9cead, whose pulse figures are within 1 mV and
+0.02 GHz of those above.
 
 clkbuf and bias are drawn, DRC clean in the kit's KLayout deck and in Magic's full rules, and match their
-schematics in LVS (`signoff run signoff/pulse_core.toml`, in the same CI run); `doc/clkbuf.png` and
+schematics in LVS (`signoff run signoff/pulse_core.toml`, in the CI run on d128691); `doc/clkbuf.png` and
 `doc/bias.png` show them. `make crossings` and `make package` run outside CI; their results in
 `doc/crossings.rst` and `doc/package.rst` are from runs before the present circuit. At ss_cold_low the present
 circuit fails: it sends no pulse.
