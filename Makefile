@@ -90,7 +90,8 @@ package: rtl $(STAMP)
 	$(PYTHON) -m kutpulse.package --out build/package
 
 # PD LEADS
-# The race bench with PD raised 0.2 to 2.4 ns before a rising edge, at every corner, clkbuf and bias extracted.
+# The race bench with PD raised 0.2 to 2.4 ns before a rising edge, and the PD setup bench, at every corner,
+# clkbuf and bias extracted.
 pd-sweep: rtl layout $(STAMP)
 	$(PYTHON) -m kutpulse.pd_sweep --out build/pd_sweep --jobs 7
 

@@ -233,26 +233,24 @@ def entry_figures(wave, rising, entry, limit, clock):
     return [("sleep_excursion_mv", measure.departure(time, ant, start, stop, idle) * 1e3)]
 
 
-def wake_figures(wave, vdd, releases=True):
-    """Figures of every PD release and PD rise; with releases False, of the PD rises alone."""
+def wake_figures(wave, vdd):
     time = wave.time
     rising = measure.crossings(time, wave["clk"], vdd / 2, "rise")
-    released = measure.crossings(time, wave["pd"], vdd / 2, "fall")
+    releases = measure.crossings(time, wave["pd"], vdd / 2, "fall")
     entries = measure.crossings(time, wave["pd"], vdd / 2, "rise")
-    if len(released) == 0 or len(entries) == 0:
-        raise MeasureError(f"{wave.path}: {len(released)} PD releases and {len(entries)} PD rises, "
+    if len(releases) == 0 or len(entries) == 0:
+        raise MeasureError(f"{wave.path}: {len(releases)} PD releases and {len(entries)} PD rises, "
                            f"needs at least one of each")
     clock = measure.period(rising)
 
     figures = []
-    events = sorted([(instant, "release") for instant in released] + [(instant, "entry") for instant in entries])
+    events = sorted([(instant, "release") for instant in releases] + [(instant, "entry") for instant in entries])
     for instant, kind in events:
-        following = entries if kind == "release" else released
+        following = entries if kind == "release" else releases
         later = following[following > instant]
         limit = later[0] if len(later) else wave.end
         if kind == "release":
-            if releases:
-                figures += release_figures(wave, rising, instant, limit)
+            figures += release_figures(wave, rising, instant, limit)
         else:
             figures += entry_figures(wave, rising, instant, limit, clock)
     return figures
@@ -287,10 +285,12 @@ def race_figures(wave, vdd):
     rising = measure.crossings(time, wave["clk"], vdd / 2, "rise")
     entries = measure.crossings(time, wave["pd"], vdd / 2, "rise")
     releases = measure.crossings(time, wave["pd"], vdd / 2, "fall")
-    if len(entries) == 0:
-        raise MeasureError(f"{wave.path}: PD never rises")
+    if len(entries) == 0 or len(releases) == 0:
+        raise MeasureError(f"{wave.path}: {len(releases)} PD releases and {len(entries)} PD rises, "
+                           f"needs at least one of each")
+    clock = measure.period(rising)
 
-    partial = 0
+    partial, excursions = 0, []
     for entry in entries:
         later = releases[releases > entry]
         limit = later[0] if len(later) else wave.end
@@ -308,8 +308,9 @@ def race_figures(wave, vdd):
         partial += outcomes.count("partial")
         print(f"PD {(edges[0] - entry) / NS:.3f} ns before the edge at {edges[0] / NS:.2f} ns: "
               f"{', '.join(outcomes)}", file=sys.stderr)
+        excursions += entry_figures(wave, rising, entry, limit, clock)
 
-    return [("partial_pulses", partial)] + wake_figures(wave, vdd, releases=False)
+    return [("partial_pulses", partial)] + excursions
 
 
 def pd_setup_figures(wave, vdd):
